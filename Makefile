@@ -1,0 +1,32 @@
+PYTHON ?= python3
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS = memristor
+SOURCES = $(wildcard assmeris/*.py assmeris/*/*.py templates/*.j2)
+SCHEMATICS = $(CELLS:%=build/spice/%.spice)
+LAYOUTS = $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all views signoff test clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: signoff
+
+views: $(SCHEMATICS) $(LAYOUTS)
+
+build/spice/%.spice build/tcl/%.tcl: $(SOURCES)
+	$(PYTHON) -m assmeris build $*
+
+build/gds/%.gds: build/tcl/%.tcl
+	cd build && $(MAGIC) tcl/$*.tcl < /dev/null > $*.magic.log 2>&1 || (tail -20 $*.magic.log; exit 1)
+	test -s $@
+
+signoff: views
+	signoff run signoff/synapse.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,30 @@
+import argparse
+from pathlib import Path
+
+from . import kit
+from .cells import memristor
+
+CELLS = {"memristor": memristor}
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m assmeris")
+    parser.add_argument("command", choices=["build"])
+    parser.add_argument("cells", nargs="+", choices=sorted(CELLS))
+    parser.add_argument("--build", default="build", type=Path)
+    parser.add_argument("--kit", default="sky130")
+    args = parser.parse_args()
+
+    kit.kit_path(args.kit)
+    for name in args.cells:
+        module = CELLS[name]
+        for folder in ("spice", "tcl", "mag", "gds"):
+            (args.build / folder).mkdir(parents=True, exist_ok=True)
+        (args.build / "spice" / f"{name}.spice").write_text(module.schematic())
+        cell = module.layout()
+        tcl = cell.tcl(mag_dir="mag", gds_path=f"gds/{name}.gds")
+        (args.build / "tcl" / f"{name}.tcl").write_text(tcl)
+
+
+if __name__ == "__main__":
+    main()

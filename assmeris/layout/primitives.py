@@ -1,0 +1,256 @@
+import math
+from dataclasses import dataclass, field
+
+from .geometry import Rect, bbox, centred
+from .rules import GRID_NM, MAX_SEGMENT_UM, nm, rule_nm
+
+GATE_LAYERS = {"pfet_01v8": "pmos", "pfet_01v8_lvt": "pmoslvt"}
+METALS = ["locali", "metal1", "metal2", "metal3", "metal4"]
+CUTS = {("locali", "metal1"): "mcon", ("metal1", "metal2"): "via1",
+        ("metal2", "metal3"): "via2", ("metal3", "metal4"): "via3"}
+
+
+def split_length(total_um, max_um=MAX_SEGMENT_UM):
+    """Fewest segments of at most max_um that add up to total_um, as integer nm."""
+    if total_um <= 0:
+        raise ValueError(f"gate length must be positive, got {total_um} um")
+    total = nm(total_um)
+    if abs(total - total_um * 1000) > 1e-6:
+        raise ValueError(f"gate length {total_um} um is off the {GRID_NM} nm grid")
+    count = math.ceil(total / nm(max_um))
+    steps = total // GRID_NM
+    base, extra = divmod(steps, count)
+    return [(base + (1 if index < extra else 0)) * GRID_NM for index in range(count)]
+
+
+def check_segments(segments):
+    for length in segments:
+        if length > nm(MAX_SEGMENT_UM):
+            raise ValueError(f"segment of {length / 1000} um is longer than the models' "
+                             f"{MAX_SEGMENT_UM} um bin")
+
+
+# CONTACTS AND VIAS
+
+def via_stack(layout, cx, cy, lower, upper):
+    """Pads and cuts from metal lower up to metal upper, centred on (cx, cy)."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    if first >= last:
+        raise ValueError(f"via stack from {lower} to {upper} goes nowhere")
+    cut_size = {
+        "mcon": rule_nm("mcon.1"),
+        "via1": rule_nm("via.1a") + 2 * rule_nm("via.4a") + 2 * GRID_NM,
+        "via2": rule_nm("via2.1a") + 2 * rule_nm("via2.4"),
+        "via3": rule_nm("via3.1") + 2 * rule_nm("via3.4"),
+    }
+    pad_size = {"locali": 330, "metal1": 330, "metal2": 370, "metal3": 500, "metal4": 500}
+    pads = {}
+    for metal in METALS[first:last + 1]:
+        pads[metal] = layout.paint(metal, centred(cx, cy, pad_size[metal], pad_size[metal]))
+    for lower_metal, upper_metal in zip(METALS[first:last], METALS[first + 1:last + 1]):
+        size = cut_size[CUTS[(lower_metal, upper_metal)]]
+        layout.paint(CUTS[(lower_metal, upper_metal)], centred(cx, cy, size, size))
+    return pads
+
+
+def wire(layout, layer, x1, y1, x2, y2, width):
+    """Straight wire between two points on one axis, ends extended by half the width."""
+    half = width // 2
+    if x1 == x2:
+        return layout.paint(layer, Rect(x1 - half, min(y1, y2) - half, x1 - half + width, max(y1, y2) + half))
+    if y1 == y2:
+        return layout.paint(layer, Rect(min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 - half + width))
+    raise ValueError("wires run along x or along y")
+
+
+# LONG-L MOS
+
+@dataclass
+class Mos:
+    """A PMOS drawn as fingers on one diffusion, each finger a series stack of gate segments.
+
+    Gates run along y; current flows along x. Column i is the contacted diffusion
+    left of finger i; there are fingers + 1 columns.
+    """
+    name: str
+    flavour: str
+    w: float
+    l: float
+    fingers: int = 1
+    x0: int = 0
+    y0: int = 0
+    segments: list = field(init=False)
+
+    SD = 330        # contacted diffusion: licon.1 plus 80 nm either side (licon.11, licon.5a)
+    GAP = 300       # uncontacted diffusion between stacked gates (poly.2)
+    ENDCAP = 150    # poly.8
+    BAR_GAP = 450   # diffusion edge to gate strap, clear of licon.9 and licon.14
+    BAR = 350       # gate strap height: licon.1 plus 90 nm either side (licon.8a)
+
+    def __post_init__(self):
+        if self.flavour not in GATE_LAYERS:
+            raise ValueError(f"unknown device flavour {self.flavour!r}")
+        if self.w <= 0:
+            raise ValueError(f"{self.name}: width must be positive, got {self.w} um")
+        if self.fingers < 1:
+            raise ValueError(f"{self.name}: needs at least one finger")
+        self.segments = split_length(self.l)
+        check_segments(self.segments)
+        self.finger_w = nm(self.w / self.fingers)
+        if self.finger_w * self.fingers != nm(self.w):
+            raise ValueError(f"{self.name}: {self.w} um does not split into {self.fingers} "
+                             f"fingers on the grid")
+        if self.finger_w < rule_nm("diff/tap.2"):
+            raise ValueError(f"{self.name}: finger width below diff/tap.2")
+        self.columns = []
+        self.gates = []
+        x = self.x0
+        for finger in range(self.fingers + 1):
+            self.columns.append(Rect(x, self.y0, x + self.SD, self.y0 + self.finger_w))
+            x += self.SD
+            if finger == self.fingers:
+                break
+            for index, length in enumerate(self.segments):
+                self.gates.append(Rect(x, self.y0, x + length, self.y0 + self.finger_w))
+                x += length
+                if index < len(self.segments) - 1:
+                    x += self.GAP
+        self.diffusion = Rect(self.x0, self.y0, x, self.y0 + self.finger_w)
+        top = self.diffusion.y2
+        self.bar = Rect(self.gates[0].x1, top + self.BAR_GAP, self.gates[-1].x2,
+                        top + self.BAR_GAP + self.BAR)
+        inset = (self.BAR - rule_nm("licon.1")) // 2
+        self.bar_contact = Rect(self.bar.x1 + 100, self.bar.y1 + inset, self.bar.x2 - 100,
+                                self.bar.y2 - inset)
+        self.gate_m1 = self.bar_contact.grow(rule_nm("met1.5"))
+        self.column_m1 = [Rect(c.cx - 145, c.y1 + 40, c.cx + 145, c.y2 - 40) for c in self.columns]
+
+    @property
+    def extent(self):
+        return bbox([self.diffusion, self.bar, self.gate_m1] + self.gates).grow(0, self.ENDCAP)
+
+    def draw(self, layout):
+        layout.paint("pdiff", self.diffusion)
+        gate_layer = GATE_LAYERS[self.flavour]
+        for gate in self.gates:
+            layout.paint("poly", Rect(gate.x1, gate.y1 - self.ENDCAP, gate.x2, gate.y1))
+            layout.paint("poly", Rect(gate.x1, gate.y2, gate.x2, self.bar.y1))
+            layout.paint(gate_layer, gate)
+        layout.paint("poly", self.bar)
+        layout.paint("pc", self.bar_contact)
+        layout.paint("locali", self.bar_contact.grow(rule_nm("li.5"), 0))
+        layout.paint("mcon", self.bar_contact)
+        layout.paint("metal1", self.gate_m1)
+
+        half = rule_nm("licon.1") // 2
+        for column in self.columns:
+            contact = Rect(column.cx - half, column.y1 + 100, column.cx - half + rule_nm("licon.1"),
+                           column.y2 - 100)
+            layout.paint("pdc", contact)
+            layout.paint("locali", contact.grow(0, rule_nm("li.5")))
+            layout.paint("mcon", contact)
+        for strip in self.column_m1:
+            layout.paint("metal1", strip)
+
+    def devices(self, drain, gate, source, body):
+        """Schematic devices, one for each segment of each finger, from source to drain."""
+        rows = []
+        for finger in range(self.fingers):
+            left, right = (source, drain) if finger % 2 == 0 else (drain, source)
+            nodes = [left] + [f"{self.name}_{finger}_{index}" for index in range(1, len(self.segments))] + [right]
+            for index, length in enumerate(self.segments):
+                rows.append({
+                    "name": f"{self.name}_{finger}_{index}",
+                    "d": nodes[index + 1], "g": gate, "s": nodes[index], "b": body,
+                    "model": f"sky130_fd_pr__{self.flavour}",
+                    "w": self.finger_w / 1000, "l": length / 1000,
+                })
+        return rows
+
+
+# GUARD RING
+
+def guard_ring(layout, inner, kind, rungs=(), strap=True):
+    """Closed tap ring around inner (its inner edge), with licon, li and a met1 strap.
+
+    rungs are y centres of extra tap strips across the ring, tied to it through li;
+    they carry no met1, so met1 can cross them.
+    """
+    tap, contact = {"n": ("nsubdiff", "nsubdiffcont"), "p": ("psubdiff", "psubdiffcont")}[kind]
+    width = rule_nm("licon.1") + 2 * rule_nm("licon.7")
+    edge = rule_nm("licon.7")
+    li_width = rule_nm("licon.1") + 2 * rule_nm("li.5")
+    m1_width = rule_nm("mcon.1") + 2 * rule_nm("met1.5")
+    outer = inner.grow(width)
+    sides = [
+        Rect(outer.x1, outer.y1, outer.x2, inner.y1),
+        Rect(outer.x1, inner.y2, outer.x2, outer.y2),
+        Rect(outer.x1, inner.y1, inner.x1, inner.y2),
+        Rect(inner.x2, inner.y1, outer.x2, inner.y2),
+    ]
+    contacts = [
+        Rect(outer.x1 + edge, outer.y1 + edge, outer.x2 - edge, inner.y1 - edge),
+        Rect(outer.x1 + edge, inner.y2 + edge, outer.x2 - edge, outer.y2 - edge),
+        Rect(outer.x1 + edge, inner.y1 + edge, inner.x1 - edge, inner.y2 - edge),
+        Rect(inner.x2 + edge, inner.y1 + edge, outer.x2 - edge, inner.y2 - edge),
+    ]
+    rung_contacts = []
+    for yc in rungs:
+        y1 = yc - width // 2
+        y1 -= y1 % GRID_NM
+        rung = Rect(inner.x1, y1, inner.x2, y1 + width)
+        if not inner.contains(rung):
+            raise ValueError(f"rung at y = {yc} nm lies outside the ring")
+        sides.append(rung)
+        rung_contacts.append(Rect(inner.x1 + edge, y1 + edge, inner.x2 - edge, y1 + width - edge))
+    for side in sides:
+        layout.paint(tap, side)
+    for strip in contacts + rung_contacts:
+        layout.paint(contact, strip)
+    for strip in contacts:
+        layout.paint("locali", _band(strip, li_width, outer, width))
+        layout.paint("mcon", strip)
+        if strap:
+            layout.paint("metal1", _band(strip, m1_width, outer, width))
+    for strip in rung_contacts:
+        layout.paint("locali", Rect(outer.x1 + (width - li_width) // 2, strip.cy - li_width // 2,
+                                    outer.x2 - (width - li_width) // 2, strip.cy + li_width // 2))
+    return {"outer": outer, "inner": inner, "taps": sides}
+
+
+def _band(strip, band_width, outer, ring_width):
+    """A band of the ring centred on a contact strip, run out along it to the ring's corners."""
+    margin = (ring_width - band_width) // 2
+    half = band_width // 2
+    if strip.width >= strip.height:
+        return Rect(outer.x1 + margin, strip.cy - half, outer.x2 - margin, strip.cy + half)
+    return Rect(strip.cx - half, outer.y1 + margin, strip.cx + half, outer.y2 - margin)
+
+
+# MIM CAPACITOR ARRAY
+
+def mim_array(layout, x0, y0, columns, rows, w, l):
+    """cap_mim_m3_1 units of w by l um, with their top plates strapped on met4.
+
+    Returns the units, the minimal met3 bottom plate and the met4 strap.
+    """
+    if columns < 1 or rows < 1:
+        raise ValueError("a MiM array needs at least one unit")
+    unit_w, unit_l = nm(w), nm(l)
+    if min(unit_w, unit_l) < rule_nm("capm.1"):
+        raise ValueError(f"MiM unit {w} x {l} um is below capm.1")
+    space = rule_nm("capm.2a")
+    contact_margin = rule_nm("capm.4") - rule_nm("via3.4")
+    contact = min(2000, min(unit_w, unit_l) - 2 * contact_margin)
+    units = []
+    for row in range(rows):
+        for column in range(columns):
+            x = x0 + column * (unit_w + space)
+            y = y0 + row * (unit_l + space)
+            unit = layout.paint("mimcap", Rect(x, y, x + unit_w, y + unit_l))
+            layout.paint("mimcc", centred(unit.cx, unit.cy, contact, contact))
+            units.append(unit)
+    array = bbox(units)
+    plate = layout.paint("metal3", array.grow(rule_nm("capm.3")))
+    strap = layout.paint("metal4", array)
+    return {"units": units, "plate": plate, "strap": strap}
