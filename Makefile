@@ -7,7 +7,7 @@ SOURCES = $(wildcard assmeris/*.py assmeris/*/*.py templates/*.j2)
 SCHEMATICS = $(CELLS:%=build/spice/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views signoff test clean
+.PHONY: all views signoff test clean review-cases
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -30,3 +30,6 @@ test:
 
 clean:
 	rm -rf build
+
+review-cases: build/spice/memristor.spice
+	$(PYTHON) characterisation/review_cases/run.py

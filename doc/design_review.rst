@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep this table for the findings R1 to R9 of the design review of the plan. Each row gives the failing case, the severity that the review gave it, the fix that is taken or planned, and the test or run that covers it. Most of these tests are not built yet, and for those the row names the step of the plan's order of work that will supply them. The first step, the memristor cell through layout and sign-off in CI, shows only the two points given under R1 and R2. The second table holds the five cases raised in a second review of the plan, which was made by reading the plan and the specification.
+We keep this table for the findings R1 to R9 of the design review of the plan. Each row gives the failing case, the severity that the review gave it, the fix that is taken or planned, and the test or run that covers it. Most of these tests are not built yet, and for those the row names the step of the plan's order of work that will supply them. The first step, the memristor cell through layout and sign-off in CI, shows only the two points given under R1 and R2. The second table holds the five cases raised in a second review of the plan, which was made by reading the plan and the specification. Cases 1, 2 and 5 were run once at tt on the provisional cell by ``python3 characterisation/review_cases/run.py``, whose figures are in ``characterisation/review_cases/results.md``.
 
 .. list-table:: Design review findings
    :header-rows: 1
@@ -87,11 +87,15 @@ We keep this table for the findings R1 to R9 of the design review of the plan. E
    * - 1
      - Supply ripple reaches the n-wells through VDD and moves the stored conductance by the body effect. With the rows at VREF the cells carry no current, so the psrr bench cannot see the change and can pass.
      - memristor cell wells, psrr bench, mac bench
-     - Still open (listed). The cell's wells are on VDD as R1 asks. Whether the wells need a separate well-bias port is decided by the sizing study (step 4). The psrr bench must run with every row at its largest read voltage. The case is on the pending list.
+     - Held in simulation. With VC held at 0.40 V at tt, G falls by 15.6 % when VDD rises from 1.80 V to 1.85 V (review case 1 run, ``characterisation/review_cases``).
+
+       Still open (listed). The cell's wells are on VDD as R1 asks. Whether the wells need a separate well-bias port is decided by the sizing study (step 4). The psrr bench must run with every row at its largest read voltage. The case is on the pending list.
    * - 2
      - M1's source is VC during a write and PLUS at VREF in idle, so with M1's gate on any fixed node the cell cannot write a low VC and then hold it.
      - memristor cell (M1 gate), sine and lobe benches, pattern bench
-     - Still open (listed). The provisional cell keeps M1's gate on VC, as in Fig. 1 (Section II) of the emulator paper. The sizing study (step 4) must decide the gate connection, possibly with a write line port, and the pattern bench (step 6) must write the cells one after another.
+     - Held. With M1's gate on VC, M1 turns off whenever PLUS is below VC, so no path pulls VC down and a low level cannot be written at all (found by reasoning, not simulated). The hold itself is slow at tt: VC rises 65 uV in 10 ms with gmin at 1e-18 S, half of it from well leakage at M1's drain diffusion, which no gate connection removes (review case 2 run).
+
+       Still open (listed). The provisional cell keeps M1's gate on VC, as in Fig. 1 (Section II) of the emulator paper. The sizing study (step 4) must decide the gate connection, possibly with a write line port, and the pattern bench (step 6) must write the cells one after another.
    * - 3
      - The mac bench sums the row currents, so an error at OUT (a feedback resistor 30 % low at ff_hot, or OUT not yet settled) never reaches the MAC figure.
      - mac bench
@@ -103,4 +107,6 @@ We keep this table for the findings R1 to R9 of the design review of the plan. E
    * - 5
      - The default ngspice gmin of 1e-12 S across each junction can act as the missing return path of VC, and give a lobe and a retention figure that silicon would not show.
      - memristor benches (idle, sine, lobe, retention)
-     - Not built yet. The memristor benches will set gmin to 1e-18 S and check once per corner that the sine, lobe and retention figures do not move when gmin is raised ten times.
+     - Held in simulation. Under a 70 Hz sine at tt the default gmin feeds 1.24 pA into VC, lifts the mean VC by 5.2 mV per cycle (3.15 pF on the node, not 2 pF) and lowers the peak current by 25 % after five cycles, against 0.11 mV per cycle with 1e-18 S (review case 5 run).
+
+       Not built yet. The memristor benches will set gmin to 1e-18 S and check once per corner that the sine, lobe and retention figures do not move when gmin is raised ten times.

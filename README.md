@@ -34,6 +34,7 @@ memristor.area_um2 is 1715.6 um2, from `signoff run signoff/synapse.toml` on the
 | `make` | builds every netlist and layout into `build/` and runs `signoff run signoff/synapse.toml` |
 | `make views` | builds netlists and layouts only |
 | `make test` | runs the tests (pytest) |
+| `make review-cases` | reruns the short review-case simulations of `characterisation/review_cases` |
 | `bash .ci/run` | what CI runs: installs, builds, tests, signs off and prints `signoff/pending` |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with Magic, Netgen, ngspice, KLayout and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/synapse.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
