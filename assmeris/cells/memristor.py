@@ -143,15 +143,9 @@ def layout(params=PARAMS):
     plus_pin = wire(cell, "metal2", pring["outer"].x1, m1.diffusion.cy, plus_x, m1.diffusion.cy, width)
     cell.label("PLUS", "metal2", Rect(plus_pin.x1, plus_pin.y1, plus_pin.x1 + width, plus_pin.y2))
     cell.label("MINUS", "metal3", Rect(plate.x2 - 500, plate.y1, plate.x2, plate.y1 + 500))
-    cell.label("VDD", "metal1", _top_band(cell, nring["outer"]))
-    cell.label("VSS", "metal1", _top_band(cell, pring["outer"]))
+    for name, ring in (("VDD", nring), ("VSS", pring)):
+        top_strap = ring["straps"][1]
+        cell.label(name, "metal1", Rect(top_strap.cx - 500, top_strap.y1, top_strap.cx + 500, top_strap.y2))
     cell.label("VC", "metal4", Rect(vc_x - 250, island_y - 250, vc_x + 250, island_y + 250), port=False)
     return cell
 
-
-def _top_band(cell, outer):
-    """The met1 strap along the top side of a ring whose outer edge is outer."""
-    for rect in cell.rects("metal1"):
-        if rect.y2 < outer.y2 and rect.y2 > outer.y2 - 200 and rect.width > outer.width // 2:
-            return Rect(rect.cx - 500, rect.y1, rect.cx + 500, rect.y2)
-    raise ValueError("no met1 strap along the ring's top side")

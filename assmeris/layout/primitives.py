@@ -39,10 +39,11 @@ def via_stack(layout, cx, cy, lower, upper):
         raise ValueError(f"via stack from {lower} to {upper} goes nowhere")
     cut_size = {
         "mcon": rule_nm("mcon.1"),
-        "via1": rule_nm("via.1a") + 2 * rule_nm("via.4a") + 2 * GRID_NM,
+        "via1": rule_nm("via.1a") + 2 * rule_nm("via.4a"),
         "via2": rule_nm("via2.1a") + 2 * rule_nm("via2.4"),
         "via3": rule_nm("via3.1") + 2 * rule_nm("via3.4"),
     }
+    # Pads large enough for the minimum-area rules li.6, met1.6, met3.6 and met4.4a
     pad_size = {"locali": 330, "metal1": 330, "metal2": 370, "metal3": 500, "metal4": 500}
     pads = {}
     for metal in METALS[first:last + 1]:
@@ -173,6 +174,8 @@ class Mos:
 def guard_ring(layout, inner, kind, rungs=(), strap=True):
     """Closed tap ring around inner (its inner edge), with licon, li and a met1 strap.
 
+    straps are the met1 bands in the order bottom, top, left, right.
+
     rungs are y centres of extra tap strips across the ring, tied to it through li;
     they carry no met1, so met1 can cross them.
     """
@@ -207,15 +210,16 @@ def guard_ring(layout, inner, kind, rungs=(), strap=True):
         layout.paint(tap, side)
     for strip in contacts + rung_contacts:
         layout.paint(contact, strip)
+    straps = []
     for strip in contacts:
         layout.paint("locali", _band(strip, li_width, outer, width))
         layout.paint("mcon", strip)
         if strap:
-            layout.paint("metal1", _band(strip, m1_width, outer, width))
+            straps.append(layout.paint("metal1", _band(strip, m1_width, outer, width)))
     for strip in rung_contacts:
         layout.paint("locali", Rect(outer.x1 + (width - li_width) // 2, strip.cy - li_width // 2,
                                     outer.x2 - (width - li_width) // 2, strip.cy + li_width // 2))
-    return {"outer": outer, "inner": inner, "taps": sides}
+    return {"outer": outer, "inner": inner, "taps": sides, "straps": straps}
 
 
 def _band(strip, band_width, outer, ring_width):
