@@ -27,3 +27,17 @@ def test_simulator_error_fails():
     log = "Error: no such vector vc\ndg_pct = 1\n"
     _, problems = review_cases.read_figures(log, ["dg_pct"])
     assert problems == ["Error: no such vector vc"]
+
+
+def test_read_current_inside_the_range_passes():
+    assert review_cases.read_current_problems(1.0) == []
+    assert review_cases.read_current_problems(60.0) == []
+
+
+def test_read_current_just_outside_the_range_fails():
+    assert review_cases.read_current_problems(0.99) != []
+    assert review_cases.read_current_problems(60.01) != []
+
+
+def test_no_read_current_fails():
+    assert review_cases.read_current_problems(None) == ["case1_supply: no read current"]

@@ -88,6 +88,16 @@ def read_figures(log, figures):
     return found, problems
 
 
+def read_current_problems(read_na):
+    """The cases are defined at a read current inside READ_CURRENT_NA, so a VC outside it is a failure."""
+    if read_na is None:
+        return ["case1_supply: no read current"]
+    low, high = READ_CURRENT_NA
+    if not low <= read_na <= high:
+        return [f"case1_supply: read current {read_na:.4g} nA is outside {low:g} nA to {high:g} nA"]
+    return []
+
+
 def simulate(name, template, values, figures):
     folder = RUNS / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -141,10 +151,7 @@ def main():
             failures += [f"{name}: {problem}" for problem in problems]
             print(f"{name}: " + ", ".join(f"{key} = {value:.4g}" for key, value in found.items()))
 
-    # The cases are defined at a read current inside this range, so a VC outside it is a failure.
-    read = results["case1_supply"].get("i_read_na")
-    if read is not None and not READ_CURRENT_NA[0] <= read <= READ_CURRENT_NA[1]:
-        failures.append(f"case1_supply: read current {read:.4g} nA is outside {READ_CURRENT_NA} nA")
+    failures += read_current_problems(results["case1_supply"].get("i_read_na"))
 
     if failures:
         for failure in failures:
