@@ -11,7 +11,7 @@ VC is internal to the cell. ngspice flattens subcircuits by name, so the benches
 
 ## Results
 
-Every figure below is from one run of `python3 characterisation/review_cases/run.py` with the templates above, on the netlist from `python3 -m assmeris build memristor`. The whole run takes about 30 s.
+The full tables are in `results.md`, which the runner writes. Every figure below is from one run of `python3 characterisation/review_cases/run.py` with the templates above, on the netlist from `python3 -m assmeris build memristor`. The whole run takes about 30 s.
 
 | case | claim | figures | held |
 |---|---|---|---|
@@ -27,16 +27,6 @@ With VC held at 0.40 V, raising VDD by 50 mV lowers G by 15.6 %. The wells are t
 
 VC starts at 0.40 V from `.ic` with PLUS = MINUS = 0.9 V and VDD = 1.8 V, and is left floating for 10 ms. A probe copy of the cell, with VC held by a source, gives the current into VC at the start and G at the start and at the final VC.
 
-| figure | gmin 1e-18 S | gmin 1e-12 S (default) |
-|---|---|---|
-| current into VC at the start (fA) | 20.4 | 2151 |
-| part of it through M1's lower segment (fA) | 10.4 | 741 |
-| M1 middle node above PLUS (mV) | 84 | 191 |
-| change of VC after 1 ms (uV) | 6.5 | 683 |
-| change of VC after 10 ms (uV) | 64.8 | 6813 |
-| G at the start, after 10 ms (nS) | 123.1, 122.9 | 122.9, 108.4 |
-| change of G after 10 ms (%) | -0.12 | -11.8 |
-
 The stored level does leak up, but the source is the n-well junctions on VDD and not PLUS. About half of the 20 fA enters VC at M1's drain diffusion, and the other half comes from M1's middle node, which the same well leakage holds 84 mV above PLUS. M1's upper segment therefore carries current back into PLUS, and M1 passes no net current from PLUS to VC at Vsg = 0.5 V. This run covers only the hold. The write side of the case holds by reasoning and was not simulated: with M1's gate on VC, M1 is off whenever PLUS is below VC, so nothing in the cell pulls VC down and a low level cannot be written. On the hold alone we count the case as held in part. The level rises and half of the charge passes M1's channel, but the half that enters at the drain diffusion on VC stays whatever M1's gate is tied to. At tt the drift is slow (a linear extrapolation gives 1 % of G in about 80 ms). The default gmin makes it a hundred times faster, which is an artefact of the simulator.
 
 The current and the slope give a state capacitance of 3.15 pF in both runs, which is the 2 pF MiM plus the gate capacitance of M1 to M3 and agrees with the transient. The 10 us step was checked against 1 us, and reltol 1e-5 against the default, and VC after 10 ms moved by less than 0.05 %.
@@ -44,15 +34,6 @@ The current and the slope give a state capacitance of 3.15 pF in both runs, whic
 ### Case 5
 
 PLUS is 0.9 V + 0.6 V sin(2 pi 70 Hz t), MINUS is 0.9 V, VDD is 1.8 V, and VC starts at 0.9 V for five cycles.
-
-| figure | gmin 1e-12 S (default) | gmin 1e-18 S |
-|---|---|---|
-| current into VC at VC = PLUS = MINUS = 0.9 V (pA) | 1.24 | 0.020 |
-| peak current of the last cycle (nA) | 37.2 | 49.7 |
-| current at the rising zero crossing (% of peak) | -0.024 | 0.007 |
-| current at the falling zero crossing (% of peak) | -0.042 | -0.008 |
-| mean VC over the last cycle (V) | 0.927 | 0.904 |
-| mean VC, last cycle minus the one before (mV) | 5.16 | 0.11 |
 
 The default gmin feeds 1.24 pA into VC, as the case says, and it moves the mean VC by 5.2 mV per cycle, not 9 mV. The 9 mV follows from the 2 pF MiM alone, while the state node carries 3.15 pF (case 2), which gives 5.6 mV at the start and less as VC rises towards VDD. After five cycles the default gmin has lowered the peak current by 25 %, so the benches must run with a low gmin as the review asks. The zero-crossing currents are below 0.05 % of peak in both runs. They sit at the numerical floor of the run and are well inside the 2 % pinch row.
 
@@ -62,4 +43,4 @@ The step is a 20000th of a period. With gmin 1e-18 the last step of the mean VC 
 
 - Every run is at tt and 27 C. Junction leakage grows steeply with temperature, so case 2 at ff_hot will drift much faster.
 - The cell netlist gives no diffusion areas or perimeters (ad, as, pd, ps are 0), so the model's junction leakage is only the gate-edge term. The extracted netlist will leak more, and case 2 should be repeated on it.
-- ngspice prints `meas` results to seven digits and stores them that way, so the benches take differences of VC inside a vector before they measure.
+- ngspice prints `meas` results to seven digits and stores them that way, so case 2 takes the change of VC inside a vector before it measures.
