@@ -51,6 +51,38 @@ def test_stack_is_drawn_as_segments_on_one_diffusion():
     assert all(mos.diffusion.contains(gate) for gate in mos.gates)
 
 
+def test_30um_nmos_is_two_segments_on_n_diffusion():
+    cell = Layout("n")
+    mos = Mos("M4", "nfet_01v8", 1, 30)
+    mos.draw(cell)
+    assert [gate.width for gate in mos.gates] == [15000, 15000]
+    assert cell.rects("nmos") == mos.gates
+    assert cell.rects("ndiff") == [mos.diffusion]
+    assert len(cell.rects("ndc")) == 2
+    assert not cell.rects("pdiff") and not cell.rects("pdc") and not cell.rects("pmos")
+
+
+def test_nmos_schematic_lists_each_segment_in_series():
+    rows = Mos("M4", "nfet_01v8", 1, 30).devices(drain="VC", gate="DECAY", source="VSS", body="VSS")
+    assert [row["model"] for row in rows] == ["sky130_fd_pr__nfet_01v8"] * 2
+    assert [row["l"] for row in rows] == [15, 15]
+    assert rows[0]["s"] == "VSS" and rows[0]["d"] == rows[1]["s"] and rows[1]["d"] == "VC"
+
+
+@pytest.mark.parametrize("flavour", ["nfet_01v8", "pfet_01v8"])
+@pytest.mark.parametrize("width", [1.0025, 0.8401])
+def test_width_off_the_grid_is_refused(flavour, width):
+    with pytest.raises(ValueError, match="off the 5 nm grid"):
+        Mos("M9", flavour, width, 10)
+
+
+@pytest.mark.parametrize("flavour", ["nfet_01v8", "pfet_01v8_lvt"])
+def test_width_below_diff_tap_2_is_refused(flavour):
+    with pytest.raises(ValueError, match="diff/tap.2"):
+        Mos("M9", flavour, 0.415, 10)
+    assert Mos("M9", flavour, 0.42, 10).finger_w == 420
+
+
 # LAYERS
 
 def test_unknown_layer_is_refused():
@@ -112,6 +144,19 @@ def test_nothing_is_no_ring():
 def test_ring_over_its_device_is_refused():
     inner = Rect(0, 0, 1000, 1000)
     assert not ring_closed([Rect(-400, -400, 1400, 1400)], inner)
+
+
+def test_p_tap_ring_in_the_substrate_closes_around_an_nmos():
+    cell = Layout("ring")
+    mos = Mos("M4", "nfet_01v8", 1, 10, x0=1000, y0=1000)
+    mos.draw(cell)
+    guard_ring(cell, mos.extent.grow(600), "p")
+    taps = cell.rects("psubdiff")
+    assert ring_closed(taps, mos.diffusion)
+    assert all(not tap.overlaps(mos.extent) for tap in taps)
+    assert not cell.rects("nwell") and not cell.rects("nsubdiff")
+    for index in range(len(taps)):
+        assert not ring_closed(taps[:index] + taps[index + 1:], mos.diffusion)
 
 
 def test_rung_outside_ring_is_refused():

@@ -2,7 +2,7 @@ from .geometry import Rect, bbox
 
 # Magic sky130A layer names that the primitives draw with
 LAYERS = {
-    "nwell", "pdiff", "pmos", "pmoslvt", "poly", "pdc", "pc",
+    "nwell", "pdiff", "ndiff", "pmos", "pmoslvt", "nmos", "poly", "pdc", "ndc", "pc",
     "nsubdiff", "nsubdiffcont", "psubdiff", "psubdiffcont",
     "locali", "mcon", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4",
     "mimcap", "mimcc",
@@ -10,8 +10,8 @@ LAYERS = {
 
 # Painted in this order, so that a contact always ends up on top of its residues
 PAINT_ORDER = [
-    "nwell", "pdiff", "nsubdiff", "psubdiff", "poly", "pmos", "pmoslvt",
-    "pdc", "nsubdiffcont", "psubdiffcont", "pc",
+    "nwell", "pdiff", "ndiff", "nsubdiff", "psubdiff", "poly", "pmos", "pmoslvt", "nmos",
+    "pdc", "ndc", "nsubdiffcont", "psubdiffcont", "pc",
     "locali", "mcon", "metal1", "via1", "metal2", "via2", "metal3", "mimcap", "mimcc",
     "via3", "metal4",
 ]

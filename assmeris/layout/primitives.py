@@ -4,7 +4,9 @@ from dataclasses import dataclass, field
 from .geometry import Rect, bbox, centred
 from .rules import GRID_NM, MAX_SEGMENT_UM, nm, rule_nm
 
-GATE_LAYERS = {"pfet_01v8": "pmos", "pfet_01v8_lvt": "pmoslvt"}
+# Gate layer and diffusion polarity of each device flavour
+FLAVOURS = {"pfet_01v8": ("pmos", "p"), "pfet_01v8_lvt": ("pmoslvt", "p"), "nfet_01v8": ("nmos", "n")}
+DIFFUSIONS = {"p": ("pdiff", "pdc"), "n": ("ndiff", "ndc")}
 METALS = ["locali", "metal1", "metal2", "metal3", "metal4"]
 CUTS = {("locali", "metal1"): "mcon", ("metal1", "metal2"): "via1",
         ("metal2", "metal3"): "via2", ("metal3", "metal4"): "via3"}
@@ -68,7 +70,7 @@ def wire(layout, layer, x1, y1, x2, y2, width):
 
 @dataclass
 class Mos:
-    """A PMOS drawn as fingers on one diffusion, each finger a series stack of gate segments.
+    """A PMOS or NMOS drawn as fingers on one diffusion, each finger a series stack of gate segments.
 
     Gates run along y; current flows along x. Column i is the contacted diffusion
     left of finger i; there are fingers + 1 columns.
@@ -89,10 +91,12 @@ class Mos:
     BAR = 350       # gate strap height: licon.1 plus 90 nm either side (licon.8a)
 
     def __post_init__(self):
-        if self.flavour not in GATE_LAYERS:
+        if self.flavour not in FLAVOURS:
             raise ValueError(f"unknown device flavour {self.flavour!r}")
         if self.w <= 0:
             raise ValueError(f"{self.name}: width must be positive, got {self.w} um")
+        if abs(nm(self.w) - self.w * 1000) > 1e-6:
+            raise ValueError(f"{self.name}: width {self.w} um is off the {GRID_NM} nm grid")
         if self.fingers < 1:
             raise ValueError(f"{self.name}: needs at least one finger")
         self.segments = split_length(self.l)
@@ -130,9 +134,14 @@ class Mos:
     def extent(self):
         return bbox([self.diffusion, self.bar, self.gate_m1] + self.gates).grow(0, self.ENDCAP)
 
+    @property
+    def polarity(self):
+        return FLAVOURS[self.flavour][1]
+
     def draw(self, layout):
-        layout.paint("pdiff", self.diffusion)
-        gate_layer = GATE_LAYERS[self.flavour]
+        gate_layer, polarity = FLAVOURS[self.flavour]
+        diffusion_layer, contact_layer = DIFFUSIONS[polarity]
+        layout.paint(diffusion_layer, self.diffusion)
         for gate in self.gates:
             layout.paint("poly", Rect(gate.x1, gate.y1 - self.ENDCAP, gate.x2, gate.y1))
             layout.paint("poly", Rect(gate.x1, gate.y2, gate.x2, self.bar.y1))
@@ -147,7 +156,7 @@ class Mos:
         for column in self.columns:
             contact = Rect(column.cx - half, column.y1 + 100, column.cx - half + rule_nm("licon.1"),
                            column.y2 - 100)
-            layout.paint("pdc", contact)
+            layout.paint(contact_layer, contact)
             layout.paint("locali", contact.grow(0, rule_nm("li.5")))
             layout.paint("mcon", contact)
         for strip in self.column_m1:

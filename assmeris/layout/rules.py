@@ -93,7 +93,7 @@ RULES = {
     "LU.3": 15.0,
 }
 
-# The kit's pfet_01v8 and pfet_01v8_lvt models bin L up to 20.2 um
+# The kit's nfet_01v8, pfet_01v8 and pfet_01v8_lvt models bin L up to 20.2 um
 MAX_SEGMENT_UM = 20.0
 
 
