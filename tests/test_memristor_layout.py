@@ -1,7 +1,8 @@
 import pytest
 
 from assmeris.cells import memristor
-from assmeris.layout.geometry import ring_closed
+from assmeris.layout.geometry import bbox, ring_closed
+from assmeris.netlist import parse_subckts
 
 
 @pytest.fixture(scope="module")
@@ -9,29 +10,74 @@ def cell():
     return memristor.layout()
 
 
-def test_every_device_has_a_closed_n_tap_ring(cell):
-    taps = cell.rects("nsubdiff")
+def p_tap_rings(cell):
+    """The p-tap sides on the cell's outer edge, and the rest."""
+    taps = cell.rects("psubdiff")
+    edge = bbox(taps)
+    outer = [t for t in taps if t.x1 == edge.x1 or t.x2 == edge.x2 or t.y1 == edge.y1 or t.y2 == edge.y2]
+    return outer, [t for t in taps if t not in outer]
+
+
+def test_every_pmos_has_a_closed_n_tap_ring_in_the_well(cell):
+    (well,) = cell.rects("nwell")
     diffusions = cell.rects("pdiff")
     assert len(diffusions) == 3
     for diffusion in diffusions:
-        assert ring_closed(taps, diffusion)
+        assert ring_closed(cell.rects("nsubdiff"), diffusion)
+        assert well.contains(diffusion)
+    assert all(well.contains(tap) for tap in cell.rects("nsubdiff"))
 
 
-def test_the_well_has_a_closed_p_tap_ring(cell):
+def test_the_outer_p_tap_ring_closes_around_the_well_and_m4(cell):
     (well,) = cell.rects("nwell")
-    assert ring_closed(cell.rects("psubdiff"), well)
-    assert all(well.contains(d) for d in cell.rects("pdiff") + cell.rects("nsubdiff"))
+    (m4,) = cell.rects("ndiff")
+    outer, _ = p_tap_rings(cell)
+    assert len(outer) == 4
+    assert ring_closed(outer, bbox([well, m4]))
 
 
-def test_ports_and_vc_are_labelled_on_metal(cell):
+def test_m4_has_a_p_tap_ring_of_its_own_that_encloses_no_well(cell):
+    (well,) = cell.rects("nwell")
+    (m4,) = cell.rects("ndiff")
+    _, inner = p_tap_rings(cell)
+    assert len(inner) == 4
+    assert ring_closed(inner, m4)
+    assert not ring_closed(inner, well)
+    assert not well.overlaps(bbox(inner))
+
+
+def test_each_ring_is_open_without_any_one_side(cell):
+    outer, inner = p_tap_rings(cell)
+    (m4,) = cell.rects("ndiff")
+    (well,) = cell.rects("nwell")
+    for taps, inside in ((outer, bbox([well, m4])), (inner, m4)):
+        for index in range(len(taps)):
+            assert not ring_closed(taps[:index] + taps[index + 1:], inside)
+
+
+def test_ports_in_order_and_vc_labelled_on_metal(cell):
     names = {text: (layer, port) for text, layer, _, port in cell.labels}
-    assert set(names) == {"PLUS", "MINUS", "VDD", "VSS", "VC"}
+    assert set(names) == {"PLUS", "MINUS", "DECAY", "VNW", "VSS", "VC"}
     assert all(layer.startswith("metal") for layer, _ in names.values())
-    assert [text for text, *_ , port in cell.labels if port] == ["PLUS", "MINUS", "VDD", "VSS"]
+    assert [text for text, *_, port in cell.labels if port] == memristor.PORTS
+    assert names["VC"] == ("metal4", False)
 
 
-def test_capacitor_units_sit_over_the_devices(cell):
+def test_gate_segments_match_the_schematic(cell):
+    transistors = [i for i in parse_subckts(memristor.schematic())["memristor"].instances if "fet" in i.model]
+    gates = {"pmos": 0, "pmoslvt": 0, "nmos": 0}
+    for layer in gates:
+        gates[layer] = len(cell.rects(layer))
+    assert gates == {
+        "pmos": sum(i.model.endswith("pfet_01v8") for i in transistors),
+        "pmoslvt": sum(i.model.endswith("pfet_01v8_lvt") for i in transistors),
+        "nmos": sum(i.model.endswith("nfet_01v8") for i in transistors),
+    }
+
+
+def test_capacitor_units_cover_every_device(cell):
     units = cell.rects("mimcap")
     assert len(units) == 4
-    (well,) = cell.rects("nwell")
-    assert all(well.contains(unit) for unit in units)
+    array = bbox(units)
+    for diffusion in cell.rects("pdiff") + cell.rects("ndiff"):
+        assert array.contains(diffusion)

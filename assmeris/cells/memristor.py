@@ -6,22 +6,25 @@ from ..layout.primitives import Mos, guard_ring, mim_array, via_stack, wire
 from ..layout.rules import nm, rule_nm
 from ..templates import render
 
-PORTS = ["PLUS", "MINUS", "VDD", "VSS"]
+PORTS = ["PLUS", "MINUS", "DECAY", "VNW", "VSS"]
+DEVICES = ["M1", "M2", "M3", "M4"]
 
 
 @dataclass(frozen=True)
 class Params:
-    # Table 1 of the emulator paper, provisional until the sizing study
+    # Provisional sizes from the plan's scratch decks, until the sizing study
     m1_flavour: str = "pfet_01v8"
-    m1_w: float = 11.0
-    m1_l: float = 27.0
+    m1_w: float = 2.0
+    m1_l: float = 20.0
     m2_flavour: str = "pfet_01v8_lvt"
-    m2_w: float = 60.0
-    m2_l: float = 4.5
-    m2_fingers: int = 6
+    m2_w: float = 0.84
+    m2_l: float = 8.0
     m3_flavour: str = "pfet_01v8_lvt"
-    m3_w: float = 10.5
-    m3_l: float = 28.0
+    m3_w: float = 0.84
+    m3_l: float = 8.0
+    m4_flavour: str = "nfet_01v8"
+    m4_w: float = 1.0
+    m4_l: float = 10.0
     # state capacitor, 2 x 2 units of 15.5 um, about 2 pF
     cap_columns: int = 2
     cap_rows: int = 2
@@ -32,19 +35,18 @@ class Params:
 PARAMS = Params()
 
 
-def devices(params):
-    """The three PMOS of the cell, placed at the origin; build() moves them."""
-    m1 = Mos("M1", params.m1_flavour, params.m1_w, params.m1_l)
-    m2 = Mos("M2", params.m2_flavour, params.m2_w, params.m2_l, params.m2_fingers)
-    m3 = Mos("M3", params.m3_flavour, params.m3_w, params.m3_l)
-    return m1, m2, m3
+def device(params, name, x0=0, y0=0):
+    prefix = name.lower()
+    return Mos(name, getattr(params, f"{prefix}_flavour"), getattr(params, f"{prefix}_w"),
+               getattr(params, f"{prefix}_l"), x0=x0, y0=y0)
 
 
 def schematic(params=PARAMS):
-    m1, m2, m3 = devices(params)
-    transistors = (m1.devices(drain="VC", gate="VC", source="PLUS", body="VDD")
-                   + m2.devices(drain="X", gate="VC", source="PLUS", body="VDD")
-                   + m3.devices(drain="X", gate="VC", source="MINUS", body="VDD"))
+    m1, m2, m3, m4 = (device(params, name) for name in DEVICES)
+    transistors = (m1.devices(drain="VC", gate="VC", source="PLUS", body="VNW")
+                   + m2.devices(drain="X", gate="VC", source="PLUS", body="VNW")
+                   + m3.devices(drain="MINUS", gate="VC", source="X", body="VNW")
+                   + m4.devices(drain="VC", gate="DECAY", source="VSS", body="VSS"))
     caps = [{"name": f"C{index}", "top": "VC", "bottom": "MINUS", "w": params.cap_w, "l": params.cap_l}
             for index in range(params.cap_columns * params.cap_rows)]
     return render("memristor.spice.j2", ports=PORTS, transistors=transistors, caps=caps)
@@ -53,99 +55,104 @@ def schematic(params=PARAMS):
 # LAYOUT
 
 WIRE = 400           # trunks, buses and straps
-ROW_SPACE = 600      # device extent to rung, either side
+MARGIN = 600         # device or trunk to ring, and between rows
+RING_SPACE = 400     # p-tap ring to n-well, and between p-tap rings
 
 
 def layout(params=PARAMS):
     cell = Layout("memristor")
-    width = WIRE
-    m1, m2, m3 = devices(params)
+    half = WIRE // 2
+    sizes = {name: device(params, name) for name in DEVICES}
 
-    # Rows from the bottom: M2, M3, M1, inside the n-tap ring starting at (0, 0)
-    plus_x = 800
-    x_line = 1600
-    device_x = 2600
-    bus_y = 1100
-    y = bus_y + 1000
-    placed = []
-    rows = []
-    for template in (m2, m3, m1):
-        mos = Mos(template.name, template.flavour, template.w, template.l, template.fingers,
-                  x0=device_x, y0=y)
-        placed.append(mos)
-        rows.append(mos.extent)
-        y = mos.extent.y2 + 2 * ROW_SPACE + rule_nm("licon.1") + 2 * rule_nm("licon.7")
-    m2, m3, m1 = placed
-    for mos in placed:
-        mos.draw(cell)
-    rung_half = (rule_nm("licon.1") + 2 * rule_nm("licon.7")) // 2
-    rungs = [rows[0].y2 + ROW_SPACE + rung_half, rows[1].y2 + ROW_SPACE + rung_half]
+    def rise(mos):
+        """Height of a device's extent above its diffusion's lower edge."""
+        return mos.extent.y2 - mos.y0
 
-    right = max(mos.diffusion.x2 for mos in placed)
-    vc_x = right + 1200
-    minus_x = vc_x + 1400
-    top = rows[2].y2 + 800
+    def drop(mos):
+        return mos.y0 - mos.extent.y1
 
-    # M2: sources to the PLUS bus below, drains on a met2 strap to X
-    for index, column in enumerate(m2.column_m1):
-        if index % 2 == 0:
-            cell.paint("metal1", Rect(column.x1, bus_y - width // 2, column.x2, column.y2))
-        else:
-            via_stack(cell, column.cx, m2.diffusion.cy, "metal1", "metal2")
-    wire(cell, "metal1", plus_x, bus_y, m2.column_m1[-1].cx, bus_y, width)
-    via_stack(cell, plus_x, bus_y, "metal1", "metal2")
-    wire(cell, "metal2", x_line, m2.diffusion.cy, m2.column_m1[-2].cx, m2.diffusion.cy, width)
+    # Rows in the n-well: M2 and M3 side by side, M1 above them
+    device_x = 0
+    plus_x = device_x - 2 * WIRE
+    row_a = max(drop(sizes["M2"]), drop(sizes["M3"]))
+    m2 = device(params, "M2", device_x, row_a)
+    m3 = device(params, "M3", m2.diffusion.x2 + 2 * WIRE, row_a)
+    row_b = max(m2.extent.y2, m3.extent.y2) + MARGIN + drop(sizes["M1"])
+    m1 = device(params, "M1", device_x, row_b)
+    vc_x = max(m1.diffusion.x2, m3.diffusion.x2) + 2 * WIRE
 
-    # M3: drain (left) to X, source (right) to MINUS
-    via_stack(cell, m3.column_m1[0].cx, m3.diffusion.cy, "metal1", "metal2")
-    wire(cell, "metal2", x_line, m3.diffusion.cy, m3.column_m1[0].cx, m3.diffusion.cy, width)
-    wire(cell, "metal2", x_line, m2.diffusion.cy, x_line, m3.diffusion.cy, width)
-    via_stack(cell, m3.column_m1[-1].cx, m3.diffusion.cy, "metal1", "metal2")
-    wire(cell, "metal2", m3.column_m1[-1].cx, m3.diffusion.cy, minus_x, m3.diffusion.cy, width)
-
-    # M1: source (left) to PLUS, drain (right) to VC
-    via_stack(cell, m1.column_m1[0].cx, m1.diffusion.cy, "metal1", "metal2")
-    wire(cell, "metal2", plus_x, m1.diffusion.cy, m1.column_m1[0].cx, m1.diffusion.cy, width)
-    wire(cell, "metal2", plus_x, bus_y, plus_x, m1.diffusion.cy, width)
-    wire(cell, "metal1", m1.column_m1[-1].cx, m1.diffusion.cy, vc_x, m1.diffusion.cy, width)
-
-    # VC: gate straps to a met1 trunk on the right
-    for mos in placed:
-        wire(cell, "metal1", mos.gate_m1.x1 + width // 2, mos.gate_m1.cy, vc_x, mos.gate_m1.cy, width)
-    wire(cell, "metal1", vc_x, m2.gate_m1.cy, vc_x, top, width)
-
-    # n-well with its tap ring and rungs between the rows
-    inner = Rect(0, 0, minus_x + 1000, top + 800)
-    nring = guard_ring(cell, inner, "n", rungs=rungs)
+    # n-well with its tap ring on VNW
+    nring = guard_ring(cell, Rect(plus_x - half - MARGIN, min(m2.extent.y1, m3.extent.y1) - MARGIN,
+                                  vc_x + half + MARGIN, m1.extent.y2 + MARGIN), "n")
     well = cell.paint("nwell", nring["outer"].grow(rule_nm("diff/tap.10") + 20))
-    pring = guard_ring(cell, well.grow(400), "p")
 
-    # State capacitor over the devices, bottom plate on MINUS
-    array_width = params.cap_columns * nm(params.cap_w) + (params.cap_columns - 1) * rule_nm("capm.2a")
-    cap_x = (plus_x + minus_x) // 2 - array_width // 2
+    # M4 below the well, in a p-tap ring of its own
+    ring_width = nring["outer"].x2 - nring["inner"].x2
+    m4_top = well.y1 - RING_SPACE - ring_width - MARGIN
+    m4 = device(params, "M4", device_x, m4_top - rise(sizes["M4"]))
+    m4_ring = guard_ring(cell, Rect(device_x - MARGIN, m4.extent.y1 - MARGIN, nring["inner"].x2, m4_top + MARGIN),
+                         "p")
+    outer = guard_ring(cell, bbox([well, m4_ring["outer"]]).grow(RING_SPACE), "p")
+    for mos in (m1, m2, m3, m4):
+        mos.draw(cell)
+
+    # PLUS: sources of M1 and M2 on a met1 trunk, out on met2
+    for mos in (m1, m2):
+        wire(cell, "metal1", plus_x, mos.diffusion.cy, mos.column_m1[0].cx, mos.diffusion.cy, WIRE)
+    wire(cell, "metal1", plus_x, m2.diffusion.cy, plus_x, m1.diffusion.cy, WIRE)
+    via_stack(cell, plus_x, m1.diffusion.cy, "metal1", "metal2")
+    plus_pin = wire(cell, "metal2", outer["outer"].x1 + half, m1.diffusion.cy, plus_x, m1.diffusion.cy, WIRE)
+
+    # X between M2 and M3
+    wire(cell, "metal1", m2.column_m1[-1].cx, m2.diffusion.cy, m3.column_m1[0].cx, m3.diffusion.cy, WIRE)
+
+    # VC: a met2 trunk on the right from M4's drain up past M1's gate
+    taps = [
+        (m4.column_m1[-1].cx, m4.diffusion.cy),
+        (m2.gate_m1.x1 + half, m2.gate_m1.cy),
+        (m1.column_m1[-1].cx, m1.diffusion.cy),
+        (m1.gate_m1.x1 + half, m1.gate_m1.cy),
+    ]
+    for x, y in taps:
+        wire(cell, "metal1", x, y, vc_x, y, WIRE)
+        via_stack(cell, vc_x, y, "metal1", "metal2")
+    wire(cell, "metal2", vc_x, taps[0][1], vc_x, taps[-1][1], WIRE)
+
+    # M4: source to its own ring, gate out on met2 as DECAY
+    wire(cell, "metal1", m4_ring["straps"][2].cx, m4.diffusion.cy, m4.column_m1[0].cx, m4.diffusion.cy, WIRE)
+    wire(cell, "metal1", m4_ring["inner"].cx, m4_ring["straps"][0].cy, m4_ring["inner"].cx,
+         outer["straps"][0].cy, WIRE)
+    decay_x = m4.gate_m1.x1 + half
+    via_stack(cell, decay_x, m4.gate_m1.cy, "metal1", "metal2")
+    decay_pin = wire(cell, "metal2", outer["outer"].x1 + half, m4.gate_m1.cy, decay_x, m4.gate_m1.cy, WIRE)
+
+    # State capacitor over the devices, its middle gap on M3's source so that MINUS rises straight to the plate
+    space = rule_nm("capm.2a")
+    array_width = params.cap_columns * nm(params.cap_w) + (params.cap_columns - 1) * space
+    cap_x = outer["outer"].cx - array_width // 2
     cap_x -= cap_x % 5
-    cap_y = bus_y
+    minus_x, minus_y = m3.column_m1[-1].cx, m3.diffusion.cy
+    gap_rows = params.cap_rows // 2
+    cap_y = minus_y - gap_rows * (nm(params.cap_l) + space) + space // 2
+    cap_y -= cap_y % 5
     cap = mim_array(cell, cap_x, cap_y, params.cap_columns, params.cap_rows, params.cap_w, params.cap_l)
-    units = bbox(cap["units"])
-    plate = cell.paint("metal3", Rect(cap["plate"].x1, cap["plate"].y1, pring["outer"].x2,
-                                      cap["plate"].y2))
-    via_stack(cell, minus_x, m3.diffusion.cy, "metal2", "metal3")
+    minus = via_stack(cell, minus_x, minus_y, "metal1", "metal3")
 
-    # VC up to the top plates, on an met3 island clear of capm.11
-    island_y = max(units.y2 + rule_nm("capm.11") + 400, plate.y2 + rule_nm("met3.3d") + 400)
-    wire(cell, "metal1", vc_x, top, vc_x, island_y, width)
-    via_stack(cell, vc_x, island_y, "metal1", "metal2")
-    via_stack(cell, vc_x, island_y, "metal2", "metal3")
-    via_stack(cell, vc_x, island_y, "metal3", "metal4")
-    cell.paint("metal4", Rect(units.x1, units.y1, vc_x + 250, island_y + 250))
+    # VC up to the top plates through a met3 island clear of the bottom plate (capm.11)
+    units = bbox(cap["units"])
+    island_x = cap["plate"].x2 + nm(1.3) + 250
+    island_y = taps[-1][1]
+    wire(cell, "metal2", vc_x, island_y, island_x, island_y, WIRE)
+    via_stack(cell, island_x, island_y, "metal2", "metal3")
+    island = via_stack(cell, island_x, island_y, "metal3", "metal4")
+    cell.paint("metal4", Rect(units.x2 - 500, island_y - 250, island_x + 250, island_y + 250))
 
     # Ports, and VC for the benches
-    plus_pin = wire(cell, "metal2", pring["outer"].x1, m1.diffusion.cy, plus_x, m1.diffusion.cy, width)
-    cell.label("PLUS", "metal2", Rect(plus_pin.x1, plus_pin.y1, plus_pin.x1 + width, plus_pin.y2))
-    cell.label("MINUS", "metal3", Rect(plate.x2 - 500, plate.y1, plate.x2, plate.y1 + 500))
-    for name, ring in (("VDD", nring), ("VSS", pring)):
+    cell.label("PLUS", "metal2", Rect(plus_pin.x1, plus_pin.y1, plus_pin.x1 + WIRE, plus_pin.y2))
+    cell.label("MINUS", "metal3", minus["metal3"])
+    cell.label("DECAY", "metal2", Rect(decay_pin.x1, decay_pin.y1, decay_pin.x1 + WIRE, decay_pin.y2))
+    for name, ring in (("VNW", nring), ("VSS", outer)):
         top_strap = ring["straps"][1]
         cell.label(name, "metal1", Rect(top_strap.cx - 500, top_strap.y1, top_strap.cx + 500, top_strap.y2))
-    cell.label("VC", "metal4", Rect(vc_x - 250, island_y - 250, vc_x + 250, island_y + 250), port=False)
+    cell.label("VC", "metal4", island["metal4"], port=False)
     return cell
-
