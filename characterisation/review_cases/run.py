@@ -16,7 +16,7 @@ RUNS = ROOT / "build" / "review_cases"
 RESULTS = Path(__file__).resolve().parent / "results.md"
 COMMAND = "python3 characterisation/review_cases/run.py"
 
-# Read current at 0.1 V is about 12 nA here, inside the 1 nA to 60 nA that cases 1 and 2 ask for.
+# Read current at 0.1 V is about 3 nA here, inside the 1 nA to 60 nA that cases 1 and 2 ask for.
 STATE_VC = 0.40
 DEFAULT_GMIN = "1e-12"
 LOW_GMIN = "1e-18"
@@ -25,26 +25,26 @@ READ_CURRENT_NA = (1.0, 60.0)
 # CASES
 CASES = [
     {
-        "title": "Case 1, supply on the wells (VDD 1.80 V and 1.85 V)",
-        "runs": [("case1_supply", "case1_supply.spice.j2", {"vc": STATE_VC}, "VDD step")],
+        "title": "Case 1, well bias (VNW 1.80 V and 1.85 V)",
+        "runs": [("case1_supply", "case1_supply.spice.j2", {"vc": STATE_VC}, "VNW step")],
         "figures": {
             "vc_v": "VC held by the source (V)",
-            "i_read_na": "read current at 0.1 V, VDD = 1.80 V (nA)",
-            "g_180_ns": "G at VDD = 1.80 V (nS)",
-            "g_185_ns": "G at VDD = 1.85 V (nS)",
-            "dg_pct": "change of G per 50 mV of VDD (%)",
+            "i_read_na": "read current at 0.1 V, VNW = 1.80 V (nA)",
+            "g_180_ns": "G at VNW = 1.80 V (nS)",
+            "g_185_ns": "G at VNW = 1.85 V (nS)",
+            "dg_pct": "change of G per 50 mV of VNW (%)",
         },
     },
     {
-        "title": "Case 2, hold with M1's gate on VC (VC from .ic, 10 ms)",
+        "title": "Case 2, hold with DECAY at VSS (VC from .ic, 10 ms)",
         "runs": [
             ("case2_hold_gmin_1e-18", "case2_hold.spice.j2", {"vc": STATE_VC, "gmin": LOW_GMIN}, "gmin 1e-18 S"),
             ("case2_hold_gmin_1e-12", "case2_hold.spice.j2", {"vc": STATE_VC, "gmin": DEFAULT_GMIN}, "gmin 1e-12 S (default)"),
         ],
         "figures": {
             "i_vc_fa": "current into VC at the start (fA)",
-            "i_m1_fa": "part of it through M1's lower segment (fA)",
-            "m1_mid_above_plus_mv": "M1 middle node above PLUS (mV)",
+            "i_m1_fa": "M1's drain current into VC (fA)",
+            "i_m4_fa": "M4's drain current into VC (fA)",
             "dvc_1ms_uv": "change of VC after 1 ms (uV)",
             "dvc_10ms_uv": "change of VC after 10 ms (uV)",
             "c_state_pf": "state capacitance implied by current and slope (pF)",

@@ -1,19 +1,19 @@
-* review case 2: state node held at a low level with M1's gate on VC
+* review case 2: state node held at a low level, DECAY at VSS
 .lib {{ pdk_root }}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include {{ netlist }}
 .temp 27
 .option gmin={{ gmin }}
 
 * HELD CELL
-xcell plus minus vdd 0 memristor
-vdd vdd 0 1.8
+xcell plus minus 0 vnw 0 memristor
+vnw vnw 0 1.8
 vplus plus 0 0.9
 vminus minus 0 0.9
 .ic v(xcell.vc)={{ vc }}
 
 * PROBE CELL
 * ngspice flattens subcircuits by name, so a top-level source on xprobe.vc holds the probe's internal state node.
-xprobe probe_plus minus vdd 0 memristor
+xprobe probe_plus minus 0 vnw 0 memristor
 vprobe_plus probe_plus 0 0.9
 vprobe_state xprobe.vc 0 {{ vc }}
 
@@ -23,9 +23,9 @@ set num_threads=1
 * CURRENT INTO VC AT THE START
 op
 let i_vc_fa = i(vprobe_state) * 1e15
-let i_m1_fa = abs(@m.xprobe.xm1_0_1.msky130_fd_pr__pfet_01v8[id]) * 1e15
-let m1_mid_above_plus_mv = (v(xprobe.m1_0_1) - v(probe_plus)) * 1e3
-print i_vc_fa i_m1_fa m1_mid_above_plus_mv
+let i_m1_fa = -@m.xprobe.xm1_0_0.msky130_fd_pr__pfet_01v8[id] * 1e15
+let i_m4_fa = -@m.xprobe.xm4_0_0.msky130_fd_pr__nfet_01v8[id] * 1e15
+print i_vc_fa i_m1_fa i_m4_fa
 
 * CONDUCTANCE AT THE START
 alter vprobe_plus dc = 1.0

@@ -7,15 +7,15 @@
 {% set step = period / 20000 %}
 
 * DRIVEN CELL
-xcell plus minus vdd 0 memristor
-vdd vdd 0 1.8
+xcell plus minus 0 vnw 0 memristor
+vnw vnw 0 1.8
 vplus plus 0 sin(0.9 0.6 {{ frequency }})
 vminus minus 0 0.9
 .ic v(xcell.vc)=0.9
 
 * PROBE CELL
 * ngspice flattens subcircuits by name, so a top-level source on xprobe.vc holds the probe's internal state node.
-xprobe probe_plus minus vdd 0 memristor
+xprobe probe_plus minus 0 vnw 0 memristor
 vprobe_plus probe_plus 0 0.9
 vprobe_state xprobe.vc 0 0.9
 
