@@ -1,7 +1,9 @@
 Design review
 =============
 
-We keep this table for the findings R1 to R9 of the design review of the plan. Each row gives the failing case, the severity that the review gave it, the fix that is taken or planned, and the test or run that covers it. Most of these tests are not built yet, and for those the row names the step of the plan's order of work that will supply them. The first step, the memristor cell through layout and sign-off in CI, shows only the two points given under R1 and R2. The second table holds the five cases raised in a second review of the plan, which was made by reading the plan and the specification. Cases 1, 2 and 5 were run once at tt on the provisional cell by ``python3 characterisation/review_cases/run.py``, whose figures are in ``characterisation/review_cases/results.md``.
+We keep this table for the findings R1 to R9 of the design review of the plan (Memristive synapse on SKY130). Each row gives the failing case, the severity that the review gave it, the fix that is taken or planned, and the test or run that covers it. Most of these tests are not built yet, and for those the row names the step of the plan's order of work that will supply them. The memristor cell through layout and sign-off in CI (step 1) and its revision with the discharge NMOS M4 (step 2) show only the points given under R1 and R2.
+
+The second table holds the five cases raised in a second review of the plan, which was made by reading the plan and the specification. Cases 1, 2 and 5 were first run once at tt on the cell of Table 1 (Section III) of *New Zero Power Memristor Emulator Model and Its Application in Memristive Neural Computation*, with its wells on VDD and no M4, in the review-case run committed with f8c59cb. They were run again on the revised cell by ``python3 characterisation/review_cases/run.py``, whose figures are in ``characterisation/review_cases/results.md``. The third table holds the findings R10 to R14 of the review of the revised plan.
 
 .. list-table:: Design review findings
    :header-rows: 1
@@ -15,38 +17,38 @@ We keep this table for the findings R1 to R9 of the design review of the plan. E
    * - R1
      - With the wells on PLUS or MINUS, some p+ diffusion of M1 to M3 is forward-biased during each sine cycle, whatever the sizing. The junction clamps and discharges VC and injects into the substrate through a vertical PNP that the models do not show.
      - high
-     - Taken in the cell. Every n-well is tied to VDD (at least 1.6 V, above the 1.5 V input peak), so that each diffusion-to-well junction is reverse-biased at every corner.
+     - Taken in the cell. Every n-well is tied to the well-bias port VNW, which is at the corner's VDD (at least 1.6 V, above the 1.5 V input peak), so that each diffusion-to-well junction is reverse-biased at every corner. The discharge path of VC is M4, a drawn and modelled nfet_01v8 from VC to VSS, and not a forward-biased junction.
 
-       Planned. The sizing study (step 4) redoes the equations with the body effect and reports the conductance against VDD. If VC needs a discharge path, it is a drawn and modelled device path and not a forward-biased junction.
-     - Shown now. The schematic template ``templates/memristor.spice.j2`` ties every PMOS body to VDD, and signoff's lvs check matches the layout to that netlist.
+       Planned. The sizing study (step 4) redoes the equations with the body effect and reports the conductance against VNW.
+     - Shown now. The cell's parameter set ties every PMOS body to VNW and M4's body to VSS, the schematic tests check it, and signoff's lvs check matches the layout to that netlist.
 
-       Still to come with the memristor benches (step 2): the junction_bias row of the sine and lobe benches at every corner and both frequencies, and the idle bench at ff_hot with VC at its highest level.
+       Still to come with the memristor benches (step 3): the junction_bias row of the sine and lobe benches at every corner and both frequencies, and the idle bench at ff_hot with VC at its highest level.
    * - R2
      - M1 and M2 share source, gate, well and device flavour, so a read with PLUS above VREF also charges VC through M1. The stored weight then decays within microseconds, well inside the read-out's settling time.
      - high
      - Planned. The sizing study sets a write threshold above the read voltage (for example M1 in ``pfet_01v8`` with M2 and M3 in ``pfet_01v8_lvt``, or reads below VREF). The read drift Delta G / G = I_M1 t_read / (C n UT) must stay at or below 1 % at ff_hot. The datasheet states the read voltage, the read duration and the reads allowed between writes. The weight table and the mac bench use the same read timing, and the MAC error is taken at the end of the read window.
 
-       A first step is in the cell, which has M1 in ``pfet_01v8`` and M2 and M3 in ``pfet_01v8_lvt``. Its sizes are still those of Table 1 (Section III) of *New Zero Power Memristor Emulator Model and Its Application in Memristive Neural Computation* and are provisional.
+       A first step is in the cell, which has M1 in ``pfet_01v8`` (2/20 um) and M2 and M3 in ``pfet_01v8_lvt`` (0.84/8 um). These sizes come from the plan's scratch decks and are provisional until the sizing study.
      - A read-disturb run that holds the read for 100 read windows and compares the drift of G with C n UT / (rho I_read), sizing study (step 4).
 
-       The mac bench measured at two instants of the read window, crossbar mac bench (step 6).
+       The mac bench measured at two instants of the read window, crossbar mac bench (step 7).
    * - R3
      - A PMOS lvt input pair leaves its tail about 0.02 V at ss_cold with VDD at 1.6 V. At ff_hot, levels held as fixed VC and a feedback resistor some 30 % low would push OUT about 1.7 V below VREF, which clips and lets COL leave VREF.
      - high
      - Planned. The read-out uses an NMOS lvt input pair, with the tail headroom checked at ss_cold. The weight levels are conductance targets, the same at every corner, and the weight table holds the VC of each level per corner. The feedback resistor is sized with res low for the largest column current at any corner.
-     - The mac bench at ss_cold and ff_hot with every cell at its highest level, printing the smallest V(OUT) and the largest \|V(COL) - VREF\|, crossbar mac bench (step 6).
+     - The mac bench at ss_cold and ff_hot with every cell at its highest level, printing the smallest V(OUT) and the largest \|V(COL) - VREF\|, crossbar mac bench (step 7).
 
-       An operating-point report of the tail's vds against vdsat at ss_cold, read-out psrr and loop benches (step 5).
+       An operating-point report of the tail's vds against vdsat at ss_cold, read-out psrr and loop benches (step 6).
    * - R4
      - The 2 to 3 pF that the cells put on COL and the MOhm feedback resistor leave the loop with a phase margin of a few degrees at the lowest levels. An .ac run still prints a finite PSRR for such a loop.
      - medium
      - Planned. A MiM capacitor across the feedback resistor, sized at ss_cold with res and cap high and the cells at their lowest level. A new row, stability, holds the phase margin at 60 degrees or more.
-     - The loop bench (compared once with the two-pole hand value) and a row-step transient that prints the overshoot, read-out psrr and loop benches (step 5).
+     - The loop bench (compared once with the two-pole hand value) and a row-step transient that prints the overshoot, read-out psrr and loop benches (step 6).
    * - R5
      - M2 and M3 are in series, so halving the width of M2 at the paper's sizes moves G by only about 2.7 %. That is inside the 5 % MAC row, and with the cell mismatch the fault would be caught only by chance.
      - medium
      - Planned. The planted fault halves the width of the triode device that dominates the conductance. The sizing notes give the sensitivity to the other device's width, (a2 + a3) / (2 a2 + a3) with a = L/W. The design is not changed to catch the fault.
-     - Signoff's faults check with the width fault planted, at every corner, crossbar mac bench (step 6).
+     - Signoff's faults check with the width fault planted, at every corner, crossbar mac bench (step 7).
 
        A hand check of the series formula against the cell's G with the width halved at tt, sizing study (step 4).
    * - R6
@@ -58,23 +60,23 @@ We keep this table for the findings R1 to R9 of the design review of the plan. E
      - The idle current flows out of PLUS when VC is above VREF, so a signed figure passes by being negative. The guard-ring count reads 0 and passes when the script finds no transistor at all.
      - medium
      - Planned. The idle figure is the largest magnitude of the input current over its window. The guard check counts the transistors in each layout and fails when the count differs from the schematic's, or when a file or cell is missing.
-     - Guard cases in ``tests/cases``. An empty GDS and a wrong top cell must fail, and a ring with a one-grid gap must count as unringed, guard-ring check (step 3).
+     - Guard cases in ``tests/cases``. An empty GDS and a wrong top cell must fail, and a ring with a one-grid gap must count as unringed, guard-ring check (step 5).
 
-       An idle case with a small negative current, which must pass, memristor benches (step 2).
+       An idle case with a small negative current, which must pass, memristor benches (step 3).
    * - R8
      - Levels that carry read current hold VC below VREF, so M1 conducts in idle and the stored level leaks away. With lvt devices the idle current exceeds the 1 nA row at ff_hot, and the pattern bench fails there unless each cell is read within about 1 us of its write.
      - high
      - Planned. M1 is made weak as R2 asks, with its leakage at ff_hot counted in the budget. The idle bench runs over every level and not only the highest.
-     - The idle bench swept over the levels at tt and ff_hot, memristor benches (step 2) with the sizes of the sizing study (step 4).
+     - The idle bench swept over the levels at tt and ff_hot, memristor benches (step 3) with the sizes of the sizing study (step 4).
 
-       The pattern bench at ff_hot, crossbar mac bench (step 6).
+       The pattern bench at ff_hot, crossbar mac bench (step 7).
    * - R9
      - The cells' conductance raises the read-out's noise gain to 1 + Rf g_col. With fixed-VC levels that gain is about 4 at tt and 25 at ff_hot, and PSRR at 10 kHz falls to about 28 dB and 12 dB against the 40 dB row.
      - high
      - Planned. Conductance-target levels (R3) bound the column current at every corner. The psrr bench loads COL with three cells at their highest level, and the loop bench runs at the lowest and the highest levels. The amplifier's own supply rejection at 10 kHz is set to 40 dB plus 20 log10 of the largest noise gain.
-     - The psrr bench at every corner with the highest levels, read-out psrr and loop benches (step 5).
+     - The psrr bench at every corner with the highest levels, read-out psrr and loop benches (step 6).
 
-       The mac bench at ff_hot with the full-scale input vector, printing the smallest V(OUT), crossbar mac bench (step 6).
+       The mac bench at ff_hot with the full-scale input vector, printing the smallest V(OUT), crossbar mac bench (step 7).
 
 .. list-table:: Second review of the plan
    :header-rows: 1
@@ -87,15 +89,19 @@ We keep this table for the findings R1 to R9 of the design review of the plan. E
    * - 1
      - Supply ripple reaches the n-wells through VDD and moves the stored conductance by the body effect. With the rows at VREF the cells carry no current, so the psrr bench cannot see the change and can pass.
      - memristor cell wells, psrr bench, mac bench
-     - Held in simulation. With VC held at 0.40 V at tt, G falls by 15.6 % when VDD rises from 1.80 V to 1.85 V (review case 1 run, ``characterisation/review_cases``).
+     - Held in simulation. With VC held at 0.40 V at tt, G falls by 15.6 % when VDD rises from 1.80 V to 1.85 V (review-case run of f8c59cb, cell of Table 1).
 
-       Still open (listed). The cell's wells are on VDD as R1 asks. Whether the wells need a separate well-bias port is decided by the sizing study (step 4). The psrr bench must run with every row at its largest read voltage. The case is on the pending list.
+       Changed by the revision. The wells are on VNW, a quiet bias supplied from outside the block like VREF, so supply ripple no longer reaches them. The sensitivity stays: G falls by 15.1 % when VNW rises from 1.80 V to 1.85 V at VC = 0.40 V (review-case run of the revised cell).
+
+       Still open (listed). The psrr bench must run with every row at its largest read voltage (step 6), and the datasheet must give G against VNW (step 8).
    * - 2
      - M1's source is VC during a write and PLUS at VREF in idle, so with M1's gate on any fixed node the cell cannot write a low VC and then hold it.
      - memristor cell (M1 gate), sine and lobe benches, pattern bench
-     - Held. With M1's gate on VC, M1 turns off whenever PLUS is below VC, so no path pulls VC down and a low level cannot be written at all (found by reasoning, not simulated). The hold itself is slow at tt: VC rises 65 uV in 10 ms with gmin at 1e-18 S, half of it from well leakage at M1's drain diffusion, which no gate connection removes (review case 2 run).
+     - Held. With M1's gate on VC, M1 turns off whenever PLUS is below VC, so no path pulls VC down and a low level cannot be written at all (found by reasoning, not simulated). The hold itself is slow at tt: VC rises 65 uV in 10 ms with gmin at 1e-18 S, half of it from well leakage at M1's drain diffusion, which no gate connection removes (review-case run of f8c59cb, cell of Table 1).
 
-       Still open (listed). The provisional cell keeps M1's gate on VC, as in Fig. 1 (Section II) of the emulator paper. The sizing study (step 4) must decide the gate connection, possibly with a write line port, and the pattern bench (step 6) must write the cells one after another.
+       Changed by the revision. M1's gate stays on VC, as in Fig. 1 (Section II) of the emulator paper, and M4 on DECAY gives VC the path down. An erase (DECAY at VDD) takes VC to VSS, and program pulses on PLUS raise it to the level, which the hold then keeps with DECAY at VSS. In hold at tt VC now falls 112 uV in 10 ms, nearly all through M4's off current of 23 fA, so G rises 0.19 % (review-case run of the revised cell). The erase and program modes were not simulated in that run.
+
+       Still open (listed). The pattern bench (step 7) must write levels and read them back, and the sizing study (step 4) records the published circuit with M1's gate on a fixed level as one of its attempts.
    * - 3
      - The mac bench sums the row currents, so an error at OUT (a feedback resistor 30 % low at ff_hot, or OUT not yet settled) never reaches the MAC figure.
      - mac bench
@@ -107,6 +113,47 @@ We keep this table for the findings R1 to R9 of the design review of the plan. E
    * - 5
      - The default ngspice gmin of 1e-12 S across each junction can act as the missing return path of VC, and give a lobe and a retention figure that silicon would not show.
      - memristor benches (idle, sine, lobe, retention)
-     - Held in simulation. Under a 70 Hz sine at tt the default gmin feeds 1.24 pA into VC, lifts the mean VC by 5.2 mV per cycle (3.15 pF on the node, not 2 pF) and lowers the peak current by 25 % after five cycles, against 0.11 mV per cycle with 1e-18 S (review case 5 run).
+     - Held in simulation. Under a 70 Hz sine at tt the default gmin feeds 1.24 pA into VC, lifts the mean VC by 5.2 mV per cycle (3.15 pF on the node, not 2 pF) and lowers the peak current by 25 % after five cycles, against 0.11 mV per cycle with 1e-18 S (review-case run of f8c59cb, cell of Table 1).
 
-       Not built yet. The memristor benches will set gmin to 1e-18 S and check once per corner that the sine, lobe and retention figures do not move when gmin is raised ten times.
+       Changed by the revision. VC now has a junction to VNW at M1's drain and one to VSS at M4's drain, and their gmin currents cancel at VC = VNW / 2. At VC = 0.9 V the two gmin values give the same 0.024 pA, which is M4's off current, while at VC = 0.40 V the default gmin still feeds 0.98 pA into VC and reverses the hold drift (review-case run of the revised cell, cases 5 and 2).
+
+       Not built yet (listed). The memristor benches (step 3) will set gmin to 1e-18 S and check once per corner that the sine, lobe and retention figures do not move when gmin is raised ten times.
+
+.. list-table:: Review of the revised plan
+   :header-rows: 1
+   :widths: 5 28 8 31 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R10
+     - A weight table taken from the cell alone with an ideal current meter, read through one datasheet R_T, leaves the preset mac run 37 % off at ss_cold and 28 % off at ff_hot with a correct design, because the xhigh poly feedback resistor spreads that far. The width fault would then be caught there for the wrong reason.
+     - high
+     - Planned. The weight table holds, per corner and level, the VC at which the write procedure stops when it runs on the crossbar through its own read-out, so the table carries the resistor's spread as written cells do. The cell-alone table stays for the cell's datasheet conductance.
+     - The preset mac run at ss_cold and ff_hot, and the table generator printing R_T at each corner beside the resistor's value, crossbar mac bench (step 7). Not built yet (listed).
+   * - R11
+     - After a column erase the two other cells carry about 1.3 uS each at ff_hot, so the read-out's offset (about 1.7 mV sigma for a 10/2 um NMOS lvt pair) puts about 4.5 nA into the verify read of a 1 nA level, and cells are trimmed to the wrong conductance.
+     - high
+     - Planned. Every read is a two-point read, with the read vector on the rows and then every row at VREF, and the difference is taken. It cancels the offset current of every cell and the read-out's own offset.
+     - A verify of one cell with both neighbours erased at ff_hot over the read-out's mismatch samples, printing the written conductance error, and the pattern and written mac runs with mismatch, crossbar mac bench (step 7). Not built yet (listed).
+   * - R12
+     - The 0.84/8 um lvt stack has about 3.0 mV of threshold sigma, and near VC = 0.45 to 0.5 V the conductance moves one e-fold per 51 mV at tt. An untrimmed cell at the lowest level is about 5.9 % sigma, and the worst of 40 samples about 14 %, against the 5 % MAC row.
+     - high
+     - Planned. The 40 mismatch samples run the written mac run, whose verify trims each sample's cells. The preset run holds at every corner at nominal, and its untrimmed spread is printed for the datasheet.
+     - The untrimmed conductance sigma of one cell against the threshold sigma over the slope of log G against VC, sizing study (step 4). The mac bench over 40 samples at tt with the written run, crossbar mac bench (step 7). Neither is built yet (listed).
+   * - R13
+     - M4 lies inside its own p-tap ring and inside the cell's outer p-tap ring, so a guard check that accepts any enclosing p-tap ring still counts M4 as ringed when either ring is deleted. A fault that deletes every ring at once hides this.
+     - medium
+     - Taken in the cell. M4 has a closed p-tap ring of its own that encloses no n-well, apart from the outer ring, and the PMOS devices have a closed n-tap ring in a well that lies inside the outer ring.
+
+       Planned. The guard check counts an NMOS as ringed only by a closed p-tap ring that encloses no n-well, and a PMOS only when its n-tap ring is closed and its well lies inside a closed p-tap ring. Three faults delete one ring each.
+     - Shown now on the drawn shapes by the layout tests of the cell (``tests/test_memristor_layout.py``): each ring is closed around its devices, M4's own ring encloses no well, and each ring opens when any one side is removed.
+
+       The guard check on the GDS with nested-ring cases in ``tests/cases``, and the three deleted-ring faults in signoff's faults check, guard-ring check (step 5). Not built yet (listed).
+   * - R14
+     - kT/C of a 0.4 pF feedback capacitor is about 20 pA rms through 5 MOhm, 2 % of a 1 nA level, and the amplifier's noise adds to it. The write procedure stops at the first read at or below target, so noise stops it early and scatters the levels, while every bench is a noiseless transient.
+     - medium
+     - Planned. Each phase of a read averages over a window that holds the noise of one read below 0.5 % of the lowest level, and the lowest level is chosen with that in view.
+     - Transient-noise runs of the verify at the lowest level once per corner, outside CI, printing the scatter of the written conductance against the kT/C hand value, crossbar mac bench (step 7). Not built yet (listed).
