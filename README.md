@@ -55,4 +55,4 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 ## CI
 
-The last whole run of `.ci/run` on a clean clone with an empty HOME took 5 s on 8 cores (build, 46 tests and signoff) and ended with SIGNOFF OPEN, exit status 0.
+The last whole run of `.ci/run` on a clean clone with an empty HOME took 8 s on 8 cores (build, 59 tests and signoff) and ended with SIGNOFF OPEN, exit status 0.
