@@ -81,3 +81,8 @@ def test_capacitor_units_cover_every_device(cell):
     array = bbox(units)
     for diffusion in cell.rects("pdiff") + cell.rects("ndiff"):
         assert array.contains(diffusion)
+
+
+def test_one_row_of_capacitor_units_is_refused():
+    with pytest.raises(ValueError, match="two rows"):
+        memristor.layout(memristor.Params(cap_rows=1))

@@ -126,12 +126,15 @@ def layout(params=PARAMS):
     via_stack(cell, decay_x, m4.gate_m1.cy, "metal1", "metal2")
     decay_pin = wire(cell, "metal2", outer["outer"].x1 + half, m4.gate_m1.cy, decay_x, m4.gate_m1.cy, WIRE)
 
-    # State capacitor over the devices, its middle gap on M3's source so that MINUS rises straight to the plate
+    # State capacitor over the devices, with a gap between unit rows on M3's drain so that MINUS rises straight
+    # to the plate, because via2 may not lie under capm
     space = rule_nm("capm.2a")
     array_width = params.cap_columns * nm(params.cap_w) + (params.cap_columns - 1) * space
     cap_x = outer["outer"].cx - array_width // 2
     cap_x -= cap_x % 5
     minus_x, minus_y = m3.column_m1[-1].cx, m3.diffusion.cy
+    if params.cap_rows < 2:
+        raise ValueError("the state capacitor needs two rows of units, so that MINUS can reach the plate between them")
     gap_rows = params.cap_rows // 2
     cap_y = minus_y - gap_rows * (nm(params.cap_l) + space) + space // 2
     cap_y -= cap_y % 5
@@ -140,7 +143,7 @@ def layout(params=PARAMS):
 
     # VC up to the top plates through a met3 island clear of the bottom plate (capm.11)
     units = bbox(cap["units"])
-    island_x = cap["plate"].x2 + nm(1.3) + 250
+    island_x = units.x2 + rule_nm("capm.11") + 100 + 250
     island_y = taps[-1][1]
     wire(cell, "metal2", vc_x, island_y, island_x, island_y, WIRE)
     via_stack(cell, island_x, island_y, "metal2", "metal3")
