@@ -134,10 +134,6 @@ class Mos:
     def extent(self):
         return bbox([self.diffusion, self.bar, self.gate_m1] + self.gates).grow(0, self.ENDCAP)
 
-    @property
-    def polarity(self):
-        return FLAVOURS[self.flavour][1]
-
     def draw(self, layout):
         gate_layer, polarity = FLAVOURS[self.flavour]
         diffusion_layer, contact_layer = DIFFUSIONS[polarity]
