@@ -21,7 +21,7 @@ The memristor has provisional sizes, taken from the scratch decks of the plan (M
 | PLUS | input, source of M1 and M2 |
 | MINUS | grounded terminal (the column in the crossbar), drain of M3 and the capacitor's bottom plate |
 | DECAY | gate of M4; the bias of a current mirror in emulate mode, VSS in hold, VDD to erase |
-| VNW | bias of every n-well, a quiet supply from outside the block that draws only junction leakage |
+| VNW | bias of every n-well, at the corner's VDD but quiet, supplied from outside the block; draws only junction leakage |
 | VSS | substrate and M4's source, through the cell's p-tap rings |
 
 M1 is diode-connected from PLUS onto the state node VC. M2 and M3 are in series from PLUS to MINUS with their gates on VC, and M4 runs from VC to VSS. The state capacitor lies from VC (top plate) to MINUS (bottom plate). VC is labelled on met4 for the benches.
@@ -55,4 +55,4 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 ## CI
 
-The last whole run of `.ci/run` on a clean clone with an empty HOME took 8 s on 8 cores (build, 59 tests and signoff) and ended with SIGNOFF OPEN, exit status 0.
+The last whole run of `.ci/run` on a clean clone with an empty HOME took 8 s on 8 cores (build, 60 tests and signoff) and ended with SIGNOFF OPEN, exit status 0.
