@@ -65,9 +65,7 @@ def test_ports_in_order_and_vc_labelled_on_metal(cell):
 
 def test_gate_segments_match_the_schematic(cell):
     transistors = [i for i in parse_subckts(memristor.schematic())["memristor"].instances if "fet" in i.model]
-    gates = {"pmos": 0, "pmoslvt": 0, "nmos": 0}
-    for layer in gates:
-        gates[layer] = len(cell.rects(layer))
+    gates = {layer: len(cell.rects(layer)) for layer in ("pmos", "pmoslvt", "nmos")}
     assert gates == {
         "pmos": sum(i.model.endswith("pfet_01v8") for i in transistors),
         "pmoslvt": sum(i.model.endswith("pfet_01v8_lvt") for i in transistors),
