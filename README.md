@@ -55,4 +55,4 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 ## CI
 
-The last whole run of `.ci/run` on a clean clone with an empty HOME took 7 s on 8 cores (build, 60 tests and signoff) and ended with SIGNOFF OPEN, exit status 0.
+The last whole run of `.ci/run` on a clean clone with an empty HOME took 8 s on 8 cores (build, 60 tests and signoff) and ended with SIGNOFF OPEN, exit status 0.
