@@ -3,9 +3,11 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS = memristor
-SOURCES = $(wildcard assmeris/*.py assmeris/*/*.py templates/*.j2)
+BENCHES = idle sine lobe retention
+SOURCES = $(wildcard assmeris/*.py assmeris/*/*.py templates/*.j2 templates/*/*.j2)
 SCHEMATICS = $(CELLS:%=build/spice/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
+DECKS = $(BENCHES:%=build/benches/%.sp)
 
 .PHONY: all views signoff test clean review-cases
 .DELETE_ON_ERROR:
@@ -13,10 +15,13 @@ LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
 all: signoff
 
-views: $(SCHEMATICS) $(LAYOUTS)
+views: $(SCHEMATICS) $(LAYOUTS) $(DECKS)
 
 build/spice/%.spice build/tcl/%.tcl: $(SOURCES)
 	$(PYTHON) -m assmeris build $*
+
+build/benches/%.sp build/benches/%.json: $(SOURCES)
+	$(PYTHON) -m assmeris benches $*
 
 build/gds/%.gds: build/tcl/%.tcl
 	cd build && $(MAGIC) tcl/$*.tcl < /dev/null > $*.magic.log 2>&1 || (tail -20 $*.magic.log; exit 1)

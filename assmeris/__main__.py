@@ -1,7 +1,7 @@
 import argparse
 from pathlib import Path
 
-from . import kit
+from . import benches, kit
 from .cells import memristor
 
 CELLS = {"memristor": memristor}
@@ -9,14 +9,23 @@ CELLS = {"memristor": memristor}
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m assmeris")
-    parser.add_argument("command", choices=["build"])
-    parser.add_argument("cells", nargs="+", choices=sorted(CELLS))
+    parser.add_argument("command", choices=["build", "benches"])
+    parser.add_argument("names", nargs="+", help="cells to build, or benches to render")
     parser.add_argument("--build", default="build", type=Path)
     parser.add_argument("--kit", default="sky130")
     args = parser.parse_args()
 
+    if args.command == "benches":
+        for name in args.names:
+            if name not in benches.BENCHES:
+                parser.error(f"unknown bench {name!r}; benches are {', '.join(benches.BENCHES)}")
+            benches.write(args.build / "benches", name)
+        return
+
     kit.kit_path(args.kit)
-    for name in args.cells:
+    for name in args.names:
+        if name not in CELLS:
+            parser.error(f"unknown cell {name!r}; cells are {', '.join(sorted(CELLS))}")
         module = CELLS[name]
         for folder in ("spice", "tcl", "mag", "gds"):
             (args.build / folder).mkdir(parents=True, exist_ok=True)

@@ -11,6 +11,7 @@ _environment = jinja2.Environment(
     lstrip_blocks=True,
     keep_trailing_newline=True,
 )
+_environment.filters["number"] = lambda value: f"{value:.9g}"
 
 
 def render(name, **values):

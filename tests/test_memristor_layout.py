@@ -55,12 +55,13 @@ def test_each_ring_is_open_without_any_one_side(cell):
             assert not ring_closed(taps[:index] + taps[index + 1:], inside)
 
 
-def test_ports_in_order_and_vc_labelled_on_metal(cell):
+def test_ports_in_order_and_inner_nets_labelled_on_metal(cell):
     names = {text: (layer, port) for text, layer, _, port in cell.labels}
-    assert set(names) == {"PLUS", "MINUS", "DECAY", "VNW", "VSS", "VC"}
+    assert set(names) == {"PLUS", "MINUS", "DECAY", "VNW", "VSS", "VC", "X"}
     assert all(layer.startswith("metal") for layer, _ in names.values())
     assert [text for text, *_, port in cell.labels if port] == memristor.PORTS
     assert names["VC"] == ("metal4", False)
+    assert names["X"] == ("metal1", False)
 
 
 def test_gate_segments_match_the_schematic(cell):

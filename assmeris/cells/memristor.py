@@ -30,6 +30,11 @@ class Params:
     cap_rows: int = 2
     cap_w: float = 15.5
     cap_l: float = 15.5
+    # operating point for the benches, until the sizing study
+    design_frequency: float = 300.0       # Hz
+    decay_current: float = 0.3e-9         # A, I_D
+    read_voltage: float = 0.1             # V above VREF
+    levels: tuple = (0.1, 0.2, 0.3, 0.4, 0.5)   # VC of each stored level (V); erased is VC at VSS
 
 
 PARAMS = Params()
@@ -104,7 +109,7 @@ def layout(params=PARAMS):
     plus_pin = wire(cell, "metal2", outer["outer"].x1 + half, m1.diffusion.cy, plus_x, m1.diffusion.cy, WIRE)
 
     # X between M2 and M3
-    wire(cell, "metal1", m2.column_m1[-1].cx, m2.diffusion.cy, m3.column_m1[0].cx, m3.diffusion.cy, WIRE)
+    x_wire = wire(cell, "metal1", m2.column_m1[-1].cx, m2.diffusion.cy, m3.column_m1[0].cx, m3.diffusion.cy, WIRE)
 
     # VC: a met2 trunk on the right from M4's drain up past M1's gate
     taps = [
@@ -150,7 +155,7 @@ def layout(params=PARAMS):
     island = via_stack(cell, island_x, island_y, "metal3", "metal4")
     cell.paint("metal4", Rect(units.x2 - 500, island_y - 250, island_x + 250, island_y + 250))
 
-    # Ports, and VC for the benches
+    # Ports, and VC and X for the benches
     cell.label("PLUS", "metal2", Rect(plus_pin.x1, plus_pin.y1, plus_pin.x1 + WIRE, plus_pin.y2))
     cell.label("MINUS", "metal3", minus["metal3"])
     cell.label("DECAY", "metal2", Rect(decay_pin.x1, decay_pin.y1, decay_pin.x1 + WIRE, decay_pin.y2))
@@ -158,4 +163,5 @@ def layout(params=PARAMS):
         top_strap = ring["straps"][1]
         cell.label(name, "metal1", Rect(top_strap.cx - 500, top_strap.y1, top_strap.cx + 500, top_strap.y2))
     cell.label("VC", "metal4", island["metal4"], port=False)
+    cell.label("X", "metal1", Rect(x_wire.cx - half, x_wire.y1, x_wire.cx + half, x_wire.y2), port=False)
     return cell

@@ -1,0 +1,104 @@
+import json
+from pathlib import Path
+
+from .cells import memristor
+from .layout.primitives import Mos
+from .templates import render
+
+BENCHES = ["idle", "sine", "lobe", "retention"]
+
+VREF = 0.9
+AMPLITUDE = 0.6
+GMIN = 1e-18
+
+# The sine starts from VC below the level that M1 charges it to at the first peak, because M4 lowers VC only
+# by about I_D / (C f) per cycle.
+VC_START = 0.3
+# At ten times the design frequency M1 tops VC up only a little at each peak, so VC needs more cycles to settle.
+SINE_CYCLES = 6
+FAST_CYCLES = 16
+STEPS_PER_CYCLE = 1000
+
+IDLE_STOP = 1e-3
+IDLE_STEP = 10e-6
+
+RETENTION_HOLD = 1.0
+READ_TIME = 100e-6
+READ_SAMPLE = 0.9               # share of the read window at which G is taken
+EDGE = 1e-6
+RETENTION_STEP = 1e-3
+
+
+def _rounded(value):
+    """The value as the decks print it, so that settings and deck agree."""
+    return float(f"{value:.9g}")
+
+
+def _mirror(params):
+    """Diode-connected nfet of M4's size, drain and gate on DECAY."""
+    mos = Mos("MIRROR", params.m4_flavour, params.m4_w, params.m4_l)
+    return mos.devices(drain="decay", gate="decay", source="0", body="0")
+
+
+def _common(params, preamble, gmin):
+    return {"preamble": list(preamble), "gmin": gmin, "vref": VREF, "mirror": _mirror(params),
+            "decay_current": params.decay_current}
+
+
+def sine(params, bench="sine", preamble=(), gmin=GMIN, cycles=(SINE_CYCLES, FAST_CYCLES)):
+    runs = []
+    for label, file, frequency, cycles in (("f_d", f"{bench}_fd.txt", params.design_frequency, cycles[0]),
+                                           ("10 f_d", f"{bench}_10fd.txt", 10 * params.design_frequency, cycles[1])):
+        period = 1 / frequency
+        # a quarter cycle past the last rising crossing, so that it lies inside the run
+        runs.append({"label": label, "file": file, "frequency": frequency, "cycles": cycles,
+                     "step": _rounded(period / STEPS_PER_CYCLE), "stop": _rounded((cycles + 0.25) * period)})
+    deck = render("benches/sine.sp.j2", bench=bench, amplitude=AMPLITUDE, vc_start=VC_START, runs=runs,
+                  **_common(params, preamble, gmin))
+    settings = {"bench": bench, "runs": [{key: run[key] for key in ("label", "file", "frequency", "cycles", "stop")}
+                                         for run in runs]}
+    return deck, settings
+
+
+def idle(params, preamble=(), gmin=GMIN):
+    cells = []
+    for index, level in enumerate(params.levels):
+        cells.append({"name": f"hold{index}", "decay": "0", "vc": level, "label": f"hold, VC at {level:g} V"})
+    cells.append({"name": "erased", "decay": "0", "vc": 0.0, "label": "hold, erased (VC at VSS)"})
+    cells.append({"name": "emulate", "decay": "decay", "vc": None, "label": "emulate, VC from the operating point"})
+    cells.append({"name": "erase", "decay": "erase", "vc": None, "label": "erase (DECAY at VDD)"})
+    for cell in cells:
+        cell["source"] = f"plus_{cell['name']}"
+    deck = render("benches/idle.sp.j2", cells=cells, step=IDLE_STEP, stop=IDLE_STOP, file="idle.txt",
+                  **_common(params, preamble, gmin))
+    settings = {"bench": "idle", "file": "idle.txt", "stop": IDLE_STOP,
+                "sources": {f"v{cell['source']}": cell["label"] for cell in cells}}
+    return deck, settings
+
+
+def retention(params, preamble=(), gmin=GMIN):
+    high = VREF + params.read_voltage
+    second = READ_TIME + EDGE + RETENTION_HOLD
+    stop = _rounded(second + EDGE + READ_TIME)
+    pwl = [(0, high), (READ_TIME, high), (READ_TIME + EDGE, VREF), (second, VREF), (second + EDGE, high), (stop, high)]
+    middle = params.levels[len(params.levels) // 2]
+    deck = render("benches/retention.sp.j2", hold=RETENTION_HOLD, pwl=pwl, vc=middle, step=RETENTION_STEP,
+                  stop=stop, file="retention.txt", **_common(params, preamble, gmin))
+    settings = {"bench": "retention", "file": "retention.txt", "stop": stop, "read_voltage": params.read_voltage,
+                "reads": [READ_SAMPLE * READ_TIME, second + EDGE + READ_SAMPLE * READ_TIME]}
+    return deck, settings
+
+
+def bench(name, params=memristor.PARAMS, **options):
+    if name in ("sine", "lobe"):
+        return sine(params, bench=name, **options)
+    return {"idle": idle, "retention": retention}[name](params, **options)
+
+
+def write(folder, name, params=memristor.PARAMS, **options):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, settings = bench(name, params, **options)
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / f"{name}.json").write_text(json.dumps(settings, indent=1) + "\n")
+    return folder / f"{name}.sp"

@@ -1,0 +1,193 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from .waves import MeasureError, crossings, interpolate, read_wrdata, require_end
+
+SINE_COLUMNS = ["v(plus)", "v(minus)", "i(vplus)", "v(vnw)", "v(xdut.vc)", "v(xdut.x)"]
+
+# SETTLING
+# The last two cycles of a sine run must agree this closely, or the cell has not settled.
+SETTLE_RELATIVE = 0.01          # peak current, peak power and loop area
+SETTLE_AREA_FLOOR = 1e-4        # loop area, as a share of peak voltage times peak current
+SETTLE_SHARE_POINTS = 0.05      # zero-crossing share, in percentage points
+
+
+@dataclass
+class Cycle:
+    start: float
+    peak_current: float         # A, largest magnitude over the cycle
+    rise_current: float         # A, at the rising zero crossing of V(PLUS, MINUS)
+    fall_current: float         # A, at the falling zero crossing
+    peak_power: float           # W, largest V(PLUS, MINUS) x I
+    area: float                 # V A, sum of abs(integral of I dV) over the two half cycles
+    peak_voltage: float         # V, largest magnitude of V(PLUS, MINUS)
+
+    @property
+    def rise_share(self):
+        return 100 * abs(self.rise_current) / self.peak_current
+
+    @property
+    def fall_share(self):
+        return 100 * abs(self.fall_current) / self.peak_current
+
+    @property
+    def zero_cross_share(self):
+        return max(self.rise_share, self.fall_share)
+
+
+@dataclass
+class SineRun:
+    label: str
+    frequency: float
+    cycles: list                # the last two whole cycles, earlier first
+    junction_bias: float        # V, largest forward bias over the whole run, negative when every junction is reversed
+
+    @property
+    def last(self):
+        return self.cycles[-1]
+
+
+def _half_area(times, volts, amps, start, end):
+    """Integral of I dV from start to end, with the end points interpolated."""
+    inside = [index for index, t in enumerate(times) if start < t < end]
+    v = [interpolate(times, volts, start)] + [volts[i] for i in inside] + [interpolate(times, volts, end)]
+    i = [interpolate(times, amps, start)] + [amps[k] for k in inside] + [interpolate(times, amps, end)]
+    return sum((i[k] + i[k + 1]) / 2 * (v[k + 1] - v[k]) for k in range(len(v) - 1))
+
+
+def cycle_figures(times, volts, amps, rise, fall, next_rise):
+    if not rise < fall < next_rise:
+        raise MeasureError(f"crossings out of order: rise {rise:g} s, fall {fall:g} s, next rise {next_rise:g} s")
+    inside = [index for index, t in enumerate(times) if rise <= t <= next_rise]
+    rise_current = interpolate(times, amps, rise)
+    fall_current = interpolate(times, amps, fall)
+    peak_current = max([abs(amps[index]) for index in inside] + [abs(rise_current), abs(fall_current)])
+    if peak_current <= 0:
+        raise MeasureError(f"no current in the cycle from {rise:g} s")
+    peak_power = max(volts[index] * amps[index] for index in inside)
+    area = abs(_half_area(times, volts, amps, rise, fall)) + abs(_half_area(times, volts, amps, fall, next_rise))
+    peak_voltage = max(abs(volts[index]) for index in inside)
+    return Cycle(rise, peak_current, rise_current, fall_current, peak_power, area, peak_voltage)
+
+
+def junction_bias(wave):
+    """Largest forward bias of the cell's junctions, not floored; VSS is the bench's ground.
+
+    p+ on PLUS, X, VC and MINUS against VNW; VC's n+ drain and the n-well against VSS.
+    """
+    worst = float("-inf")
+    for index in range(len(wave["time"])):
+        vnw = wave["v(vnw)"][index]
+        vc = wave["v(xdut.vc)"][index]
+        pplus = [wave[name][index] for name in ("v(plus)", "v(xdut.x)", "v(minus)")] + [vc]
+        worst = max(worst, *(node - vnw for node in pplus), -vc, -vnw)
+    return worst
+
+
+def analyse_sine(path, label, frequency, cycles, stop):
+    wave = read_wrdata(path, SINE_COLUMNS)
+    times = wave["time"]
+    require_end(times, stop, path)
+    volts = [plus - minus for plus, minus in zip(wave["v(plus)"], wave["v(minus)"])]
+    amps = [-current for current in wave["i(vplus)"]]
+
+    rises = crossings(times, volts, rising=True)
+    falls = crossings(times, volts, rising=False)
+    if len(rises) != cycles:
+        raise MeasureError(f"{path}: {len(rises)} rising zero crossings of the input where {cycles} are expected")
+    if cycles < 3:
+        raise MeasureError(f"{path}: two whole cycles need at least three rising crossings")
+    # The input starts at phase zero, so a crossing away from its instant means another run's waveform.
+    for count, instant in enumerate(rises, start=1):
+        if abs(instant * frequency - count) > 0.01:
+            raise MeasureError(f"{path}: rising crossing {count} at {instant:g} s does not fit {frequency:g} Hz")
+
+    measured = []
+    for rise, next_rise in zip(rises[-3:-1], rises[-2:]):
+        between = [t for t in falls if rise < t < next_rise]
+        if len(between) != 1:
+            raise MeasureError(f"{path}: {len(between)} falling crossings between {rise:g} s and {next_rise:g} s")
+        measured.append(cycle_figures(times, volts, amps, rise, between[0], next_rise))
+    return SineRun(label, frequency, measured, junction_bias(wave))
+
+
+def settle_problems(run):
+    """Differences between the last two cycles beyond the settling tolerance."""
+    before, last = run.cycles
+    problems = []
+    scale = max(before.peak_voltage * before.peak_current, last.peak_voltage * last.peak_current)
+    for name, floor in (("peak_current", 0), ("peak_power", 0), ("area", SETTLE_AREA_FLOOR * scale)):
+        a, b = getattr(before, name), getattr(last, name)
+        if abs(b - a) > SETTLE_RELATIVE * max(abs(a), abs(b)) + floor:
+            problems.append(f"{run.label}: {name} moved from {a:.4g} to {b:.4g} over the last cycle")
+    for name in ("rise_share", "fall_share"):
+        a, b = getattr(before, name), getattr(last, name)
+        if abs(b - a) > SETTLE_SHARE_POINTS:
+            problems.append(f"{run.label}: {name} moved from {a:.4g} % to {b:.4g} % over the last cycle")
+    return problems
+
+
+def sine_runs(settings, folder):
+    runs = [analyse_sine(Path(folder) / run["file"], run["label"], run["frequency"], run["cycles"], run["stop"])
+            for run in settings["runs"]]
+    if len(runs) != 2 or runs[1].frequency != 10 * runs[0].frequency:
+        raise MeasureError("the sine bench needs a run at the design frequency and one at ten times it")
+    problems = [problem for run in runs for problem in settle_problems(run)]
+    if problems:
+        raise MeasureError("the cell has not settled: " + "; ".join(problems))
+    return runs
+
+
+def sine_figures(runs):
+    design = runs[0].last
+    return {
+        "zero_cross_pct": design.zero_cross_share,
+        "peak_power_uw": design.peak_power * 1e6,
+        "junction_forward_v": max(0.0, *(run.junction_bias for run in runs)),
+    }
+
+
+def lobe_figures(runs):
+    design, fast = runs[0].last, runs[1].last
+    if design.area <= 0:
+        raise MeasureError("no loop area at the design frequency, so the ratio is undefined")
+    return {"ratio_pct": 100 * fast.area / design.area}
+
+
+def describe_sine(runs):
+    lines = []
+    for run in runs:
+        cycle = run.last
+        lines.append(f"{run.label} ({run.frequency:g} Hz): peak current {cycle.peak_current * 1e9:.4g} nA, "
+                     f"rising crossing {cycle.rise_share:.4g} %, falling crossing {cycle.fall_share:.4g} %, "
+                     f"peak power {cycle.peak_power * 1e6:.4g} uW, loop area {cycle.area * 1e9:.4g} nV A, "
+                     f"largest junction bias {run.junction_bias + 0.0:.4g} V (forward positive)")
+    return lines
+
+
+# IDLE
+
+def idle_figures(settings, folder):
+    path = Path(folder) / settings["file"]
+    sources = settings["sources"]
+    wave = read_wrdata(path, [f"i({name})" for name in sources])
+    require_end(wave["time"], settings["stop"], path)
+    worst = {name: max(abs(value) for value in wave[f"i({name})"]) for name in sources}
+    name = max(worst, key=worst.get)
+    lines = [f"{sources[source]}: {worst[source] * 1e9:.4g} nA" for source in sources]
+    lines.append(f"largest: {sources[name]}")
+    return {"current_na": worst[name] * 1e9}, lines
+
+
+# RETENTION
+
+def retention_figures(settings, folder):
+    path = Path(folder) / settings["file"]
+    wave = read_wrdata(path, ["i(vplus)"])
+    require_end(wave["time"], settings["stop"], path)
+    read = settings["read_voltage"]
+    first, second = (-interpolate(wave["time"], wave["i(vplus)"], at) / read for at in settings["reads"])
+    if first <= 0:
+        raise MeasureError(f"conductance {first:.4g} S at the first read is not positive")
+    lines = [f"G at the first read {first * 1e9:.4g} nS, at the second {second * 1e9:.4g} nS"]
+    return {"drift_pct": 100 * abs(second - first) / first}, lines

@@ -1,0 +1,222 @@
+import json
+import math
+
+import pytest
+
+from assmeris.measure import memristor as measures
+from assmeris.measure.__main__ import main
+from assmeris.measure.waves import MeasureError, read_wrdata, require_end
+
+FREQUENCY = 300.0
+CYCLES = 6
+
+
+def write_wave(path, columns):
+    names = list(columns)
+    rows = zip(*columns.values())
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{v:.12e}" for v in row) + "\n" for row in rows))
+    return path
+
+
+def sine_wave(path, conductance=lambda t: 1e-6, cycles=CYCLES, frequency=FREQUENCY, points=600):
+    """A resistor of the given conductance under the bench's sine, as wrdata would write it."""
+    stop = (cycles + 0.25) / frequency
+    times = [stop * k / (cycles * points) for k in range(cycles * points + 1)]
+    plus = [0.9 + 0.6 * math.sin(2 * math.pi * frequency * t) for t in times]
+    return write_wave(path, {
+        "time": times, "v(plus)": plus, "v(minus)": [0.9] * len(times),
+        "i(vplus)": [-conductance(t) * (v - 0.9) for t, v in zip(times, plus)],
+        "v(vnw)": [1.8] * len(times), "v(xdut.vc)": [0.4] * len(times), "v(xdut.x)": [0.9] * len(times),
+    }), stop
+
+
+def cycle(**values):
+    base = dict(start=0.0, peak_current=100e-9, rise_current=1e-9, fall_current=1e-9, peak_power=50e-9,
+                area=5e-9, peak_voltage=0.6)
+    return measures.Cycle(**dict(base, **values))
+
+
+# WAVEFORM FILES
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no waveform file"):
+        read_wrdata(tmp_path / "none.txt", ["v(plus)"])
+
+
+def test_empty_waveform_fails(tmp_path):
+    (tmp_path / "w.txt").write_text("")
+    with pytest.raises(MeasureError, match="empty"):
+        read_wrdata(tmp_path / "w.txt", ["v(plus)"])
+
+
+def test_missing_column_fails(tmp_path):
+    write_wave(tmp_path / "w.txt", {"time": [0, 1], "v(plus)": [0, 1]})
+    with pytest.raises(MeasureError, match="no column for i\\(vplus\\)"):
+        read_wrdata(tmp_path / "w.txt", ["v(plus)", "i(vplus)"])
+
+
+def test_header_without_time_fails(tmp_path):
+    (tmp_path / "w.txt").write_text(" 0.0 1.0\n 1.0 2.0\n")
+    with pytest.raises(MeasureError, match="header"):
+        read_wrdata(tmp_path / "w.txt", [])
+
+
+@pytest.mark.parametrize("line, message", [
+    ("1.0 2.0 3.0", "3 values for 2 columns"),
+    ("1.0 abc", "unreadable"),
+    ("1.0 nan", "not finite"),
+])
+def test_garbled_line_fails(tmp_path, line, message):
+    (tmp_path / "w.txt").write_text(f"time v(plus)\n0.0 1.0\n{line}\n")
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata(tmp_path / "w.txt", ["v(plus)"])
+
+
+def test_time_that_does_not_rise_fails(tmp_path):
+    write_wave(tmp_path / "w.txt", {"time": [0, 1, 1], "v(plus)": [0, 1, 2]})
+    with pytest.raises(MeasureError, match="does not rise"):
+        read_wrdata(tmp_path / "w.txt", ["v(plus)"])
+
+
+def test_run_that_stops_early_fails():
+    require_end([0.0, 1.0], 1.0)
+    with pytest.raises(MeasureError, match="before the bench's end"):
+        require_end([0.0, 0.99], 1.0)
+
+
+# SINE
+
+def test_resistor_wave_is_read(tmp_path):
+    path, stop = sine_wave(tmp_path / "w.txt")
+    run = measures.analyse_sine(path, "f_d", FREQUENCY, CYCLES, stop)
+    assert run.last.peak_current == pytest.approx(0.6e-6, rel=1e-4)
+    assert run.last.zero_cross_share < 1e-6
+    assert run.junction_bias == pytest.approx(-0.3)
+
+
+def test_too_few_cycles_fail(tmp_path):
+    path, stop = sine_wave(tmp_path / "w.txt", cycles=CYCLES - 1)
+    with pytest.raises(MeasureError, match="rising zero crossings"):
+        measures.analyse_sine(path, "f_d", FREQUENCY, CYCLES, stop)
+
+
+def test_waveform_of_another_frequency_fails(tmp_path):
+    path, _ = sine_wave(tmp_path / "w.txt", frequency=FREQUENCY * 1.02)
+    with pytest.raises(MeasureError, match="does not fit"):
+        measures.analyse_sine(path, "f_d", FREQUENCY, CYCLES, (CYCLES + 0.25) / (FREQUENCY * 1.02))
+
+
+def test_conductance_creeping_past_the_tolerance_is_unsettled(tmp_path):
+    path, stop = sine_wave(tmp_path / "w.txt", conductance=lambda t: 1e-6 * (1 + 0.011 * t * FREQUENCY))
+    run = measures.analyse_sine(path, "f_d", FREQUENCY, CYCLES, stop)
+    assert any("peak_current" in problem for problem in measures.settle_problems(run))
+
+
+def test_conductance_creeping_inside_the_tolerance_is_settled(tmp_path):
+    path, stop = sine_wave(tmp_path / "w.txt", conductance=lambda t: 1e-6 * (1 + 0.009 * t * FREQUENCY))
+    run = measures.analyse_sine(path, "f_d", FREQUENCY, CYCLES, stop)
+    assert measures.settle_problems(run) == []
+
+
+@pytest.mark.parametrize("field", ["peak_current", "peak_power", "area"])
+def test_settling_tolerance_of_each_figure(field):
+    before = cycle()
+    base = getattr(before, field)
+    floor = measures.SETTLE_AREA_FLOOR * 0.6 * 100e-9 / base if field == "area" else 0.0
+    inside = measures.SineRun("f_d", FREQUENCY, [before, cycle(**{field: base * (1.0099 + floor)})], 0.0)
+    outside = measures.SineRun("f_d", FREQUENCY, [before, cycle(**{field: base * (1.0102 + floor)})], 0.0)
+    assert not any(field in problem for problem in measures.settle_problems(inside))
+    assert any(field in problem for problem in measures.settle_problems(outside))
+
+
+@pytest.mark.parametrize("field, share", [("rise_current", "rise_share"), ("fall_current", "fall_share")])
+def test_settling_tolerance_of_each_crossing(field, share):
+    before = cycle()
+    inside = measures.SineRun("f_d", FREQUENCY, [before, cycle(**{field: 1.049e-9})], 0.0)
+    outside = measures.SineRun("f_d", FREQUENCY, [before, cycle(**{field: 1.051e-9})], 0.0)
+    assert not any(share in problem for problem in measures.settle_problems(inside))
+    assert any(share in problem for problem in measures.settle_problems(outside))
+
+
+def test_zero_crossing_share_takes_the_worse_crossing_in_both_orders():
+    rising = cycle(rise_current=3e-9, fall_current=-1e-9)
+    falling = cycle(rise_current=1e-9, fall_current=-3e-9)
+    assert rising.zero_cross_share == falling.zero_cross_share == pytest.approx(3.0)
+
+
+def test_junction_figure_takes_the_worse_frequency_in_both_orders():
+    for biases in ((0.1, 0.2), (0.2, 0.1)):
+        runs = [measures.SineRun(label, f, [cycle(), cycle()], bias)
+                for label, f, bias in zip(("f_d", "10 f_d"), (FREQUENCY, 10 * FREQUENCY), biases)]
+        assert measures.sine_figures(runs)["junction_forward_v"] == 0.2
+
+
+def test_reversed_junctions_print_zero():
+    runs = [measures.SineRun("f_d", FREQUENCY, [cycle(), cycle()], -0.3),
+            measures.SineRun("10 f_d", 10 * FREQUENCY, [cycle(), cycle()], -0.25)]
+    assert measures.sine_figures(runs)["junction_forward_v"] == 0.0
+
+
+def test_lobe_ratio_without_area_at_the_design_frequency_fails():
+    runs = [measures.SineRun("f_d", FREQUENCY, [cycle(area=0.0), cycle(area=0.0)], -0.3),
+            measures.SineRun("10 f_d", 10 * FREQUENCY, [cycle(), cycle()], -0.3)]
+    with pytest.raises(MeasureError, match="undefined"):
+        measures.lobe_figures(runs)
+
+
+# IDLE AND RETENTION
+
+def test_idle_without_a_source_column_fails(tmp_path):
+    write_wave(tmp_path / "idle.txt", {"time": [0, 1e-3], "i(vplus_a)": [1e-10, 1e-10]})
+    settings = {"file": "idle.txt", "stop": 1e-3, "sources": {"vplus_a": "a", "vplus_b": "b"}}
+    with pytest.raises(MeasureError, match="no column"):
+        measures.idle_figures(settings, tmp_path)
+
+
+@pytest.mark.parametrize("first, second, worst", [(2e-10, -5e-10, "b"), (-5e-10, 2e-10, "a")])
+def test_idle_takes_the_largest_magnitude_in_both_orders(tmp_path, first, second, worst):
+    write_wave(tmp_path / "idle.txt", {"time": [0, 1e-3], "i(vplus_a)": [first, 0], "i(vplus_b)": [second, 0]})
+    settings = {"file": "idle.txt", "stop": 1e-3, "sources": {"vplus_a": "a", "vplus_b": "b"}}
+    found, lines = measures.idle_figures(settings, tmp_path)
+    assert found["current_na"] == pytest.approx(0.5)
+    assert lines[-1] == f"largest: {worst}"
+
+
+@pytest.mark.parametrize("later", [-1.01e-8, -0.99e-8])
+def test_retention_drift_is_a_magnitude_either_way(tmp_path, later):
+    write_wave(tmp_path / "r.txt", {"time": [0, 1, 2], "i(vplus)": [-1e-8, -1e-8, later]})
+    settings = {"file": "r.txt", "stop": 2, "read_voltage": 0.1, "reads": [0.5, 2]}
+    found, _ = measures.retention_figures(settings, tmp_path)
+    assert found["drift_pct"] == pytest.approx(1.0)
+
+
+def test_retention_without_read_current_fails(tmp_path):
+    write_wave(tmp_path / "r.txt", {"time": [0, 1, 2], "i(vplus)": [0.0, 0.0, -1e-8]})
+    settings = {"file": "r.txt", "stop": 2, "read_voltage": 0.1, "reads": [0.5, 2]}
+    with pytest.raises(MeasureError, match="not positive"):
+        measures.retention_figures(settings, tmp_path)
+
+
+# COMMAND LINE
+
+def test_no_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert main(["sine"]) == 1
+    assert "no run folder" in capsys.readouterr().err
+
+
+def test_missing_settings_fail(tmp_path, capsys):
+    assert main(["idle", "--run", str(tmp_path), "--settings", str(tmp_path / "none.json")]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_garbled_settings_fail(tmp_path, capsys):
+    (tmp_path / "idle.json").write_text("{bench: idle")
+    assert main(["idle", "--run", str(tmp_path), "--settings", str(tmp_path / "idle.json")]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_settings_of_another_bench_fail(tmp_path, capsys):
+    (tmp_path / "idle.json").write_text(json.dumps({"bench": "sine", "runs": []}))
+    assert main(["idle", "--run", str(tmp_path), "--settings", str(tmp_path / "idle.json")]) == 1
+    assert "not 'idle'" in capsys.readouterr().err
