@@ -11,9 +11,10 @@ VREF = 0.9
 AMPLITUDE = 0.6
 GMIN = 1e-18
 
-# The sine starts from VC below the level that M1 charges it to at the first peak, because M4 lowers VC only
-# by about I_D / (C f) per cycle.
-VC_START = 0.3
+# The sine starts from the erased level, below the level that M1 charges VC to at the first peak, because M4
+# lowers VC only by about I_D / (C f) per cycle.
+ERASE_CURRENT = 1e-6
+ERASE_TIME = 1e-6
 # At ten times the design frequency M1 tops VC up only a little at each peak, so VC needs more cycles to settle.
 SINE_CYCLES = 6
 FAST_CYCLES = 16
@@ -53,10 +54,17 @@ def sine(params, bench="sine", preamble=(), gmin=GMIN, cycles=(SINE_CYCLES, FAST
         # a quarter cycle past the last rising crossing, so that it lies inside the run
         runs.append({"label": label, "file": file, "frequency": frequency, "cycles": cycles,
                      "step": _rounded(period / STEPS_PER_CYCLE), "stop": _rounded((cycles + 0.25) * period)})
-    deck = render("benches/sine.sp.j2", bench=bench, amplitude=AMPLITUDE, vc_start=VC_START, runs=runs,
+    # The lobe needs only V and I, so that it still runs on a faulted layout whose state node has lost its name.
+    probes = ["v(plus)", "v(minus)", "i(vplus)"]
+    junctions = bench == "sine"
+    if junctions:
+        probes += ["v(vnw)", "v(xdut.vc)", "v(xdut.x)"]
+    erase = [(0, ERASE_CURRENT), (ERASE_TIME, ERASE_CURRENT), (ERASE_TIME + EDGE, params.decay_current)]
+    deck = render("benches/sine.sp.j2", bench=bench, amplitude=AMPLITUDE, runs=runs, probes=probes,
+                  erase_pwl=" ".join(f"{t:.9g} {i:.9g}" for t, i in erase), erase_time=ERASE_TIME,
                   **_common(params, preamble, gmin))
-    settings = {"bench": bench, "runs": [{key: run[key] for key in ("label", "file", "frequency", "cycles", "stop")}
-                                         for run in runs]}
+    settings = {"bench": bench, "junctions": junctions,
+                "runs": [{key: run[key] for key in ("label", "file", "frequency", "cycles", "stop")} for run in runs]}
     return deck, settings
 
 

@@ -3,7 +3,8 @@ from pathlib import Path
 
 from .waves import MeasureError, crossings, interpolate, read_wrdata, require_end
 
-SINE_COLUMNS = ["v(plus)", "v(minus)", "i(vplus)", "v(vnw)", "v(xdut.vc)", "v(xdut.x)"]
+LOOP_COLUMNS = ["v(plus)", "v(minus)", "i(vplus)"]
+JUNCTION_COLUMNS = ["v(vnw)", "v(xdut.vc)", "v(xdut.x)"]
 
 # SETTLING
 # The last two cycles of a sine run must agree this closely, or the cell has not settled.
@@ -40,7 +41,8 @@ class SineRun:
     label: str
     frequency: float
     cycles: list                # the last two whole cycles, earlier first
-    junction_bias: float        # V, largest forward bias over the whole run, negative when every junction is reversed
+    junction_bias: float        # V, largest forward bias over the whole run, negative when every junction is reversed;
+                                # None where the run did not record the inner nodes
 
     @property
     def last(self):
@@ -84,8 +86,8 @@ def junction_bias(wave):
     return worst
 
 
-def analyse_sine(path, label, frequency, cycles, stop):
-    wave = read_wrdata(path, SINE_COLUMNS)
+def analyse_sine(path, label, frequency, cycles, stop, junctions=True):
+    wave = read_wrdata(path, LOOP_COLUMNS + (JUNCTION_COLUMNS if junctions else []))
     times = wave["time"]
     require_end(times, stop, path)
     volts = [plus - minus for plus, minus in zip(wave["v(plus)"], wave["v(minus)"])]
@@ -108,7 +110,7 @@ def analyse_sine(path, label, frequency, cycles, stop):
         if len(between) != 1:
             raise MeasureError(f"{path}: {len(between)} falling crossings between {rise:g} s and {next_rise:g} s")
         measured.append(cycle_figures(times, volts, amps, rise, between[0], next_rise))
-    return SineRun(label, frequency, measured, junction_bias(wave))
+    return SineRun(label, frequency, measured, junction_bias(wave) if junctions else None)
 
 
 def settle_problems(run):
@@ -128,7 +130,8 @@ def settle_problems(run):
 
 
 def sine_runs(settings, folder):
-    runs = [analyse_sine(Path(folder) / run["file"], run["label"], run["frequency"], run["cycles"], run["stop"])
+    runs = [analyse_sine(Path(folder) / run["file"], run["label"], run["frequency"], run["cycles"], run["stop"],
+                         settings["junctions"])
             for run in settings["runs"]]
     if len(runs) != 2 or runs[1].frequency != 10 * runs[0].frequency:
         raise MeasureError("the sine bench needs a run at the design frequency and one at ten times it")
@@ -158,10 +161,12 @@ def describe_sine(runs):
     lines = []
     for run in runs:
         cycle = run.last
-        lines.append(f"{run.label} ({run.frequency:g} Hz): peak current {cycle.peak_current * 1e9:.4g} nA, "
-                     f"rising crossing {cycle.rise_share:.4g} %, falling crossing {cycle.fall_share:.4g} %, "
-                     f"peak power {cycle.peak_power * 1e6:.4g} uW, loop area {cycle.area * 1e9:.4g} nV A, "
-                     f"largest junction bias {run.junction_bias + 0.0:.4g} V (forward positive)")
+        line = (f"{run.label} ({run.frequency:g} Hz): peak current {cycle.peak_current * 1e9:.4g} nA, "
+                f"rising crossing {cycle.rise_share:.4g} %, falling crossing {cycle.fall_share:.4g} %, "
+                f"peak power {cycle.peak_power * 1e6:.4g} uW, loop area {cycle.area * 1e9:.4g} nV A")
+        if run.junction_bias is not None:
+            line += f", largest junction bias {run.junction_bias + 0.0:.4g} V (forward positive)"
+        lines.append(line)
     return lines
 
 

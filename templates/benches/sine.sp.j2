@@ -6,16 +6,17 @@ xdut plus minus decay vnw 0 memristor
 vnw vnw 0 {vdd}
 vminus minus 0 {{ vref }}
 vplus plus 0 sin({{ vref }} {{ amplitude }} {{ runs[0].frequency | number }})
-.ic v(xdut.vc)={{ vc_start }}
 
-{{ common.mirror(mirror, decay_current) }}
+{{ common.mirror(mirror, "pwl(" ~ erase_pwl ~ ")") }}
+* The mirror starts at the erase current, so the operating point puts VC at VSS, and falls to I_D within
+* {{ "%g" | format(erase_time * 1e6) }} us. This preset needs no .ic on VC, whose name a faulted layout may lose.
 {{ common.control_start() }}
 {% for run in runs %}
 * {{ run.label | upper }}
 destroy all
 alter @vplus[sin] = [ {{ vref }} {{ amplitude }} {{ run.frequency | number }} ]
 tran {{ run.step | number }} {{ run.stop | number }} 0 {{ run.step | number }}
-wrdata {{ run.file }} v(plus) v(minus) i(vplus) v(vnw) v(xdut.vc) v(xdut.x)
+wrdata {{ run.file }} {{ probes | join(' ') }}
 
 {% endfor %}
 .endc
