@@ -9,7 +9,7 @@ SCHEMATICS = $(CELLS:%=build/spice/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 DECKS = $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all views signoff test clean review-cases
+.PHONY: all views signoff test clean review-cases gmin-check
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -38,3 +38,9 @@ clean:
 
 review-cases: build/spice/memristor.spice
 	$(PYTHON) characterisation/review_cases/run.py
+
+build/extracted/memristor.spice: $(SCHEMATICS) $(LAYOUTS)
+	signoff extract signoff/synapse.toml memristor
+
+gmin-check: build/extracted/memristor.spice
+	$(PYTHON) characterisation/gmin/run.py

@@ -102,6 +102,8 @@ def simulate(name, template, values, figures):
     folder = RUNS / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.spice").write_text(render(f"review_cases/{template}", **values))
+    # ngspice reads .spiceinit from its working folder; the kit's sets the HSPICE compatibility its models need.
+    (folder / ".spiceinit").write_text((kit.kit_path("sky130") / "libs.tech" / "ngspice" / "spinit").read_text())
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,

@@ -2,7 +2,9 @@
 {% for line in lines %}
 {{ line }}
 {% endfor %}
-.option gmin={{ gmin }}
+* Gear integration, because the trapezoidal rule rings on the current of an ideal source into the cell's
+* capacitance after each edge, which moved a read of the retention bench by 0.8 %.
+.option gmin={{ gmin }} method=gear
 {% endmacro %}
 
 {% macro mirror(devices, current) %}

@@ -1,6 +1,6 @@
 # Review cases 1, 2 and 5 on the memristor cell
 
-We test three cases from the second review of the plan (Design review, table "Second review of the plan") on the revised memristor cell at its provisional sizes: M1 pfet_01v8 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, about 2 pF of MiM, and every n-well on VNW. Each case is a plain ngspice deck rendered from a template in `templates/review_cases/`, run at tt and 27 C with ideal sources only and one thread, in its own folder under `build/review_cases/`. The runner renders the PDK path and the cell netlist into each deck, fails on any ngspice error or missing figure, and writes `results.md`.
+We test three cases from the second review of the plan (Design review, table "Second review of the plan") on the revised memristor cell at its provisional sizes: M1 pfet_01v8 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, about 2 pF of MiM, and every n-well on VNW. Each case is a plain ngspice deck rendered from a template in `templates/review_cases/`, run at tt and 27 C with ideal sources only and one thread, in its own folder under `build/review_cases/`. The runner renders the PDK path and the cell netlist into each deck, copies the kit's ngspice init into each run folder as `.spiceinit` (the kit's HSPICE compatibility mode, which signoff's runs also use), fails on any ngspice error or missing figure, and writes `results.md`. The runs before the memristor benches were made without that init. Rerun with it, one figure of case 5 changed in its fourth digit.
 
 ```
 python3 -m assmeris build memristor
