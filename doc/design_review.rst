@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep this table for the findings R1 to R9 of the design review of the plan (Memristive synapse on SKY130). Each row gives the failing case, the severity that the review gave it, the fix that is taken or planned, and the test or run that covers it. Most of these tests are not built yet, and for those the row names the step of the plan's order of work that will supply them. The memristor cell through layout and sign-off in CI (step 1) and its revision with the discharge NMOS M4 (step 2) show only the points given under R1 and R2.
+We keep this table for the findings R1 to R9 of the design review of the plan (Memristive synapse on SKY130). Each row gives the failing case, the severity that the review gave it, the fix that is taken or planned, and the test or run that covers it. Most of these tests are not built yet, and for those the row names the step of the plan's order of work that will supply them. The memristor cell through layout and sign-off in CI (step 1) and its revision with the discharge NMOS M4 (step 2) show the points given under R1 and R2. The memristor benches (step 3) run R1 and R8 at the provisional sizes, take the idle half of R7, and run case 5 of the second review. Their figures come from ``signoff run signoff/synapse.toml`` on commit 960760a and from ``make gmin-check`` (``characterisation/gmin/results.md``).
 
 The second table holds the five cases raised in a second review of the plan, which was made by reading the plan and the specification. Cases 1, 2 and 5 were first run once at tt on the cell of Table 1 (Section III) of *New Zero Power Memristor Emulator Model and Its Application in Memristive Neural Computation*, with its wells on VDD and no M4, in the review-case run committed with f8c59cb. They were run again on the revised cell by ``python3 characterisation/review_cases/run.py``, whose figures are in ``characterisation/review_cases/results.md``. The third table holds the findings R10 to R14 of the review of the revised plan.
 
@@ -22,7 +22,7 @@ The second table holds the five cases raised in a second review of the plan, whi
        Planned. The sizing study (step 4) redoes the equations with the body effect and reports the conductance against VNW.
      - Shown now. The cell's parameter set ties every PMOS body to VNW and M4's body to VSS, the schematic tests check it, and signoff's lvs check matches the layout to that netlist.
 
-       Still to come with the memristor benches (step 3): the junction_bias row of the sine and lobe benches at every corner and both frequencies, and the idle bench at ff_hot with VC at its highest level.
+       Run by the sine bench, which prints the largest forward bias of every junction of the cell over the whole run at f_d and 10 f_d, on the extracted netlist. The figure is 3.7 mV at tt, 3.2 mV at ss_cold and 3.9 mV at ff_hot, from the start of the run, where the end of the erase couples VC a few mV below VSS. In the last two cycles every junction is reversed, by at least 0.1 V (PLUS at its 1.5 V peak against VNW at ss_cold). The idle bench runs at every corner over every level and the erased level, the highest conductance, and gives 0.50 nA at ff_hot at the erased level.
    * - R2
      - M1 and M2 share source, gate, well and device flavour, so a read with PLUS above VREF also charges VC through M1. The stored weight then decays within microseconds, well inside the read-out's settling time.
      - high
@@ -59,15 +59,17 @@ The second table holds the five cases raised in a second review of the plan, whi
    * - R7
      - The idle current flows out of PLUS when VC is above VREF, so a signed figure passes by being negative. The guard-ring count reads 0 and passes when the script finds no transistor at all.
      - medium
-     - Planned. The idle figure is the largest magnitude of the input current over its window. The guard check counts the transistors in each layout and fails when the count differs from the schematic's, or when a file or cell is missing.
+     - Taken in the idle bench. Its figure is the largest magnitude of the input current over its window and over every case.
+
+       Planned. The guard check counts the transistors in each layout and fails when the count differs from the schematic's, or when a file or cell is missing.
      - Guard cases in ``tests/cases``. An empty GDS and a wrong top cell must fail, and a ring with a one-grid gap must count as unringed, guard-ring check (step 5).
 
-       An idle case with a small negative current, which must pass, memristor benches (step 3).
+       Run. In ``tests/test_benches.py`` the idle bench with a known circuit that pushes 50 pA out of PLUS prints 0.05 nA, and circuits whose current is largest at the highest or at the erased level each give the larger one.
    * - R8
      - Levels that carry read current hold VC below VREF, so M1 conducts in idle and the stored level leaks away. With lvt devices the idle current exceeds the 1 nA row at ff_hot, and the pattern bench fails there unless each cell is read within about 1 us of its write.
      - high
      - Planned. M1 is made weak as R2 asks, with its leakage at ff_hot counted in the budget. The idle bench runs over every level and not only the highest.
-     - The idle bench swept over the levels at tt and ff_hot, memristor benches (step 3) with the sizes of the sizing study (step 4).
+     - Run at the provisional sizes. The idle bench covers VC = 0.1 V to 0.5 V and the erased level at every corner. At ff_hot the held levels draw 0.0026 nA to 0.073 nA and the erased level 0.50 nA, against the 1 nA row. It runs again at the sizes of the sizing study (step 4).
 
        The pattern bench at ff_hot, crossbar mac bench (step 7).
    * - R9
@@ -117,7 +119,7 @@ The second table holds the five cases raised in a second review of the plan, whi
 
        Changed by the revision. VC now has a junction to VNW at M1's drain and one to VSS at M4's drain, and their gmin currents cancel at VC = VNW / 2. At VC = 0.9 V the two gmin values give the same 0.024 pA, which is M4's off current, while at VC = 0.40 V the default gmin still feeds 0.98 pA into VC and reverses the hold drift (review-case run of the revised cell, cases 5 and 2).
 
-       Not built yet (listed). The memristor benches (step 3) will set gmin to 1e-18 S and check once per corner that the sine, lobe and retention figures do not move when gmin is raised ten times.
+       Run. Every memristor bench sets gmin to 1e-18 S. ``make gmin-check`` repeats the sine, lobe and retention benches at each corner with 1e-17 S. The sine and lobe figures move by less than one part in a million, and the retention drift by at most 0.009 points (0.034 % against 0.025 % at ss_cold, where the device leakage is smallest). The idle bench is not part of that check.
 
 .. list-table:: Review of the revised plan
    :header-rows: 1
