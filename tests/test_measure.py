@@ -220,3 +220,23 @@ def test_settings_of_another_bench_fail(tmp_path, capsys):
     (tmp_path / "idle.json").write_text(json.dumps({"bench": "sine", "runs": []}))
     assert main(["idle", "--run", str(tmp_path), "--settings", str(tmp_path / "idle.json")]) == 1
     assert "not 'idle'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("node, value, expected", [
+    ("v(plus)", 1.9, 0.1),          # p+ above VNW
+    ("v(xdut.x)", 1.85, 0.05),
+    ("v(xdut.vc)", 1.87, 0.07),
+    ("v(minus)", 1.83, 0.03),
+    ("v(xdut.vc)", -0.04, 0.04),    # VC's n+ drain below VSS
+])
+def test_junction_bias_finds_each_junction(node, value, expected):
+    wave = {"time": [0.0, 1.0], "v(plus)": [0.9, 0.9], "v(minus)": [0.9, 0.9], "v(vnw)": [1.8, 1.8],
+            "v(xdut.vc)": [0.4, 0.4], "v(xdut.x)": [0.9, 0.9]}
+    wave[node] = [wave[node][0], value]
+    assert measures.junction_bias(wave) == pytest.approx(expected)
+
+
+def test_junction_bias_finds_the_well_below_the_substrate():
+    wave = {"time": [0.0], "v(plus)": [-0.03], "v(minus)": [-0.03], "v(vnw)": [-0.02], "v(xdut.vc)": [-0.01],
+            "v(xdut.x)": [-0.03]}
+    assert measures.junction_bias(wave) == pytest.approx(0.02)
