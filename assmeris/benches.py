@@ -46,10 +46,10 @@ def _common(params, preamble, gmin):
             "decay_current": params.decay_current}
 
 
-def sine(params, bench="sine", preamble=(), gmin=GMIN, cycles=(SINE_CYCLES, FAST_CYCLES)):
+def sine(params, bench="sine", preamble=(), gmin=GMIN, counts=(SINE_CYCLES, FAST_CYCLES)):
     runs = []
-    for label, file, frequency, cycles in (("f_d", f"{bench}_fd.txt", params.design_frequency, cycles[0]),
-                                           ("10 f_d", f"{bench}_10fd.txt", 10 * params.design_frequency, cycles[1])):
+    for label, file, frequency, cycles in (("f_d", f"{bench}_fd.txt", params.design_frequency, counts[0]),
+                                           ("10 f_d", f"{bench}_10fd.txt", 10 * params.design_frequency, counts[1])):
         period = 1 / frequency
         # a quarter cycle past the last rising crossing, so that it lies inside the run
         runs.append({"label": label, "file": file, "frequency": frequency, "cycles": cycles,
