@@ -31,7 +31,7 @@ def sine_wave(path, conductance=lambda t: 1e-6, cycles=CYCLES, frequency=FREQUEN
 
 
 def cycle(**values):
-    base = dict(start=0.0, peak_current=100e-9, rise_current=1e-9, fall_current=1e-9, peak_power=50e-9,
+    base = dict(peak_current=100e-9, rise_current=1e-9, fall_current=1e-9, peak_power=50e-9,
                 area=5e-9, peak_voltage=0.6)
     return measures.Cycle(**dict(base, **values))
 

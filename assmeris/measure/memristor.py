@@ -15,7 +15,6 @@ SETTLE_SHARE_POINTS = 0.05      # zero-crossing share, in percentage points
 
 @dataclass
 class Cycle:
-    start: float
     peak_current: float         # A, largest magnitude over the cycle
     rise_current: float         # A, at the rising zero crossing of V(PLUS, MINUS)
     fall_current: float         # A, at the falling zero crossing
@@ -69,7 +68,7 @@ def cycle_figures(times, volts, amps, rise, fall, next_rise):
     peak_power = max(volts[index] * amps[index] for index in inside)
     area = abs(_half_area(times, volts, amps, rise, fall)) + abs(_half_area(times, volts, amps, fall, next_rise))
     peak_voltage = max(abs(volts[index]) for index in inside)
-    return Cycle(rise, peak_current, rise_current, fall_current, peak_power, area, peak_voltage)
+    return Cycle(peak_current, rise_current, fall_current, peak_power, area, peak_voltage)
 
 
 def junction_bias(wave):
