@@ -1,12 +1,10 @@
 import json
 import math
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from assmeris import benches
+from assmeris import benches, ngspice
 from assmeris.cells import memristor
 from assmeris.measure import memristor as measures
 from assmeris.measure.__main__ import main, measure
@@ -21,11 +19,8 @@ def simulate(folder, bench, circuit):
     """Render the bench with a known circuit in place of the cell, run it and keep its settings."""
     preamble = [f".include {CASES / 'mirror_stub.spice'}", f".include {CASES / circuit}.spice", ".param vdd=1.8"]
     deck, settings = benches.bench(bench, preamble=preamble)
-    (folder / f"{bench}.sp").write_text(deck)
     (folder / f"{bench}.json").write_text(json.dumps(settings))
-    result = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    ngspice.run(folder, f"{bench}.sp", deck, kit_init=False)
     return settings
 
 

@@ -4,10 +4,9 @@ import os
 import sys
 from pathlib import Path
 
+from ..benches import BENCHES
 from . import memristor
 from .waves import MeasureError
-
-BENCHES = ["idle", "sine", "lobe", "retention"]
 
 
 def measure(bench, settings, folder):

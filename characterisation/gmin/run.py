@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from assmeris import benches, corners, kit  # noqa: E402
+from assmeris import benches, corners, ngspice  # noqa: E402
 from assmeris.measure import memristor as measures  # noqa: E402
 from assmeris.measure.waves import MeasureError, read_wrdata  # noqa: E402
 
@@ -35,17 +33,10 @@ TROUBLE = re.compile(r"error|failed|timestep too small|singular matrix|non-exist
 
 
 def simulate(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    # ngspice reads .spiceinit from its working folder; the kit's sets the HSPICE compatibility its models need.
-    (folder / ".spiceinit").write_text((kit.kit_path("sky130") / "libs.tech" / "ngspice" / "spinit").read_text())
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
+    log, status = ngspice.run(folder, "deck.sp", deck)
     problems = [line.strip() for line in log.splitlines() if TROUBLE.search(line)]
-    if result.returncode != 0:
-        problems.append(f"ngspice exited with {result.returncode}")
+    if status != 0:
+        problems.append(f"ngspice exited with {status}")
     if problems:
         raise RuntimeError(f"{folder.relative_to(ROOT)}: " + "; ".join(problems[:3]))
 

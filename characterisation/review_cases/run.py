@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from assmeris import kit  # noqa: E402
+from assmeris import kit, ngspice  # noqa: E402
 from assmeris.templates import render  # noqa: E402
 
 RUNS = ROOT / "build" / "review_cases"
@@ -99,21 +97,10 @@ def read_current_problems(read_na):
 
 
 def simulate(name, template, values, figures):
-    folder = RUNS / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.spice").write_text(render(f"review_cases/{template}", **values))
-    # ngspice reads .spiceinit from its working folder; the kit's sets the HSPICE compatibility its models need.
-    (folder / ".spiceinit").write_text((kit.kit_path("sky130") / "libs.tech" / "ngspice" / "spinit").read_text())
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-
+    log, status = ngspice.run(RUNS / name, "deck.spice", render(f"review_cases/{template}", **values))
     found, problems = read_figures(log, figures)
-    if result.returncode != 0:
-        problems.append(f"ngspice exited with {result.returncode}")
+    if status != 0:
+        problems.append(f"ngspice exited with {status}")
     return found, problems
 
 

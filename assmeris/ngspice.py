@@ -1,0 +1,21 @@
+import os
+import subprocess
+
+from . import kit
+
+
+def run(folder, name, deck, kit_init=True):
+    """Write deck as folder/name and run it in batch ngspice with one thread; returns the log and exit status.
+
+    The log is also kept as folder/ngspice.log.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(deck)
+    if kit_init:
+        # ngspice reads .spiceinit from its working folder; the kit's sets the HSPICE compatibility its models need.
+        (folder / ".spiceinit").write_text((kit.kit_path("sky130") / "libs.tech" / "ngspice" / "spinit").read_text())
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    return log, result.returncode
