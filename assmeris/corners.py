@@ -20,8 +20,11 @@ def corners(limits=LIMITS):
     return found
 
 
-def header(corner):
-    """ngspice lines that load the kit's models at a corner of the specification, with its temperature and VDD."""
+def header(corner, seed=None):
+    """ngspice lines that load the kit's models at a corner of the specification, with its temperature and VDD.
+
+    With a seed the models draw their local mismatch, as signoff's samples do.
+    """
     process = corner["process"]
     if process not in PROCESSES:
         raise ValueError(f"corner {corner['name']}: unknown process {process!r}")
@@ -39,9 +42,13 @@ def header(corner):
     missing = [name for name in files if not (combined / name).is_file()]
     if missing:
         raise RuntimeError(f"the kit under {combined} lacks {', '.join(missing)}")
+    if seed is not None and (not isinstance(seed, int) or seed < 1):
+        raise ValueError(f"a mismatch seed must be a positive integer, not {seed!r}")
     lines = [f".param {name}={value}" for name, value in
-             (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
+             (("MC_MM_SWITCH", 0 if seed is None else 1), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
               ("mismatch_factor", 1))]
     lines += [f".include {combined / name}" for name in files]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     lines += [f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
     return lines

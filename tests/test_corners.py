@@ -42,3 +42,16 @@ def test_limits_without_corners_fail(tmp_path):
     (tmp_path / "limits.toml").write_text('kind = "analog"\n')
     with pytest.raises(ValueError, match="names no corner"):
         corners.corners(tmp_path / "limits.toml")
+
+
+def test_seed_switches_mismatch_on():
+    tt = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
+    assert ".param MC_MM_SWITCH=0" in corners.header(tt)
+    lines = corners.header(tt, seed=7)
+    assert ".param MC_MM_SWITCH=1" in lines and ".option seed=7" in lines
+
+
+@pytest.mark.parametrize("seed", [0, -3, 1.5, "7"])
+def test_bad_seed_fails(seed):
+    with pytest.raises(ValueError, match="positive integer"):
+        corners.header({"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}, seed=seed)

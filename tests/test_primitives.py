@@ -62,6 +62,15 @@ def test_30um_nmos_is_two_segments_on_n_diffusion():
     assert not cell.rects("pdiff") and not cell.rects("pdc") and not cell.rects("pmos")
 
 
+def test_hvt_pmos_is_drawn_on_its_own_gate_layer():
+    cell = Layout("p")
+    mos = Mos("M1", "pfet_01v8_hvt", 2, 20)
+    mos.draw(cell)
+    assert cell.rects("pmoshvt") == mos.gates
+    assert not cell.rects("pmos") and not cell.rects("pmoslvt")
+    assert mos.devices(drain="VC", gate="VC", source="PLUS", body="VNW")[0]["model"] == "sky130_fd_pr__pfet_01v8_hvt"
+
+
 def test_nmos_schematic_lists_each_segment_in_series():
     rows = Mos("M4", "nfet_01v8", 1, 30).devices(drain="VC", gate="DECAY", source="VSS", body="VSS")
     assert [row["model"] for row in rows] == ["sky130_fd_pr__nfet_01v8"] * 2

@@ -2,7 +2,7 @@ from .geometry import Rect, bbox
 
 # Magic sky130A layer names that the primitives draw with
 LAYERS = {
-    "nwell", "pdiff", "ndiff", "pmos", "pmoslvt", "nmos", "poly", "pdc", "ndc", "pc",
+    "nwell", "pdiff", "ndiff", "pmos", "pmoslvt", "pmoshvt", "nmos", "poly", "pdc", "ndc", "pc",
     "nsubdiff", "nsubdiffcont", "psubdiff", "psubdiffcont",
     "locali", "mcon", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4",
     "mimcap", "mimcc",
@@ -10,7 +10,7 @@ LAYERS = {
 
 # Painted in this order, so that a contact always ends up on top of its residues
 PAINT_ORDER = [
-    "nwell", "pdiff", "ndiff", "nsubdiff", "psubdiff", "poly", "pmos", "pmoslvt", "nmos",
+    "nwell", "pdiff", "ndiff", "nsubdiff", "psubdiff", "poly", "pmos", "pmoslvt", "pmoshvt", "nmos",
     "pdc", "ndc", "nsubdiffcont", "psubdiffcont", "pc",
     "locali", "mcon", "metal1", "via1", "metal2", "via2", "metal3", "mimcap", "mimcc",
     "via3", "metal4",
