@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -10,7 +11,10 @@ from assmeris.measure import memristor as measures
 from assmeris.measure.__main__ import main, measure
 
 CASES = Path(__file__).resolve().parent / "cases" / "benches"
-FREQUENCY = memristor.PARAMS.design_frequency
+# The known circuits were sized for the bench at 300 Hz and 0.3 nA, so the decks keep that operating point
+# whatever the cell's own.
+PARAMS = dataclasses.replace(memristor.PARAMS, design_frequency=300.0, decay_current=0.3e-9)
+FREQUENCY = PARAMS.design_frequency
 OMEGA = 2 * math.pi * FREQUENCY
 AMPLITUDE = benches.AMPLITUDE
 
@@ -18,7 +22,7 @@ AMPLITUDE = benches.AMPLITUDE
 def simulate(folder, bench, circuit):
     """Render the bench with a known circuit in place of the cell, run it and keep its settings."""
     preamble = [f".include {CASES / 'mirror_stub.spice'}", f".include {CASES / circuit}.spice", ".param vdd=1.8"]
-    deck, settings = benches.bench(bench, preamble=preamble)
+    deck, settings = benches.bench(bench, PARAMS, preamble=preamble)
     (folder / f"{bench}.json").write_text(json.dumps(settings))
     ngspice.run(folder, f"{bench}.sp", deck, kit_init=False)
     return settings
@@ -123,7 +127,7 @@ def test_junction_worse_at_the_design_frequency(tmp_path):
 
 def test_idle_worst_at_the_highest_level(tmp_path):
     assert figures(tmp_path, "idle", "idle_rising")["current_na"] == pytest.approx(
-        1.0 * max(memristor.PARAMS.levels), rel=1e-3)
+        1.0 * max(PARAMS.levels), rel=1e-3)
 
 
 def test_idle_worst_at_the_erased_level(tmp_path):

@@ -37,7 +37,7 @@ def test_pmos_bodies_on_vnw_and_nmos_body_on_vss(cell):
 
 def test_m1_is_diode_connected_from_plus_to_vc(cell):
     (m1,) = by_prefix(cell, "XM1_")
-    assert m1.model == "sky130_fd_pr__pfet_01v8"
+    assert m1.model == "sky130_fd_pr__pfet_01v8_hvt"
     assert (m1.params["w"], m1.params["l"]) == (2, 20)
     assert m1.nodes[:3] == ["VC", "VC", "PLUS"]
 

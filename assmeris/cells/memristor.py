@@ -12,8 +12,9 @@ DEVICES = ["M1", "M2", "M3", "M4"]
 
 @dataclass(frozen=True)
 class Params:
-    # Provisional sizes from the plan's scratch decks, until the sizing study
-    m1_flavour: str = "pfet_01v8"
+    # Sizes and operating point from the sizing study (doc/sizing.rst). M1 is hvt so that a read or an idle
+    # input leaks little into VC; its W does not lower that leakage, because of the narrow-width effect.
+    m1_flavour: str = "pfet_01v8_hvt"
     m1_w: float = 2.0
     m1_l: float = 20.0
     m2_flavour: str = "pfet_01v8_lvt"
@@ -30,11 +31,11 @@ class Params:
     cap_rows: int = 2
     cap_w: float = 15.5
     cap_l: float = 15.5
-    # operating point for the benches, until the sizing study
-    design_frequency: float = 300.0       # Hz
-    decay_current: float = 0.3e-9         # A, I_D
+    # operating point
+    design_frequency: float = 1500.0      # Hz
+    decay_current: float = 0.5e-9         # A, I_D
     read_voltage: float = 0.1             # V above VREF
-    levels: tuple = (0.1, 0.2, 0.3, 0.4, 0.5)   # VC of each stored level (V); erased is VC at VSS
+    levels: tuple = (0.1, 0.2, 0.3, 0.4, 0.5)   # VC of each stored level (V), until the weight table; erased is VC at VSS
 
 
 PARAMS = Params()
