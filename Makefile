@@ -9,7 +9,7 @@ SCHEMATICS = $(CELLS:%=build/spice/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 DECKS = $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all views signoff test clean review-cases gmin-check
+.PHONY: all views signoff test clean review-cases gmin-check sizing devices published sweeps disturb conductance
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -44,3 +44,22 @@ build/extracted/memristor.spice: $(SCHEMATICS) $(LAYOUTS)
 
 gmin-check: build/extracted/memristor.spice
 	$(PYTHON) characterisation/gmin/run.py
+
+# SIZING STUDY
+# Each runner writes the results.md of its folder; doc/sizing.rst draws on all of them.
+sizing: devices published sweeps disturb conductance
+
+devices:
+	$(PYTHON) characterisation/devices/run.py
+
+published: $(SCHEMATICS)
+	$(PYTHON) characterisation/published/run.py
+
+sweeps: build/extracted/memristor.spice
+	$(PYTHON) characterisation/sweeps/run.py
+
+disturb: build/extracted/memristor.spice
+	$(PYTHON) characterisation/disturb/run.py
+
+conductance: build/extracted/memristor.spice
+	$(PYTHON) characterisation/conductance/run.py
