@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from assmeris import kit, ngspice  # noqa: E402
+from assmeris.cells.memristor import PARAMS  # noqa: E402
 from assmeris.templates import render  # noqa: E402
 
 RUNS = ROOT / "build" / "review_cases"
@@ -134,7 +135,8 @@ def main():
     failures = []
     for case in CASES:
         for name, template, values, _ in case["runs"]:
-            values = dict(values, pdk_root=root, netlist=netlist)
+            values = dict(values, pdk_root=root, netlist=netlist, m1_model=f"sky130_fd_pr__{PARAMS.m1_flavour}",
+                          m4_model=f"sky130_fd_pr__{PARAMS.m4_flavour}")
             found, problems = simulate(name, template, values, case["figures"])
             results[name] = found
             failures += [f"{name}: {problem}" for problem in problems]

@@ -23,8 +23,8 @@ set num_threads=1
 * CURRENT INTO VC AT THE START
 op
 let i_vc_fa = i(vprobe_state) * 1e15
-let i_m1_fa = -@m.xprobe.xm1_0_0.msky130_fd_pr__pfet_01v8[id] * 1e15
-let i_m4_fa = -@m.xprobe.xm4_0_0.msky130_fd_pr__nfet_01v8[id] * 1e15
+let i_m1_fa = -@m.xprobe.xm1_0_0.m{{ m1_model }}[id] * 1e15
+let i_m4_fa = -@m.xprobe.xm4_0_0.m{{ m4_model }}[id] * 1e15
 print i_vc_fa i_m1_fa i_m4_fa
 
 * CONDUCTANCE AT THE START
