@@ -28,7 +28,7 @@ The threshold sigma is found in three ways:
 
 ## Results
 
-From the run of `python3 characterisation/conductance/run.py` on commit f19494e, where `PARAMS` has M1 in pfet_01v8_hvt, M2 and M3 pfet_01v8_lvt 0.84/8 um, and levels at VC = 0.1 V to 0.5 V.
+From the run of `python3 characterisation/conductance/run.py` on commit ae77a9d, where `PARAMS` has M1 in pfet_01v8_hvt, M2 and M3 pfet_01v8_lvt 0.84/8 um, and levels at VC = 0.1 V to 0.5 V.
 
 ### Width sensitivity
 
@@ -60,4 +60,3 @@ Sigma measured is sigma over mean of G over seeds 1 to 40, and the worst sample 
 - Only dc reads with VC held by a source. A transient read, the drift of VC during a read, and noise are not included.
 - The written (trimmed) run of R12 and the mac bench do not exist yet, so the figures here are the untrimmed spread only.
 - The width variants were run on the schematic netlist only. The planted width fault in signoff's faults check, with its layout, was not run.
-- The sizes are provisional until the sizing study, so this run must be repeated on the final `PARAMS` and a fresh extraction.

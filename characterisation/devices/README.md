@@ -6,7 +6,7 @@ The sizing notes recompute equations (1) to (13) of "New Zero Power Memristor Em
 python3 characterisation/devices/run.py
 ```
 
-(`make devices` runs the same.) Every number below comes from that command on the sizes in `assmeris/cells/memristor.py` at the time of the run: M1 2/20 um for pfet_01v8 and pfet_01v8_hvt, M2 0.84/8 um for pfet_01v8_lvt and M4 1/10 um for nfet_01v8. The runner reads PARAMS each time, so a new sizing only needs a rerun.
+(`make devices` runs the same.) Every number below comes from that command on commit ae77a9d, with the sizes of `assmeris/cells/memristor.py`: M1 2/20 um for pfet_01v8 and pfet_01v8_hvt, M2 0.84/8 um for pfet_01v8_lvt and M4 1/10 um for nfet_01v8. The runner reads PARAMS each time, so a new sizing only needs a rerun.
 
 ## What is run
 

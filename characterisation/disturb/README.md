@@ -23,7 +23,7 @@ Idle current over mismatch: the project's idle bench (`assmeris.benches.bench("i
 
 ## Results
 
-Figures from `python3 characterisation/disturb/run.py` on commit COMMIT (M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, 4 MiM units of 15.5 um, read voltage 0.1 V, levels 0.1 V to 0.5 V). The full tables are in `results.md`.
+Figures from `python3 characterisation/disturb/run.py` on commit ae77a9d (M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, 4 MiM units of 15.5 um, read voltage 0.1 V, levels 0.1 V to 0.5 V). The full tables are in `results.md`.
 
 | corner | level | G at the start (nS) | drift after 1, 10, 100 windows (%) | reads allowed for 1 % | longest read (us) |
 |---|---|---|---|---|---|

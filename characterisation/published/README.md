@@ -26,7 +26,7 @@ The runner measures every sine run with `assmeris.measure.memristor.analyse_sine
 
 ## Results
 
-The figures are from `python3 characterisation/published/run.py` on commit f19494e (M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, f_d = 1.5 kHz, I_D = 0.5 nA). The full tables are in `results.md`.
+The figures are from `python3 characterisation/published/run.py` on commit ae77a9d (M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, f_d = 1.5 kHz, I_D = 0.5 nA). The full tables are in `results.md`.
 
 | cell | zero-crossing share (%) | lobe ratio (%) | peak power (uW) | junction bias (V) | idle, bench figure (nA) | idle, largest 10 us mean (nA) | VC at the end of the last cycle (V) |
 |---|---|---|---|---|---|---|---|
@@ -72,4 +72,4 @@ The revised cell's schematic meets every row at every corner, with a zero-crossi
 - The junction figure of the benches includes VSS against VC, for M4's n+ drain. The study cells have no such diffusion, but VC stays above 0.85 V in every bench run of theirs, so the term is never the largest.
 - The idle bench's figure is the largest sample, and on attempt 1 a spike of the step control under 1 ns long sets it. The 10 us mean is added here to show that. `assmeris.measure` was not changed.
 - No mismatch samples, no retention bench, and no corner beyond tt, ss_cold and ff_hot were run. The runs at 10 f_d were not lengthened.
-- The figures follow PARAMS at the time of the run, and the sizing is still being finished, so the numbers for attempt 3 and the reference will change when the runner is repeated.
+- The figures of attempt 3 and the reference follow PARAMS at the time of the run.

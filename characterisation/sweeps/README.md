@@ -18,7 +18,7 @@ Each point first runs with the bench's own cycle counts (6 at f, 16 at 10 f). A 
 
 ## Results
 
-From `python3 characterisation/sweeps/run.py` (what `make sweeps` runs) on commit 7f79f79 (M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 1/10 um, 4 MiM units of 15.5 um, I_D = 0.5 nA). The full table is in `results.md`, and the figures are `doc/sizing_frequency.png` (loop area, lobe ratio, zero-crossing share and peak power against f, with the row limits and f_d) and `doc/sizing_frequency_ripple.png` (ripple of VC against its hand value).
+From `python3 characterisation/sweeps/run.py` (what `make sweeps` runs) on commit ae77a9d (M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 1/10 um, 4 MiM units of 15.5 um, I_D = 0.5 nA). The full table is in `results.md`, and the figures are `doc/sizing_frequency.png` (loop area, lobe ratio, zero-crossing share and peak power against f, with the row limits and f_d) and `doc/sizing_frequency_ripple.png` (ripple of VC against its hand value).
 
 | corner | lobe ratio at f_d (%) | ratio falls below 30 % | below 20 % | rises above 20 % | above 30 % |
 |---|---|---|---|---|---|
