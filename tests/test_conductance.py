@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from assmeris.cells import memristor
-from assmeris.measure.waves import MeasureError
+from assmeris.measure.waves import MeasureError, read_wrdata
 
 spec = importlib.util.spec_from_file_location(
     "conductance", Path(__file__).resolve().parent.parent / "characterisation" / "conductance" / "run.py")
@@ -48,55 +48,55 @@ def write_sweep(path, columns):
     return path
 
 
-# SWEEP FILES
+# DC SWEEP FILES
 
 def test_sweep_is_read(tmp_path):
     path = write_sweep(tmp_path / "s.txt", {"v-sweep": [0.1, 0.2], "i(vplus)": [-2e-9, -1e-9]})
-    assert conductance.read_sweep(path, "v-sweep", ["i(vplus)"]) == {"v-sweep": [0.1, 0.2], "i(vplus)": [-2e-9, -1e-9]}
+    assert read_wrdata(path, ["i(vplus)"], scale="v-sweep") == {"v-sweep": [0.1, 0.2], "i(vplus)": [-2e-9, -1e-9]}
 
 
 def test_missing_sweep_file_fails(tmp_path):
-    with pytest.raises(MeasureError, match="no sweep file"):
-        conductance.read_sweep(tmp_path / "none.txt", "v-sweep", ["i(vplus)"])
+    with pytest.raises(MeasureError, match="no waveform file"):
+        read_wrdata(tmp_path / "none.txt", ["i(vplus)"], scale="v-sweep")
 
 
 def test_garbled_sweep_line_fails(tmp_path):
     path = tmp_path / "s.txt"
     path.write_text("v-sweep i(vplus)\n0.1 -2e-9\n0.2 -1e-9x\n")
     with pytest.raises(MeasureError, match="unreadable"):
-        conductance.read_sweep(path, "v-sweep", ["i(vplus)"])
+        read_wrdata(path, ["i(vplus)"], scale="v-sweep")
 
 
 def test_short_sweep_line_fails(tmp_path):
     path = tmp_path / "s.txt"
     path.write_text("v-sweep i(vplus)\n0.1 -2e-9\n0.2\n")
     with pytest.raises(MeasureError, match="1 values for 2 columns"):
-        conductance.read_sweep(path, "v-sweep", ["i(vplus)"])
+        read_wrdata(path, ["i(vplus)"], scale="v-sweep")
 
 
 def test_sweep_without_the_column_fails(tmp_path):
     path = write_sweep(tmp_path / "s.txt", {"v-sweep": [0.1, 0.2], "i(vminus)": [1e-9, 2e-9]})
     with pytest.raises(MeasureError, match="no column for i\\(vplus\\)"):
-        conductance.read_sweep(path, "v-sweep", ["i(vplus)"])
+        read_wrdata(path, ["i(vplus)"], scale="v-sweep")
 
 
 def test_transient_file_is_not_a_sweep(tmp_path):
     path = write_sweep(tmp_path / "s.txt", {"time": [0, 1e-6], "i(vplus)": [-1e-9, -1e-9]})
-    with pytest.raises(MeasureError, match="not 'v-sweep'"):
-        conductance.read_sweep(path, "v-sweep", ["i(vplus)"])
+    with pytest.raises(MeasureError, match="not a header starting with v-sweep"):
+        read_wrdata(path, ["i(vplus)"], scale="v-sweep")
 
 
 def test_sweep_that_does_not_rise_fails(tmp_path):
     path = write_sweep(tmp_path / "s.txt", {"v-sweep": [0.1, 0.1], "i(vplus)": [-1e-9, -1e-9]})
     with pytest.raises(MeasureError, match="does not rise"):
-        conductance.read_sweep(path, "v-sweep", ["i(vplus)"])
+        read_wrdata(path, ["i(vplus)"], scale="v-sweep")
 
 
 def test_sweep_with_nan_fails(tmp_path):
     path = tmp_path / "s.txt"
     path.write_text("v-sweep i(vplus)\n0.1 nan\n0.2 -1e-9\n")
     with pytest.raises(MeasureError, match="not finite"):
-        conductance.read_sweep(path, "v-sweep", ["i(vplus)"])
+        read_wrdata(path, ["i(vplus)"], scale="v-sweep")
 
 
 # CONDUCTANCE AND SLOPE
@@ -367,7 +367,7 @@ def test_cell_deck_measures_a_known_conductance(tmp_path):
     params = memristor.PARAMS
     deck = conductance.cell_deck("stand-in", [".param vdd=1.8"], netlist, params)
     conductance.simulate(tmp_path / "run", deck, kit_init=False)
-    sweep = conductance.read_sweep(tmp_path / "run" / "cell.txt", "v-sweep", ["i(vplus)"])
+    sweep = read_wrdata(tmp_path / "run" / "cell.txt", ["i(vplus)"], scale="v-sweep")
     g = conductance.conductances(sweep["i(vplus)"], params.read_voltage)
     # ngspice reports the stand-in's current linearised from the previous sweep point, 5e-5 low at 0.5 mV steps.
     for level in params.levels:

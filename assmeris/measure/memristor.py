@@ -171,12 +171,18 @@ def describe_sine(runs):
 
 # IDLE
 
-def idle_figures(settings, folder):
+def idle_currents(settings, folder):
+    """Largest magnitude of the input current of each idle case, by the name of its source."""
     path = Path(folder) / settings["file"]
     sources = settings["sources"]
     wave = read_wrdata(path, [f"i({name})" for name in sources])
     require_end(wave["time"], settings["stop"], path)
-    worst = {name: max(abs(value) for value in wave[f"i({name})"]) for name in sources}
+    return {name: max(abs(value) for value in wave[f"i({name})"]) for name in sources}
+
+
+def idle_figures(settings, folder):
+    sources = settings["sources"]
+    worst = idle_currents(settings, folder)
     name = max(worst, key=worst.get)
     lines = [f"{sources[source]}: {worst[source] * 1e9:.4g} nA" for source in sources]
     lines.append(f"largest: {sources[name]}")

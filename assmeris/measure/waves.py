@@ -6,10 +6,11 @@ class MeasureError(Exception):
     """A waveform or figure that cannot be trusted; the bench prints nothing."""
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict from each name in names (and "time") to a list of floats.
+    Returns a dict from the scale (time, or the swept source of a dc run) and each name in names to a list of
+    floats. The scale must rise at every point.
     """
     path = Path(path)
     if not path.is_file():
@@ -19,8 +20,8 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path} is empty")
 
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: first line is not a header starting with time: {lines[0]!r}")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: first line is not a header starting with {scale}: {lines[0]!r}")
     missing = [name for name in names if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column for {', '.join(missing)}")
@@ -41,12 +42,12 @@ def read_wrdata(path, names):
         for name, value in zip(header, values):
             columns[name].append(value)
 
-    time = columns["time"]
-    if len(time) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
-    if any(b <= a for a, b in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not rise at every point")
-    return {name: columns[name] for name in ["time", *names]}
+    points = columns[scale]
+    if len(points) < 2:
+        raise MeasureError(f"{path}: fewer than two {scale} points")
+    if any(b <= a for a, b in zip(points, points[1:])):
+        raise MeasureError(f"{path}: {scale} does not rise at every point")
+    return {name: columns[name] for name in [scale, *names]}
 
 
 def interpolate(times, values, at):

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from assmeris import benches, corners, kit, ngspice  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
 from assmeris.layout.primitives import Mos  # noqa: E402
-from assmeris.measure.waves import MeasureError, interpolate  # noqa: E402
+from assmeris.measure.waves import MeasureError, interpolate, read_wrdata  # noqa: E402
 
 RUNS = ROOT / "build" / "characterisation" / "conductance"
 RESULTS = Path(__file__).resolve().parent / "results.md"
@@ -43,43 +43,6 @@ def finite(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise MeasureError(f"{what} is not a finite number: {value!r}")
     return float(value)
-
-
-def read_sweep(path, scale, names):
-    """Columns of a wrdata file of a dc sweep, written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no sweep file {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    header = lines[0].split()
-    if header[0] != scale:
-        raise MeasureError(f"{path}: first column is {header[0]!r}, not {scale!r}")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasureError(f"{path}: no column for {', '.join(missing)}")
-
-    columns = {name: [] for name in header}
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(header)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unreadable line {line!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: value that is not finite in {line!r}")
-        for name, value in zip(header, values):
-            columns[name].append(value)
-
-    sweep = columns[scale]
-    if len(sweep) < 2:
-        raise MeasureError(f"{path}: fewer than two sweep points")
-    if any(b <= a for a, b in zip(sweep, sweep[1:])):
-        raise MeasureError(f"{path}: the sweep does not rise at every point")
-    return {name: columns[name] for name in [scale, *names]}
 
 
 def conductances(currents, read_voltage):
@@ -356,7 +319,7 @@ def run_cell(folder, title, preamble, netlist, params):
                                                                         for name in group]))
     printed = read_printed(log, [name for group in names.values() for name in group])
     thresholds = {device: statistics.fmean(printed[name] for name in group) for device, group in names.items()}
-    sweep = read_sweep(folder / "cell.txt", "v-sweep", ["i(vplus)", "i(vminus)", "v(xcell.x)"])
+    sweep = read_wrdata(folder / "cell.txt", ["i(vplus)", "i(vminus)", "v(xcell.x)"], scale="v-sweep")
     vc = sweep["v-sweep"]
     start, stop = state_sweep(params)
     if vc[0] > start + 1e-9 or vc[-1] < stop - 1e-9:
@@ -374,7 +337,7 @@ def run_cell(folder, title, preamble, netlist, params):
 def run_stack(folder, title, preamble, params, raised):
     log = simulate(folder, stack_deck(title, preamble, params, raised))
     probes = [f"i(vplus_{label})" for label in raised]
-    sweep = read_sweep(folder / "stack.txt", "v-sweep", probes)
+    sweep = read_wrdata(folder / "stack.txt", probes, scale="v-sweep")
     start, stop = gate_sweep(params)
     if sweep["v-sweep"][0] > start + 1e-9 or sweep["v-sweep"][-1] < stop - 1e-9:
         raise MeasureError(f"{folder}: the gate sweep is cut short")

@@ -189,17 +189,9 @@ def read_capacitance(path, stop):
 
 
 def idle_cases(settings, folder):
-    """Largest input current of each idle case, by the logic of the idle bench's figure."""
-    path = Path(folder) / settings["file"]
-    sources = settings["sources"]
-    wave = read_wrdata(path, [f"i({name})" for name in sources])
-    require_end(wave["time"], settings["stop"], path)
-    cases = {label: max(abs(value) for value in wave[f"i({name})"]) for name, label in sources.items()}
-    figure = measures.idle_figures(settings, folder)[0]["current_na"]
-    if not math.isclose(max(cases.values()) * 1e9, figure, rel_tol=1e-12):
-        raise MeasureError(f"{path}: largest case {max(cases.values()) * 1e9:.6g} nA differs from the bench's "
-                           f"figure {figure:.6g} nA")
-    return cases
+    """Largest input current of each idle case, by its label, as the idle bench's figure takes it."""
+    currents = measures.idle_currents(settings, folder)
+    return {settings["sources"][name]: value for name, value in currents.items()}
 
 
 def summarise_idle(nominal, samples):
