@@ -9,7 +9,7 @@ SCHEMATICS = $(CELLS:%=build/spice/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 DECKS = $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all views signoff test clean review-cases gmin-check sizing devices published sweeps disturb conductance
+.PHONY: all views signoff test clean review-cases gmin-check sizing devices published sweeps disturb conductance choices
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -47,7 +47,7 @@ gmin-check: build/extracted/memristor.spice
 
 # SIZING STUDY
 # Each runner writes the results.md of its folder; doc/sizing.rst draws on all of them.
-sizing: devices published sweeps disturb conductance
+sizing: devices published sweeps disturb conductance choices
 
 devices:
 	$(PYTHON) characterisation/devices/run.py
@@ -63,3 +63,6 @@ disturb: build/extracted/memristor.spice
 
 conductance: build/extracted/memristor.spice
 	$(PYTHON) characterisation/conductance/run.py
+
+choices: build/extracted/memristor.spice
+	$(PYTHON) characterisation/choices/run.py

@@ -1,3 +1,4 @@
+from collections import Counter
 from dataclasses import dataclass, field
 
 
@@ -71,3 +72,39 @@ def parse_subckts(text):
     if current is not None:
         raise ValueError(f"subcircuit {current.name} has no .ends")
     return subckts
+
+
+# KIT DEVICES
+
+def kit_devices(text):
+    """(model, w, l, m) of every kit device instance of a SPICE netlist, sorted."""
+    found = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0][0] not in "Xx":
+            continue
+        models = [word for word in words if word.startswith("sky130_fd_pr__")]
+        if not models:
+            continue
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        try:
+            found.append((models[0], float(values["w"]), float(values["l"]), float(values.get("m", 1))))
+        except (KeyError, ValueError):
+            raise ValueError(f"line {number}: no readable w and l in {line.strip()!r}") from None
+    return sorted(found)
+
+
+def device_differences(extracted, schematic):
+    """Kit devices of an extracted netlist that the schematic lacks, and the reverse; empty when they agree.
+
+    Characterisation runs build lone devices from the parameter set, so they refuse an extraction of other sizes.
+    """
+    have, want = Counter(kit_devices(extracted)), Counter(kit_devices(schematic))
+    extra = sorted((have - want).elements())
+    lacking = sorted((want - have).elements())
+    problems = []
+    if extra:
+        problems.append("not in the schematic: " + ", ".join(f"{m} {w:g}/{l:g}" for m, w, l, _ in extra))
+    if lacking:
+        problems.append("not extracted: " + ", ".join(f"{m} {w:g}/{l:g}" for m, w, l, _ in lacking))
+    return problems

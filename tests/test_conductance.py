@@ -319,17 +319,6 @@ def test_value_printed_twice_fails():
 
 # NETLISTS
 
-def test_extracted_and_schematic_transistors_agree():
-    assert conductance.transistors(EXTRACTED) == conductance.transistors(SCHEMATIC)
-    assert conductance.transistors(memristor.schematic()) == conductance.transistors(
-        memristor.schematic(memristor.PARAMS))
-
-
-def test_transistor_without_a_width_fails():
-    with pytest.raises(MeasureError, match="readable w"):
-        conductance.transistors("X2 MINUS vc x VNW sky130_fd_pr__pfet_01v8_lvt l=8\n")
-
-
 def test_stack_is_found_whatever_the_drain_and_source_order():
     expected = {"M2": [("x4", "sky130_fd_pr__pfet_01v8_lvt")], "M3": [("x2", "sky130_fd_pr__pfet_01v8_lvt")]}
     assert conductance.stack_devices(EXTRACTED) == expected

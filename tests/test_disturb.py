@@ -8,6 +8,7 @@ import pytest
 
 from assmeris import ngspice
 from assmeris.cells import memristor
+from assmeris.netlist import kit_devices
 from assmeris.measure.waves import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -222,27 +223,9 @@ def test_simulator_trouble_is_reported():
 def extracted_text(params):
     """An extracted netlist in Magic's form for params, with diffusion sizes and a wiring capacitor."""
     lines = [".subckt memristor PLUS MINUS DECAY VNW VSS"]
-    for index, (model, w, l) in enumerate(disturb.devices(memristor.schematic(params))):
+    for index, (model, w, l, _) in enumerate(kit_devices(memristor.schematic(params))):
         lines.append(f"X{index} a b c d {model} ad=0.33 pd=2.66 as=0.33 ps=2.66 w={w:g} l={l:g}")
     return "\n".join(lines + ["Cw0 DECAY MINUS 1.3e-15", ".ends memristor"]) + "\n"
-
-
-def test_extracted_netlist_of_the_same_devices_passes():
-    disturb.check_netlist(extracted_text(memristor.PARAMS), memristor.schematic(memristor.PARAMS))
-
-
-@pytest.mark.parametrize("change", [{"m1_flavour": "pfet_01v8"}, {"m3_w": 0.42}, {"cap_rows": 3}])
-def test_extracted_netlist_of_other_devices_fails(change):
-    stale = extracted_text(dataclasses.replace(memristor.PARAMS, **change))
-    with pytest.raises(ValueError, match="extract the cell again"):
-        disturb.check_netlist(stale, memristor.schematic(memristor.PARAMS))
-
-
-@pytest.mark.parametrize("text", ["", ".subckt memristor PLUS\n.ends\n",
-                                  "X0 a b c d sky130_fd_pr__nfet_01v8 w=1\n"])
-def test_empty_or_garbled_extracted_netlist_fails(text):
-    with pytest.raises(ValueError):
-        disturb.check_netlist(text, memristor.schematic(memristor.PARAMS))
 
 
 def test_lone_device_keeps_its_segments_apart():

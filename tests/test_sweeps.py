@@ -61,27 +61,6 @@ Cw8 MINUS vc 9.28808e-14
 PROVISIONAL = memristor.Params(m1_flavour="pfet_01v8_hvt")
 
 
-def test_extracted_netlist_of_the_same_sizes_matches():
-    assert sweeps.check_netlist(EXTRACTED, memristor.schematic(PROVISIONAL)) == []
-
-
-def test_changed_width_is_found_both_ways():
-    problems = sweeps.check_netlist(EXTRACTED, memristor.schematic(dataclasses.replace(PROVISIONAL, m2_w=1.0)))
-    assert problems == ["not in the schematic: sky130_fd_pr__pfet_01v8_lvt 0.84/8",
-                        "not extracted: sky130_fd_pr__pfet_01v8_lvt 1/8"]
-
-
-def test_lost_capacitor_unit_is_found():
-    fewer = EXTRACTED.replace("X7 vc MINUS sky130_fd_pr__cap_mim_m3_1 l=15.5 w=15.5\n", "")
-    assert sweeps.check_netlist(fewer, memristor.schematic(PROVISIONAL)) == [
-        "not extracted: sky130_fd_pr__cap_mim_m3_1 15.5/15.5"]
-
-
-def test_device_without_a_readable_width_fails():
-    with pytest.raises(ValueError, match="line 2"):
-        sweeps.devices(EXTRACTED.replace("w=1 l=10", "w=one l=10"))
-
-
 def test_runner_stops_on_a_netlist_of_other_sizes(tmp_path):
     extra = "XC9 VC MINUS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5\n.ends memristor"
     (tmp_path / "memristor.spice").write_text(memristor.schematic().replace(".ends memristor", extra))

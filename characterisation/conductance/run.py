@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from assmeris import benches, corners, kit, ngspice  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
+from assmeris.netlist import device_differences  # noqa: E402
 from assmeris.layout.primitives import Mos  # noqa: E402
 from assmeris.measure.waves import MeasureError, interpolate, read_wrdata  # noqa: E402
 
@@ -160,24 +161,6 @@ def pelgrom(models, flavour):
     if not match:
         raise MeasureError(f"no threshold matching constant for {flavour}")
     return float(match.group(1))
-
-
-def transistors(netlist):
-    """Sorted (model, w, l) of every transistor in a netlist's text."""
-    found = []
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words or not words[0].upper().startswith("X"):
-            continue
-        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
-        if model is None or "fet" not in model:
-            continue
-        values = dict(word.split("=", 1) for word in words if "=" in word)
-        try:
-            found.append((model, float(values["w"]), float(values["l"])))
-        except (KeyError, ValueError):
-            raise MeasureError(f"transistor without a readable w and l: {line!r}") from None
-    return sorted(found)
 
 
 def stack_devices(netlist):
@@ -358,8 +341,10 @@ def characterise(params, netlist):
 
     schematic = memristor.schematic(params)
     extracted = netlist.read_text()
-    if transistors(schematic) != transistors(extracted):
-        raise RuntimeError(f"{netlist} does not hold the transistors of PARAMS; extract the cell again")
+    problems = device_differences(extracted, schematic)
+    if problems:
+        raise RuntimeError(f"{netlist} does not hold the devices of PARAMS ({'; '.join(problems)}); "
+                           "extract the cell again")
 
     variants = {
         "nominal": params,

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from assmeris import benches, corners, ngspice  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
+from assmeris.netlist import device_differences  # noqa: E402
 from assmeris.measure import memristor as measures  # noqa: E402
 from assmeris.measure.waves import MeasureError, interpolate, read_wrdata, require_end  # noqa: E402
 
@@ -113,32 +114,6 @@ def log_problems(log, status):
     if status != 0:
         problems.append(f"ngspice exited with {status}")
     return problems
-
-
-def devices(netlist):
-    """Model, W and L of each kit device in a netlist, sorted."""
-    found = []
-    for line in netlist.splitlines():
-        words = line.split()
-        models = [word for word in words if word.startswith("sky130_fd_pr__")]
-        if not words or not words[0].upper().startswith("X") or len(models) != 1:
-            continue
-        sizes = dict(word.split("=", 1) for word in words if "=" in word)
-        try:
-            found.append((models[0], float(sizes["w"]), float(sizes["l"])))
-        except (KeyError, ValueError):
-            raise ValueError(f"no W and L in the netlist line {line!r}") from None
-    return sorted(found)
-
-
-def check_netlist(extracted, schematic):
-    """The lone devices come from the parameter set, so the extracted cell must have the same devices."""
-    drawn, expected = devices(extracted), devices(schematic)
-    if not drawn:
-        raise ValueError("the extracted netlist holds no kit device")
-    if drawn != expected:
-        raise ValueError(f"the extracted netlist has {drawn}, the parameter set gives {expected}; "
-                         "extract the cell again")
 
 
 # WAVEFORMS
@@ -431,9 +406,12 @@ def main():
         sys.exit(f"no extracted netlist at {netlist}; it comes from `make build/extracted/memristor.spice`")
     params = memristor.PARAMS
     try:
-        check_netlist(netlist.read_text(), memristor.schematic(params))
+        problems = device_differences(netlist.read_text(), memristor.schematic(params))
     except ValueError as error:
         sys.exit(f"{netlist}: {error}")
+    if problems:
+        sys.exit(f"{netlist} does not hold the devices of the parameter set ({'; '.join(problems)}); "
+                 "extract the cell again")
     limit = idle_limit()
     found = {corner["name"]: corner for corner in corners.corners()}
     missing = [name for name in DISTURB_CORNERS if name not in found]

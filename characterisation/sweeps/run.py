@@ -6,7 +6,6 @@ import importlib.util
 import math
 import re
 import sys
-from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,6 +14,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT))
 
 from assmeris import benches, corners, kit, ngspice  # noqa: E402
+from assmeris.netlist import device_differences, kit_devices  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
 from assmeris.measure import memristor as measures  # noqa: E402
 from assmeris.measure.waves import MeasureError, crossings, interpolate, read_wrdata  # noqa: E402
@@ -64,37 +64,6 @@ def frequencies(design, lowest=LOWEST, highest=HIGHEST, per_decade=PER_DECADE):
 
 # NETLIST AND CAPACITOR
 
-def devices(text):
-    """(model, w, l, m) of every kit device instance in a SPICE netlist, sorted."""
-    found = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or words[0][0] not in "Xx":
-            continue
-        models = [word for word in words if word.startswith("sky130_fd_pr__")]
-        if not models:
-            continue
-        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
-        try:
-            found.append((models[0], float(values["w"]), float(values["l"]), float(values.get("m", 1))))
-        except (KeyError, ValueError):
-            raise ValueError(f"line {number}: no readable w and l in {line.strip()!r}") from None
-    return sorted(found)
-
-
-def check_netlist(extracted, schematic):
-    """Devices of the extracted netlist that the schematic of the current parameters lacks, and the reverse."""
-    have, want = Counter(devices(extracted)), Counter(devices(schematic))
-    extra = sorted((have - want).elements())
-    lacking = sorted((want - have).elements())
-    problems = []
-    if extra:
-        problems.append("not in the schematic: " + ", ".join(f"{m} {w:g}/{l:g}" for m, w, l, _ in extra))
-    if lacking:
-        problems.append("not extracted: " + ", ".join(f"{m} {w:g}/{l:g}" for m, w, l, _ in lacking))
-    return problems
-
-
 def mim_parameters(path):
     """Capacitance per area (F/um2) and width offset (um) of the MiM model, with corner_factor = 1 as the header sets.
 
@@ -124,7 +93,7 @@ def kit_mim_parameters(corner):
 
 def mim_capacitance(text, area, offset):
     """Sum of the MiM instances of a netlist, as the kit's model computes each: area x (w + offset) x (l + offset)."""
-    units = [(w, l, m) for model, w, l, m in devices(text) if model == MIM]
+    units = [(w, l, m) for model, w, l, m in kit_devices(text) if model == MIM]
     if not units:
         raise ValueError(f"the netlist has no {MIM}")
     return sum(m * area * (w + offset) * (l + offset) for w, l, m in units)
@@ -310,7 +279,7 @@ def main(argv=None):
     if not netlist.is_file():
         sys.exit(f"no extracted netlist at {netlist}; run `signoff extract signoff/synapse.toml memristor` first")
     text = netlist.read_text()
-    problems = check_netlist(text, memristor.schematic(memristor.PARAMS))
+    problems = device_differences(text, memristor.schematic(memristor.PARAMS))
     if problems:
         sys.exit(f"{netlist} does not match the cell's current parameters ({'; '.join(problems)}); extract it again")
 

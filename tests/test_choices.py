@@ -1,0 +1,196 @@
+import dataclasses
+import importlib.util
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from assmeris import benches, ngspice
+from assmeris.cells import memristor
+from assmeris.measure.waves import MeasureError
+
+spec = importlib.util.spec_from_file_location(
+    "choices", Path(__file__).resolve().parent.parent / "characterisation" / "choices" / "run.py")
+choices = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(choices)
+
+EXTRACTED = """* memristor, extracted by Magic
+.subckt memristor PLUS MINUS DECAY VNW VSS
+X0 vc DECAY VSS VSS sky130_fd_pr__nfet_01v8 ad=0.33 pd=2.66 as=0.33 ps=2.66 w=1 l=10
+X1 vc MINUS sky130_fd_pr__cap_mim_m3_1 l=15.5 w=15.5
+X2 MINUS vc x VNW sky130_fd_pr__pfet_01v8_lvt ad=0.2772 pd=2.34 as=0.2772 ps=2.34 w=0.84 l=8
+X4 x vc PLUS VNW sky130_fd_pr__pfet_01v8_lvt ad=0.2772 pd=2.34 as=0.2772 ps=2.34 w=0.84 l=8
+X6 vc vc PLUS VNW sky130_fd_pr__pfet_01v8_hvt ad=0.66 pd=4.66 as=0.66 ps=4.66 w=2 l=20
+Cw0 DECAY MINUS 1.30285e-15
+.ends memristor
+"""
+PARAMS = memristor.Params()
+
+
+# PRINTED OP CURRENTS
+
+def test_printed_currents_are_read():
+    log = "Doing analysis at TEMP = 27.000000\ni(vd_a) = -1.00000e-13\ni(vd_b) = 4.684729e-12\n"
+    assert choices.read_printed(log, ["i(vd_a)", "i(vd_b)"]) == {"i(vd_a)": -1e-13, "i(vd_b)": 4.684729e-12}
+
+
+def test_missing_current_fails():
+    with pytest.raises(MeasureError, match="not printed: i\\(vd_b\\)"):
+        choices.read_printed("i(vd_a) = -1.0e-13\n", ["i(vd_a)", "i(vd_b)"])
+
+
+def test_empty_log_fails():
+    with pytest.raises(MeasureError, match="not printed"):
+        choices.read_printed("", ["i(vd_a)"])
+
+
+@pytest.mark.parametrize("line", ["i(vd_a) = -1.0e-13 A", "i(vd_a) = 1.2.3", "i(vd_a) = nan", "i(vd_a) -1e-13",
+                                  "i(vd_a) = inf"])
+def test_unparsed_current_line_fails(line):
+    with pytest.raises(MeasureError):
+        choices.read_printed(line + "\n", ["i(vd_a)"])
+
+
+def test_current_printed_twice_fails():
+    with pytest.raises(MeasureError, match="twice"):
+        choices.read_printed("i(vd_a) = 1e-13\ni(vd_a) = 2e-13\n", ["i(vd_a)"])
+
+
+def test_current_against_the_device_fails():
+    assert choices.device_current(-2e-12, -1, "M4") == 2e-12
+    with pytest.raises(MeasureError, match="against"):
+        choices.device_current(2e-12, -1, "M4")
+    with pytest.raises(MeasureError, match="against"):
+        choices.device_current(0.0, 1, "M1")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_ngspice_op_print_is_read(tmp_path):
+    deck = "\n".join(["* op print", "vd_a a 0 1", "r1 a 0 1k", ".control", "op", "print i(vd_a)", ".endc", ".end", ""])
+    log, status = ngspice.run(tmp_path, "deck.sp", deck, kit_init=False)
+    assert status == 0
+    assert choices.read_printed(log, ["i(vd_a)"])["i(vd_a)"] == pytest.approx(-1e-3)
+
+
+# SWEEPS
+
+def write_sweep(path, columns):
+    rows = zip(*columns.values())
+    path.write_text(" ".join(columns) + "\n" + "".join(" ".join(f"{v:.12e}" for v in row) + "\n" for row in rows))
+    return path
+
+
+def test_sweep_point_is_picked():
+    sweep = [k * 0.005 for k in range(102)]
+    values = [10 * v for v in sweep]
+    assert choices.sweep_point(sweep, values, 0.3) == pytest.approx(3.0)
+
+
+def test_sweep_that_stops_short_fails():
+    sweep = [k * 0.005 for k in range(81)]
+    with pytest.raises(MeasureError, match="0 sweep points within .* of 0.5 V"):
+        choices.sweep_point(sweep, sweep, 0.5)
+
+
+def test_point_between_sweep_points_fails():
+    with pytest.raises(MeasureError):
+        choices.sweep_point([0.0, 0.01, 0.02], [1, 2, 3], 0.015)
+
+
+# CONDUCTANCE
+
+@pytest.mark.parametrize("current, plus", [(-1e-8, 1.0), (1e-8, 0.8)])
+def test_conductance_for_a_read_either_side_of_vref(current, plus):
+    assert choices.conductance(current, plus, 0.9) == pytest.approx(1e-7)
+
+
+@pytest.mark.parametrize("current, plus", [(1e-8, 1.0), (-1e-8, 0.8), (0.0, 1.0)])
+def test_current_against_the_read_fails(current, plus):
+    with pytest.raises(MeasureError, match="no positive conductance"):
+        choices.conductance(current, plus, 0.9)
+
+
+# DECKS
+
+def test_every_lone_device_is_printed_once_and_stacks_have_segments():
+    deck, printed = choices.m1_deck(["* models"], PARAMS)
+    assert len(printed) == len(set(printed)) == len(choices.m1_cases(PARAMS))
+    assert all(deck.count(f"print {name}\n") == 1 for name in printed)
+    stack = [line for line in deck.splitlines() if line.startswith("Xm1_pfet_01v8_hvt_2_40")]
+    assert [line.split()[-6:-4] for line in stack] == [["w=2", "l=20"], ["w=2", "l=20"]]
+
+
+def test_lone_devices_have_token_or_drawn_diffusions():
+    deck, _ = choices.m4_deck(["* models"], PARAMS)
+    drawn = [line for line in deck.splitlines() if line.startswith("Xm4_params_drawn")]
+    assert drawn == ["Xm4_params_drawn_0_0 d_m4_params_drawn 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 "
+                     "ad=0.33 as=0.33 pd=2.66 ps=2.66"]
+    assert deck.count("ad=1e-06 as=1e-06 pd=0 ps=0") == 7
+
+
+def test_cell_sweep_passes_the_highest_point():
+    deck = choices.cell_deck(["* models"], Path("cell.spice"), 0.8, PARAMS)
+    assert "dc vstate 0 0.505 0.005" in deck
+    assert "vplus plus 0 0.8" in deck
+
+
+# SINE POINTS
+
+def write_sine(folder, settings, growth=(0.0, 0.0), resistance=1e7, capacitance=20e-15):
+    """A resistor with a capacitor across it; growth scales the current by 1 + growth t / stop in each run."""
+    for run, grow in zip(settings["runs"], growth):
+        frequency, stop = run["frequency"], run["stop"]
+        points = int(run["cycles"] * 400) + 101
+        times = [stop * k / (points - 1) for k in range(points)]
+        w, amplitude = 2 * math.pi * frequency, benches.AMPLITUDE
+        volts = [amplitude * math.sin(w * t) for t in times]
+        amps = [(v / resistance + capacitance * amplitude * w * math.cos(w * t)) * (1 + grow * t / stop)
+                for t, v in zip(times, volts)]
+        write_sweep(folder / run["file"], {
+            "time": times, "v(plus)": [benches.VREF + v for v in volts], "v(minus)": [benches.VREF] * points,
+            "i(vplus)": [-i for i in amps], "v(vnw)": [1.8] * points, "v(xdut.vc)": [0.3] * points,
+            "v(xdut.x)": [0.95] * points})
+
+
+def test_settled_sine_point_has_no_problems(tmp_path):
+    _, settings = benches.bench("sine", PARAMS)
+    write_sine(tmp_path, settings)
+    point = choices.sine_point(settings, tmp_path)
+    assert point["settled_f"] and point["settled_10f"] and point["problems"] == []
+    assert point["figures"]["ratio_pct"] == pytest.approx(1000, rel=0.02)
+
+
+def test_unsettled_sine_point_is_kept_with_its_problems(tmp_path):
+    _, settings = benches.bench("sine", PARAMS)
+    write_sine(tmp_path, settings, growth=(0.0, 0.5))
+    point = choices.sine_point(settings, tmp_path)
+    assert point["settled_f"] and not point["settled_10f"]
+    assert point["problems"] and all(problem.startswith("10 f_d") for problem in point["problems"])
+    assert point["figures"]["ratio_pct"] > 0
+
+
+def test_missing_sine_waveform_fails(tmp_path):
+    _, settings = benches.bench("sine", PARAMS)
+    write_sine(tmp_path, settings)
+    (tmp_path / settings["runs"][1]["file"]).unlink()
+    with pytest.raises(MeasureError, match="no waveform file"):
+        choices.sine_point(settings, tmp_path)
+
+
+def test_cut_short_sine_waveform_fails(tmp_path):
+    _, settings = benches.bench("sine", PARAMS)
+    write_sine(tmp_path, settings)
+    path = tmp_path / settings["runs"][0]["file"]
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(MeasureError):
+        choices.sine_point(settings, tmp_path)
+
+
+# LOGS
+
+def test_ngspice_error_is_a_problem():
+    assert choices.log_problems("Error: no such vector i(vd_a)\n", 0)
+    assert choices.log_problems("", 1) == ["ngspice exited with 1"]
+    assert choices.log_problems("Note: done\n", 0) == []

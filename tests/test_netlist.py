@@ -1,0 +1,59 @@
+import dataclasses
+
+import pytest
+
+from assmeris.cells import memristor
+from assmeris.netlist import device_differences, kit_devices
+
+EXTRACTED = """* memristor, extracted by Magic
+.subckt memristor PLUS MINUS DECAY VNW VSS
+X0 vc DECAY VSS VSS sky130_fd_pr__nfet_01v8 ad=0.33 pd=2.66 as=0.33 ps=2.66 w=1 l=10
+X1 vc MINUS sky130_fd_pr__cap_mim_m3_1 l=15.5 w=15.5
+X2 MINUS vc x VNW sky130_fd_pr__pfet_01v8_lvt ad=0.2772 pd=2.34 as=0.2772 ps=2.34 w=0.84 l=8
+X3 vc MINUS sky130_fd_pr__cap_mim_m3_1 l=15.5 w=15.5
+X4 x vc PLUS VNW sky130_fd_pr__pfet_01v8_lvt ad=0.2772 pd=2.34 as=0.2772 ps=2.34 w=0.84 l=8
+X5 vc MINUS sky130_fd_pr__cap_mim_m3_1 l=15.5 w=15.5
+X6 vc vc PLUS VNW sky130_fd_pr__pfet_01v8_hvt ad=0.66 pd=4.66 as=0.66 ps=4.66 w=2 l=20
+X7 vc MINUS sky130_fd_pr__cap_mim_m3_1 l=15.5 w=15.5
+Cw8 MINUS vc 9.28808e-14
+.ends memristor
+"""
+PARAMS = memristor.Params(m1_flavour="pfet_01v8_hvt")
+
+
+def test_extracted_netlist_of_the_same_sizes_matches():
+    assert device_differences(EXTRACTED, memristor.schematic(PARAMS)) == []
+
+
+def test_changed_width_is_found_both_ways():
+    problems = device_differences(EXTRACTED, memristor.schematic(dataclasses.replace(PARAMS, m2_w=1.0)))
+    assert problems == ["not in the schematic: sky130_fd_pr__pfet_01v8_lvt 0.84/8",
+                        "not extracted: sky130_fd_pr__pfet_01v8_lvt 1/8"]
+
+
+def test_changed_flavour_is_found():
+    problems = device_differences(EXTRACTED, memristor.schematic(dataclasses.replace(PARAMS, m1_flavour="pfet_01v8")))
+    assert problems == ["not in the schematic: sky130_fd_pr__pfet_01v8_hvt 2/20",
+                        "not extracted: sky130_fd_pr__pfet_01v8 2/20"]
+
+
+def test_lost_capacitor_unit_is_found():
+    fewer = EXTRACTED.replace("X7 vc MINUS sky130_fd_pr__cap_mim_m3_1 l=15.5 w=15.5\n", "")
+    assert device_differences(fewer, memristor.schematic(PARAMS)) == [
+        "not extracted: sky130_fd_pr__cap_mim_m3_1 15.5/15.5"]
+
+
+def test_empty_extraction_lacks_every_device():
+    (problem,) = device_differences("", memristor.schematic(PARAMS))
+    assert problem.startswith("not extracted:") and problem.count("sky130_fd_pr__") == 8
+
+
+def test_multiplier_is_kept_with_the_device():
+    assert len(kit_devices("X1 a b sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=4\n")) == 1
+    assert kit_devices("X1 a b sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=4\n")[0][3] == 4
+
+
+@pytest.mark.parametrize("garble", [("w=1 l=10", "w=one l=10"), ("w=1 l=10", "l=10")])
+def test_device_without_a_readable_width_fails(garble):
+    with pytest.raises(ValueError, match="line 3"):
+        kit_devices(EXTRACTED.replace(*garble))
