@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep this table for the findings R1 to R9 of the design review of the plan (Memristive synapse on SKY130). Each row gives the failing case, the severity that the review gave it, the fix that is taken or planned, and the test or run that covers it. Most of these tests are not built yet, and for those the row names the step of the plan's order of work that will supply them. The memristor cell through layout and sign-off in CI (step 1) and its revision with the discharge NMOS M4 (step 2) show the points given under R1 and R2. The memristor benches (step 3) run R1 and R8 at the provisional sizes, take the idle half of R7, and run case 5 of the second review. Their figures come from ``signoff run signoff/synapse.toml`` on commit 960760a and from ``make gmin-check`` (``characterisation/gmin/results.md``).
+We keep this table for the findings R1 to R9 of the design review of the plan (Memristive synapse on SKY130). Each row gives the failing case, the severity that the review gave it, the fix that is taken or planned, and the test or run that covers it. Most of these tests are not built yet, and for those the row names the step of the plan's order of work that will supply them. The memristor cell through layout and sign-off in CI (step 1) and its revision with the discharge NMOS M4 (step 2) show the points given under R1 and R2. The memristor benches (step 3) run R1 and R8, take the idle half of R7, and run case 5 of the second review. The sizing study (step 4, ``doc/sizing.rst``) takes R2, R5, R6, R8 and R12 as far as the cell alone can. The figures come from ``signoff run signoff/synapse.toml`` on commit a76751f, from ``make gmin-check`` (``characterisation/gmin/results.md``) and from the sizing study's runners in ``characterisation/``.
 
 The second table holds the five cases raised in a second review of the plan, which was made by reading the plan and the specification. Cases 1, 2 and 5 were first run once at tt on the cell of Table 1 (Section III) of *New Zero Power Memristor Emulator Model and Its Application in Memristive Neural Computation*, with its wells on VDD and no M4, in the review-case run committed with f8c59cb. They were run again on the revised cell by ``python3 characterisation/review_cases/run.py``, whose figures are in ``characterisation/review_cases/results.md``. The third table holds the findings R10 to R14 of the review of the revised plan.
 
@@ -19,17 +19,15 @@ The second table holds the five cases raised in a second review of the plan, whi
      - high
      - Taken in the cell. Every n-well is tied to the well-bias port VNW, which is at the corner's VDD (at least 1.6 V, above the 1.5 V input peak), so that each diffusion-to-well junction is reverse-biased at every corner. The discharge path of VC is M4, a drawn and modelled nfet_01v8 from VC to VSS, and not a forward-biased junction.
 
-       Planned. The sizing study (step 4) redoes the equations with the body effect and reports the conductance against VNW.
+       Taken in the sizing study. The equations are redone with the body effect of the wells on VNW, measured for each flavour by ``make devices``. G against VNW is for the datasheet (step 8).
      - Shown now. The cell's parameter set ties every PMOS body to VNW and M4's body to VSS, the schematic tests check it, and signoff's lvs check matches the layout to that netlist.
 
-       Run by the sine bench, which prints the largest forward bias of every junction of the cell over the whole run at f_d and 10 f_d, on the extracted netlist. The figure is 3.7 mV at tt, 3.2 mV at ss_cold and 3.9 mV at ff_hot, from the start of the run, where the end of the erase couples VC a few mV below VSS. In the last two cycles every junction is reversed, by at least 0.1 V (PLUS at its 1.5 V peak against VNW at ss_cold). The idle bench runs at every corner over every level and the erased level, the highest conductance, and gives 0.50 nA at ff_hot at the erased level.
+       Run by the sine bench, which prints the largest forward bias of every junction of the cell over the whole run at f_d and 10 f_d, on the extracted netlist. The figure is 3.5 mV at tt, 3.1 mV at ss_cold and 4.0 mV at ff_hot, from the start of the run, where the end of the erase couples VC a few mV below VSS. In the last two cycles every junction is reversed, by at least 0.1 V (PLUS at its 1.5 V peak against VNW at ss_cold). The idle bench runs at every corner over every level and the erased level, the highest conductance, and gives 0.070 nA at ff_hot at the erased level.
    * - R2
      - M1 and M2 share source, gate, well and device flavour, so a read with PLUS above VREF also charges VC through M1. The stored weight then decays within microseconds, well inside the read-out's settling time.
      - high
-     - Planned. The sizing study sets a write threshold above the read voltage (for example M1 in ``pfet_01v8`` with M2 and M3 in ``pfet_01v8_lvt``, or reads below VREF). The read drift Delta G / G = I_M1 t_read / (C n UT) must stay at or below 1 % at ff_hot. The datasheet states the read voltage, the read duration and the reads allowed between writes. The weight table and the mac bench use the same read timing, and the MAC error is taken at the end of the read window.
-
-       A first step is in the cell, which has M1 in ``pfet_01v8`` (2/20 um) and M2 and M3 in ``pfet_01v8_lvt`` (0.84/8 um). These sizes come from the plan's scratch decks and are provisional until the sizing study.
-     - A read-disturb run that holds the read for 100 read windows and compares the drift of G with C n UT / (rho I_read), sizing study (step 4).
+     - Taken in the cell by the sizing study. M1 is ``pfet_01v8_hvt`` (2/20 um), whose threshold is 0.61 V above that of M2 and M3 in ``pfet_01v8_lvt`` at tt, and which leaks 6 times less than ``pfet_01v8`` at the read bias at ff_hot. The read is 0.1 V above VREF for 20 us. With the stand-in levels at fixed VC, the highest level (VC = 0.1 V) allows 2 reads between writes at ff_hot, the next 24, and the others more than 100. The conductance-target levels of the weight table put the top level near VC = 0.4 V at ff_hot, where more than 100 are allowed, and a read below VREF is held in reserve. The datasheet states the read voltage, the read duration and the reads allowed between writes. The weight table and the mac bench use the same read timing, and the MAC error is taken at the end of the read window (step 7).
+     - Run. ``make disturb`` holds the read for 100 windows of 20 us at every level and corner and compares the drift with I_M1 t_read / (C n UT), which overstates it 8 to 9 times at the highest levels, where the M2/M3 stack is in strong inversion. With the measured d ln G / d VC the hand value is within 16 % of the run (sizing notes, Read disturb).
 
        The mac bench measured at two instants of the read window, crossbar mac bench (step 7).
    * - R3
@@ -50,12 +48,12 @@ The second table holds the five cases raised in a second review of the plan, whi
      - Planned. The planted fault halves the width of the triode device that dominates the conductance. The sizing notes give the sensitivity to the other device's width, (a2 + a3) / (2 a2 + a3) with a = L/W. The design is not changed to catch the fault.
      - Signoff's faults check with the width fault planted, at every corner, crossbar mac bench (step 7).
 
-       A hand check of the series formula against the cell's G with the width halved at tt, sizing study (step 4).
+       Run. ``make conductance`` halves M2 and M3 in turn at tt. G falls to 0.652 to 0.661 of nominal, against 0.667 from the series formula, for either device, because the two are of equal size. M3 dominates G by its share of the read voltage (57 % to 79 %), and the fault halves it to 0.42 um (sizing notes, Conductance).
    * - R6
      - The current of an lvt device at ff_hot is about 340 times that at ss_cold at Vsg = 0.5 V. Pinch at ss_cold limits f_d from above and the lobe edge at ff_hot limits it from below, and with every device in lvt no f_d is left between them.
      - high
-     - Planned. The sizing study sweeps frequency at all three locked corners before choosing f_d, and prefers an operating point with a small corner spread of the conductance. The weak M1 of R2 lowers the lobe edge. If no sizing opens the window, the rows that cannot be met are recorded as out of reach with the analysis and three recorded attempts, and stay printed as unmet with their best figures.
-     - The sine and lobe benches swept over frequency at tt, ss_cold and ff_hot, plotted in the sizing notes with the chosen f_d marked, sizing study (step 4).
+     - Taken in the cell. M4 with I_D sets the state's time constant, and VC settles one M1 threshold below the input peak, so M2 and M3 see 0.47 V to 0.67 V of overdrive at every corner and the peak current moves by 5 % over the corners. The lobe ratio stays under 20 % from about 230 Hz to 1.75 kHz at every corner, and f_d is 1.5 kHz.
+     - Run. ``make sweeps`` sweeps the sine bench from 102 Hz to 22 kHz at tt, ss_cold and ff_hot on the extracted cell, plotted in ``doc/sizing_frequency.png`` with f_d marked. At f_d the lobe ratio is 16.6 % to 16.8 % and the zero-crossing share at most 0.028 %.
    * - R7
      - The idle current flows out of PLUS when VC is above VREF, so a signed figure passes by being negative. The guard-ring count reads 0 and passes when the script finds no transistor at all.
      - medium
@@ -69,7 +67,7 @@ The second table holds the five cases raised in a second review of the plan, whi
      - Levels that carry read current hold VC below VREF, so M1 conducts in idle and the stored level leaks away. With lvt devices the idle current exceeds the 1 nA row at ff_hot, and the pattern bench fails there unless each cell is read within about 1 us of its write.
      - high
      - Planned. M1 is made weak as R2 asks, with its leakage at ff_hot counted in the budget. The idle bench runs over every level and not only the highest.
-     - Run at the provisional sizes. The idle bench covers VC = 0.1 V to 0.5 V and the erased level at every corner. At ff_hot the held levels draw 0.0026 nA to 0.073 nA and the erased level 0.50 nA, against the 1 nA row. It runs again at the sizes of the sizing study (step 4).
+     - Run at the sizes of the sizing study. The idle bench covers VC = 0.1 V to 0.5 V and the erased level at every corner. At ff_hot the held levels draw at most 0.0036 nA and the erased level 0.070 nA, against the 1 nA row (0.50 nA with M1 in ``pfet_01v8``). ``make disturb`` repeats it over 40 mismatch samples at each corner, and the largest is 0.073 nA.
 
        The pattern bench at ff_hot, crossbar mac bench (step 7).
    * - R9
@@ -101,9 +99,11 @@ The second table holds the five cases raised in a second review of the plan, whi
      - memristor cell (M1 gate), sine and lobe benches, pattern bench
      - Held. With M1's gate on VC, M1 turns off whenever PLUS is below VC, so no path pulls VC down and a low level cannot be written at all (found by reasoning, not simulated). The hold itself is slow at tt: VC rises 65 uV in 10 ms with gmin at 1e-18 S, half of it from well leakage at M1's drain diffusion, which no gate connection removes (review-case run of f8c59cb, cell of Table 1).
 
-       Changed by the revision. M1's gate stays on VC, as in Fig. 1 (Section II) of the emulator paper, and M4 on DECAY gives VC the path down. An erase (DECAY at VDD) takes VC to VSS, and program pulses on PLUS raise it to the level, which the hold then keeps with DECAY at VSS. In hold at tt VC now falls 112 uV in 10 ms, nearly all through M4's off current of 23 fA, so G rises 0.19 % (review-case run of the revised cell). The erase and program modes were not simulated in that run.
+       Changed by the revision. M1's gate stays on VC, as in Fig. 1 (Section II) of the emulator paper, and M4 on DECAY gives VC the path down. An erase (DECAY at VDD) takes VC to VSS, and program pulses on PLUS raise it to the level, which the hold then keeps with DECAY at VSS. In hold at tt VC now falls 114 uV in 10 ms, nearly all through M4's off current of 23 fA, so G rises 0.19 % (review-case run of the sized cell). The erase and program modes were not simulated in that run.
 
-       Still open (listed). The pattern bench (step 7) must write levels and read them back, and the sizing study (step 4) records the published circuit with M1's gate on a fixed level as one of its attempts.
+       Run in the sizing study. With M1's gate at VSS (attempts 2 and 3 of ``make published``) VC follows PLUS down to M1's threshold, 0.85 V to 1.12 V, so M2 and M3 see almost no gate drive and the pinch and lobe rows are missed at every corner.
+
+       Still open (listed). The pattern bench (step 7) must write levels and read them back.
    * - 3
      - The mac bench sums the row currents, so an error at OUT (a feedback resistor 30 % low at ff_hot, or OUT not yet settled) never reaches the MAC figure.
      - mac bench
@@ -144,7 +144,9 @@ The second table holds the five cases raised in a second review of the plan, whi
      - The 0.84/8 um lvt stack has about 3.0 mV of threshold sigma, and near VC = 0.45 to 0.5 V the conductance moves one e-fold per 51 mV at tt. An untrimmed cell at the lowest level is about 5.9 % sigma, and the worst of 40 samples about 14 %, against the 5 % MAC row.
      - high
      - Planned. The 40 mismatch samples run the written mac run, whose verify trims each sample's cells. The preset run holds at every corner at nominal, and its untrimmed spread is printed for the datasheet.
-     - The untrimmed conductance sigma of one cell against the threshold sigma over the slope of log G against VC, sizing study (step 4). The mac bench over 40 samples at tt with the written run, crossbar mac bench (step 7). Neither is built yet (listed).
+     - Run. ``make conductance`` gives the untrimmed sigma of one cell over 40 samples at tt, 1.2 % at VC = 0.1 V to 5.9 % at 0.5 V (worst of 40, 14 %), within 3.3 % of the threshold sigma of the stack (2.25 mV to 2.76 mV) times the slope of ln G against VC.
+
+       The mac bench over 40 samples at tt with the written run, crossbar mac bench (step 7). Not built yet (listed).
    * - R13
      - M4 lies inside its own p-tap ring and inside the cell's outer p-tap ring, so a guard check that accepts any enclosing p-tap ring still counts M4 as ringed when either ring is deleted. A fault that deletes every ring at once hides this.
      - medium

@@ -12,7 +12,7 @@ Every layout is drawn by our own Python layout-primitive library (`assmeris/layo
 | readout | no | no | | | |
 | crossbar3x1 | no | no | | | |
 
-The memristor has provisional sizes, taken from the scratch decks of the plan (Memristive synapse on SKY130, section Memristor cell) until the sizing study: M1 pfet_01v8 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, and a 2 x 2 array of 15.5 um MiM units (about 2 pF). Every open item is listed in `signoff/pending`.
+The memristor is sized by the sizing study (`doc/sizing.rst`): M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, and a 2 x 2 array of 15.5 um MiM units (about 2 pF). Every open item is listed in `signoff/pending`.
 
 ## Memristor cell
 
@@ -50,28 +50,42 @@ Four benches measure the memristor's rows on the extracted netlist at tt, ss_col
 | lobe | emulate, from an erase | the same deck without the inner probes | `ratio_pct`, the loop area at 10 f_d over that at f_d |
 | retention | hold, VC at the middle level | a 100 us read at VREF + 0.1 V, 1 s at VREF, a second read | `drift_pct`, the change of G between the two reads |
 
-The operating point is part of the cell's parameter set (`assmeris/cells/memristor.py`) until the sizing study: f_d = 300 Hz, I_D = 0.3 nA, a read voltage of 0.1 V, and stored levels at VC = 0.1 V to 0.5 V in steps of 0.1 V, which stand in for the weight table. MINUS is at VREF = 0.9 V and VNW at the corner's VDD in every bench. In emulate mode DECAY comes from a diode-connected nfet_01v8 of M4's size carrying I_D from an ideal source. The sine and lobe decks start that source at 1 uA for 1 us, so the operating point puts VC at VSS, and need no `.ic` on VC, which a faulted layout may not have. Every deck sets gmin to 1e-18 S and Gear integration, because the trapezoidal rule rang on the read current after each edge of the retention bench by 0.8 %.
+The operating point is part of the cell's parameter set (`assmeris/cells/memristor.py`), chosen by the sizing study: f_d = 1.5 kHz, I_D = 0.5 nA and a read voltage of 0.1 V. The stored levels at VC = 0.1 V to 0.5 V in steps of 0.1 V stand in for the weight table. MINUS is at VREF = 0.9 V and VNW at the corner's VDD in every bench. In emulate mode DECAY comes from a diode-connected nfet_01v8 of M4's size carrying I_D from an ideal source. The sine and lobe decks start that source at 1 uA for 1 us, so the operating point puts VC at VSS, and need no `.ic` on VC, which a faulted layout may not have. Every deck sets gmin to 1e-18 S and Gear integration, because the trapezoidal rule rang on the read current after each edge of the retention bench by 0.8 %.
 
 The loop area is the sum of the absolute values of the integral of I dV over each half cycle, between zero crossings of V(PLUS, MINUS). The junction figure takes, over the whole run, the largest of each p+ node (PLUS, X, VC, MINUS) against VNW, VSS against VC's n+ drain and VSS against VNW, floored at zero. A sine run counts as settled when its last two cycles agree within 1 % in peak current, peak power and loop area (with a floor of 1e-4 of peak voltage times peak current on the area) and within 0.05 points in each zero-crossing share.
 
 The measurements are tested in `tests/test_benches.py` on decks rendered from the same templates with the cell replaced by a known circuit from `tests/cases/benches/`, and a stand-in resistor for the mirror's nfet so that no models are loaded. An ideal capacitor gives a loop area of pi C w A^2 within 1 %, a resistor gives A^2/R peak power within 1 % with no loop, and a resistor with a capacitor across it gives the zero-crossing share w C / sqrt(1/R^2 + (w C)^2) within 2 %. Circuits just past each limit print 2.1 % share, 31 % lobe ratio, 0.31 V junction bias, 1.1 nA idle and 1.1 % drift. `tests/test_measure.py` holds the cases on hand-made waveforms.
 
-Results of `signoff run signoff/synapse.toml` on commit 960760a:
+Results of `signoff run signoff/synapse.toml` on commit a76751f:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| idle_current (nA) | at most 1 | 0.044 | 0.0016 | 0.500 |
-| pinch (%) | at most 2 | 0.0056 to 0.0083 over 40 samples (0.0068 nominal) | 0.0027 | 0.0127 |
-| peak_power (uW) | at most 1 | 0.148 | 0.145 | 0.149 |
-| junction_bias (V) | at most 0.3 | 0.0037 | 0.0032 | 0.0039 |
-| lobe_ratio (%) | at most 30 | 11.67 | 11.48 | 12.32 |
-| retention (%, stretch) | at most 1 | 8.73 | 0.034 | 6.75 |
+| idle_current (nA) | at most 1 | 0.0026 | 0.000027 | 0.070 |
+| pinch (%) | at most 2 | 0.0120 to 0.0139 over 40 samples (0.0130 nominal) | 0.0067 | 0.0272 |
+| peak_power (uW) | at most 1 | 0.255 | 0.250 | 0.258 |
+| junction_bias (V) | at most 0.3 | 0.0035 | 0.0031 | 0.0040 |
+| lobe_ratio (%) | at most 30 | 16.65 | 16.59 | 16.81 |
+| retention (%, stretch) | at most 1 | 13.3 | 0.046 | 53.9 |
 
-The pinch row is judged on the samples; the figures at ss_cold and ff_hot are those the sine bench prints there. The largest idle current is the erased level at ff_hot, where M1 sees Vsg = VREF, and erase mode gives the same 0.50 nA. Emulate mode draws 0.24 nA there. At tt and ss_cold M1 cannot carry I_D at Vsg = VREF, so M4 takes VC down to VSS and the emulate case draws close to what the erased level does (0.040 nA against 0.044 nA at tt). The junction figure comes from the start of each run: when the erase current falls, DECAY falls and couples VC about 4 mV below VSS through M4's gate-drain capacitance. In the last two cycles every junction is reversed. The closest is PLUS's p+ at the input peak of 1.5 V against VNW, reversed by 0.1 V at ss_cold (VNW = 1.6 V), 0.3 V at tt and 0.45 V at ff_hot, and VC stays at least 0.17 V above VSS (from the sine waveforms of the gmin check at 1e-18 S). The retention row is missed at tt and ff_hot, because VC falls 6.9 mV and 12.6 mV in the hold (gmin check below); it is a stretch row and is listed in `signoff/pending`. The lobe ratio and peak power agree with the plan's scratch decks (11.6 % to 12.4 % and 0.14 to 0.15 uW at 300 Hz).
+The pinch row is judged on the samples; the figures at ss_cold and ff_hot are those the sine bench prints there. The largest idle current is the erased level at ff_hot, where M1 sees Vsg = VREF, and erase mode gives the same 0.070 nA. M1 in hvt cannot carry I_D at Vsg = VREF at any corner, so in emulate mode with no input M4 takes VC down to VSS and the cell draws close to what the erased level does (0.063 nA at ff_hot). The junction figure comes from the start of each run: when the erase current falls, DECAY falls and couples VC about 4 mV below VSS through M4's gate-drain capacitance. In the last two cycles every junction is reversed. The closest is PLUS's p+ at the input peak of 1.5 V against VNW, reversed by 0.1 V at ss_cold (VNW = 1.6 V), 0.3 V at tt and 0.45 V at ff_hot, and VC stays at least 0.25 V above VSS (sine waveforms of the same run). The retention row is missed at tt and ff_hot, because M4's off current lowers VC by 10.3 mV and 98.8 mV in the hold; it is a stretch row and is listed in `signoff/pending`, and the sizing study gives the analysis. The sizing notes hold the margins of every row, the frequency sweeps, the read disturb and the recorded attempts with the published circuit.
 
-The two state-node faults of the plan, VC shorted to MINUS and VC shorted to VSS, are patches in `tests/faults/` that change both the schematic and the layout. signoff's faults check plants each in a copy and runs the lobe row, which each fails with a ratio near 990 % at every corner, because the cell keeps no state and only its capacitive loop, which grows with frequency, is left.
+The two state-node faults of the plan, VC shorted to MINUS and VC shorted to VSS, are patches in `tests/faults/` that change both the schematic and the layout. signoff's faults check plants each in a copy and runs the lobe row, which each fails with a ratio of 988 % to 1005 % at every corner (commit a76751f), because the cell keeps no state and only its capacitive loop, which grows with frequency, is left.
 
-`make gmin-check` repeats the sine, lobe and retention benches at every corner with gmin at 1e-18 S and 1e-17 S and writes `characterisation/gmin/results.md`. The sine and lobe figures move by less than one part in a million, and the retention drift by at most 0.009 points (its README gives the detail).
+`make gmin-check` repeats the sine, lobe and retention benches at every corner with gmin at 1e-18 S and 1e-17 S and writes `characterisation/gmin/results.md`. On commit a76751f the sine and lobe figures move by less than one part in a million, and the retention drift by at most 0.009 points (its README gives the detail).
+
+## Sizing study
+
+`doc/sizing.rst` holds the sizing notes of the memristor: the published equations redone for the kit's devices, the discharge term, three recorded attempts with the published circuit alone, the choice of f_d, C, I_D and each W/L, the margins of every row, read disturb, the conductance spread and retention. Its figures come from runners under `characterisation/`, each with a README and a generated `results.md`. These runs are outside CI.
+
+| command | runner | what it gives |
+|---|---|---|
+| `make devices` | `characterisation/devices` | Kp, abs(Vt), gamma and n of each flavour at the cell's sizes, against hand values from the model cards |
+| `make published` | `characterisation/published` | the sine, lobe and idle benches on the published circuit without M4, three attempts |
+| `make sweeps` | `characterisation/sweeps` | the sine bench from 102 Hz to 22 kHz at each corner, and `doc/sizing_frequency.png` |
+| `make disturb` | `characterisation/disturb` | read disturb at every level and corner, and the idle bench over 40 mismatch samples |
+| `make conductance` | `characterisation/conductance` | G against the width of M2 and M3, and the untrimmed spread of G over 40 samples at tt |
+| `make choices` | `characterisation/choices` | the options compared for M1, M4, the read voltage and I_D |
+| `make sizing` | all of the above | |
 
 ## Use
 

@@ -25,7 +25,7 @@ The sine runs cover f = 1, 1.5 and 2 kHz. On the extracted netlist I_D is 0.3, 0
 
 ## Results
 
-From `python3 characterisation/choices/run.py`, with `PARAMS` at M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, 4 MiM units of 15.5 um, read voltage 0.1 V and levels 0.1 V to 0.5 V. The full tables are in `results.md`.
+From `python3 characterisation/choices/run.py` on commit 3330121, with `PARAMS` at M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, 4 MiM units of 15.5 um, read voltage 0.1 V and levels 0.1 V to 0.5 V. The full tables are in `results.md`.
 
 ### M1 at the read bias of the highest level (pA)
 
