@@ -26,7 +26,7 @@ The second table holds the five cases raised in a second review of the plan, whi
    * - R2
      - M1 and M2 share source, gate, well and device flavour, so a read with PLUS above VREF also charges VC through M1. The stored weight then decays within microseconds, well inside the read-out's settling time.
      - high
-     - Taken in the cell by the sizing study. M1 is ``pfet_01v8_hvt`` (2/20 um), whose threshold is 0.61 V above that of M2 and M3 in ``pfet_01v8_lvt`` at tt, and which leaks 6 times less than ``pfet_01v8`` at the read bias at ff_hot. The read is 0.1 V above VREF for 20 us. With the stand-in levels at fixed VC, the highest level (VC = 0.1 V) allows 2 reads between writes at ff_hot, the next 24, and the others more than 100. The conductance-target levels of the weight table put the top level near VC = 0.4 V at ff_hot, where more than 100 are allowed, and a read below VREF is held in reserve. The datasheet states the read voltage, the read duration and the reads allowed between writes. The weight table and the mac bench use the same read timing, and the MAC error is taken at the end of the read window (step 7).
+     - Taken in the cell by the sizing study. M1 is ``pfet_01v8_hvt`` (2/20 um), whose threshold is 0.61 V above that of M2 and M3 in ``pfet_01v8_lvt`` at tt, and which leaks 6 times less than ``pfet_01v8`` at the read bias at ff_hot. The read is 0.1 V above VREF for 20 us. With the stand-in levels at fixed VC, the highest level (VC = 0.1 V) allows 2 reads between writes at ff_hot, the next 24, and the others more than 100. With conductance-target levels the top level of the weight table sets the reads allowed: at ff_hot the 594 nS that ss_cold reaches at its erased level sits between VC = 0.2 V and 0.3 V (24 to more than 100 reads), and 212 nS between 0.4 V and 0.5 V (more than 100). A read below VREF, which cuts M1's current at ff_hot about 300 times, is held in reserve. The datasheet states the read voltage, the read duration and the reads allowed between writes. The weight table and the mac bench use the same read timing, and the MAC error is taken at the end of the read window (step 7).
      - Run. ``make disturb`` holds the read for 100 windows of 20 us at every level and corner and compares the drift with I_M1 t_read / (C n UT), which overstates it 8 to 9 times at the highest levels, where the M2/M3 stack is in strong inversion. With the measured d ln G / d VC the hand value is within 16 % of the run (sizing notes, Read disturb).
 
        The mac bench measured at two instants of the read window, crossbar mac bench (step 7).
