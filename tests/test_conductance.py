@@ -1,4 +1,3 @@
-import importlib.util
 import math
 from pathlib import Path
 
@@ -7,21 +6,11 @@ import pytest
 from assmeris.cells import memristor
 from assmeris.measure.waves import MeasureError, read_wrdata
 
-spec = importlib.util.spec_from_file_location(
-    "conductance", Path(__file__).resolve().parent.parent / "characterisation" / "conductance" / "run.py")
-conductance = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(conductance)
+import runners
 
-EXTRACTED = """* memristor, extracted by Magic
-.subckt memristor PLUS MINUS DECAY VNW VSS
-X0 vc DECAY VSS VSS sky130_fd_pr__nfet_01v8 ad=0.33 pd=2.66 as=0.33 ps=2.66 w=1 l=10
-X1 vc MINUS sky130_fd_pr__cap_mim_m3_1 l=15.5 w=15.5
-X2 MINUS vc x VNW sky130_fd_pr__pfet_01v8_lvt ad=0.2772 pd=2.34 as=0.2772 ps=2.34 w=0.84 l=8
-X4 x vc PLUS VNW sky130_fd_pr__pfet_01v8_lvt ad=0.2772 pd=2.34 as=0.2772 ps=2.34 w=0.84 l=8
-X6 vc vc PLUS VNW sky130_fd_pr__pfet_01v8_hvt ad=0.66 pd=4.66 as=0.66 ps=4.66 w=2 l=20
-Cw0 DECAY MINUS 1.30285e-15
-.ends memristor
-"""
+conductance = runners.load("conductance")
+
+EXTRACTED = (Path(__file__).resolve().parent / "cases" / "extracted_memristor.spice").read_text()
 
 SCHEMATIC = """.subckt memristor PLUS MINUS DECAY VNW VSS
 XM1_0_0 VC VC PLUS VNW sky130_fd_pr__pfet_01v8_hvt w=2 l=20

@@ -1,13 +1,10 @@
-import importlib.util
 import math
-from pathlib import Path
 
 import pytest
 
-spec = importlib.util.spec_from_file_location(
-    "devices", Path(__file__).resolve().parent.parent / "characterisation" / "devices" / "run.py")
-devices = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(devices)
+import runners
+
+devices = runners.load("devices")
 FitError = devices.FitError
 
 KP = 3e-6

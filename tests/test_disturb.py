@@ -1,8 +1,6 @@
 import dataclasses
-import importlib.util
 import math
 import shutil
-from pathlib import Path
 
 import pytest
 
@@ -11,10 +9,9 @@ from assmeris.cells import memristor
 from assmeris.netlist import kit_devices
 from assmeris.measure.waves import MeasureError
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("disturb", ROOT / "characterisation" / "disturb" / "run.py")
-disturb = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(disturb)
+import runners
+
+disturb = runners.load("disturb")
 
 WINDOW = disturb.READ_WINDOW
 

@@ -1,17 +1,14 @@
-import importlib.util
 import math
 import tomllib
-from pathlib import Path
 
 import pytest
 
 from assmeris.cells import memristor
 from assmeris.measure.waves import MeasureError
 
-RUNNER = Path(__file__).resolve().parent.parent / "characterisation" / "published" / "run.py"
-_spec = importlib.util.spec_from_file_location("published_run", RUNNER)
-published = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(published)
+import runners
+
+published = runners.load("published")
 
 FREQUENCY = 1500.0
 CYCLES = 6
