@@ -1,5 +1,6 @@
 from collections import Counter
 from dataclasses import dataclass, field
+from pathlib import Path
 
 
 @dataclass
@@ -108,3 +109,16 @@ def device_differences(extracted, schematic):
     if lacking:
         problems.append("not extracted: " + ", ".join(f"{m} {w:g}/{l:g}" for m, w, l, _ in lacking))
     return problems
+
+
+def read_extraction(path, schematic):
+    """Text of an extracted netlist, which must hold exactly the kit devices of the schematic."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no extracted netlist at {path}; it comes from `make build/extracted/memristor.spice`")
+    text = path.read_text()
+    problems = device_differences(text, schematic)
+    if problems:
+        raise ValueError(f"{path} does not hold the devices of the cell's parameters ({'; '.join(problems)}); "
+                         "extract it again")
+    return text

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from assmeris.cells import memristor
-from assmeris.netlist import device_differences, kit_devices
+from assmeris.netlist import device_differences, kit_devices, read_extraction
 
 EXTRACTED = (Path(__file__).resolve().parent / "cases" / "extracted_memristor.spice").read_text()
 PARAMS = memristor.Params(m1_flavour="pfet_01v8_hvt")
@@ -46,3 +46,16 @@ def test_multiplier_is_kept_with_the_device():
 def test_device_without_a_readable_width_fails(garble):
     with pytest.raises(ValueError, match="line 3"):
         kit_devices(EXTRACTED.replace(*garble))
+
+
+def test_extraction_of_the_same_devices_is_read(tmp_path):
+    (tmp_path / "memristor.spice").write_text(EXTRACTED)
+    assert read_extraction(tmp_path / "memristor.spice", memristor.schematic(PARAMS)) == EXTRACTED
+
+
+def test_stale_or_missing_extraction_fails(tmp_path):
+    (tmp_path / "memristor.spice").write_text(EXTRACTED.replace("w=0.84 l=8", "w=1 l=8"))
+    with pytest.raises(ValueError, match="extract it again"):
+        read_extraction(tmp_path / "memristor.spice", memristor.schematic(PARAMS))
+    with pytest.raises(ValueError, match="no extracted netlist"):
+        read_extraction(tmp_path / "none.spice", memristor.schematic(PARAMS))

@@ -51,7 +51,7 @@ PROVISIONAL = memristor.Params(m1_flavour="pfet_01v8_hvt")
 def test_runner_stops_on_a_netlist_of_other_sizes(tmp_path):
     extra = "XC9 VC MINUS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5\n.ends memristor"
     (tmp_path / "memristor.spice").write_text(memristor.schematic().replace(".ends memristor", extra))
-    with pytest.raises(SystemExit, match="does not match the cell's current parameters"):
+    with pytest.raises(SystemExit, match="does not hold the devices of the cell.s parameters"):
         sweeps.main(["--netlist", str(tmp_path / "memristor.spice")])
 
 

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from assmeris import benches, corners, ngspice  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
-from assmeris.netlist import device_differences  # noqa: E402
+from assmeris.netlist import read_extraction  # noqa: E402
 from assmeris.layout.primitives import Mos  # noqa: E402
 from assmeris.measure import memristor as measures  # noqa: E402
 from assmeris.measure.waves import MeasureError, read_wrdata  # noqa: E402
@@ -391,15 +391,11 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     args = parser.parse_args(argv)
     netlist = args.netlist.resolve()
-    if not netlist.is_file():
-        sys.exit(f"no extracted netlist at {netlist}; it comes from `make build/extracted/memristor.spice`")
     params = memristor.PARAMS
     try:
-        problems = device_differences(netlist.read_text(), memristor.schematic(params))
+        read_extraction(netlist, memristor.schematic(params))
     except ValueError as error:
-        sys.exit(f"{netlist}: {error}")
-    if problems:
-        sys.exit(f"{netlist} does not hold the devices of PARAMS ({'; '.join(problems)}); extract the cell again")
+        sys.exit(str(error))
 
     schematics = {"schematic": memristor.schematic(params),
                   "schematic_pfet_01v8": memristor.schematic(dataclasses.replace(params, m1_flavour=EARLIER_M1))}

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from assmeris import benches, corners, kit, ngspice  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
-from assmeris.netlist import device_differences  # noqa: E402
+from assmeris.netlist import read_extraction  # noqa: E402
 from assmeris.layout.primitives import Mos  # noqa: E402
 from assmeris.measure.waves import MeasureError, interpolate, read_wrdata  # noqa: E402
 
@@ -339,13 +339,6 @@ def characterise(params, netlist):
         raise RuntimeError(f"the specification has no corner {CORNER}")
     nominal = corners.header(corner)
 
-    schematic = memristor.schematic(params)
-    extracted = netlist.read_text()
-    problems = device_differences(extracted, schematic)
-    if problems:
-        raise RuntimeError(f"{netlist} does not hold the devices of PARAMS ({'; '.join(problems)}); "
-                           "extract the cell again")
-
     variants = {
         "nominal": params,
         "m2_halved": dataclasses.replace(params, m2_w=params.m2_w / 2),
@@ -542,8 +535,10 @@ def main():
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     args = parser.parse_args()
     netlist = args.netlist.resolve()
-    if not netlist.is_file():
-        sys.exit(f"no extracted netlist at {netlist}")
+    try:
+        read_extraction(netlist, memristor.schematic(memristor.PARAMS))
+    except ValueError as error:
+        sys.exit(str(error))
 
     try:
         params = memristor.PARAMS

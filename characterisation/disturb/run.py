@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from assmeris import benches, corners, ngspice  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
-from assmeris.netlist import device_differences  # noqa: E402
+from assmeris.netlist import read_extraction  # noqa: E402
 from assmeris.measure import memristor as measures  # noqa: E402
 from assmeris.measure.waves import MeasureError, interpolate, read_wrdata, require_end  # noqa: E402
 
@@ -402,16 +402,11 @@ def main():
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     args = parser.parse_args()
     netlist = args.netlist.resolve()
-    if not netlist.is_file():
-        sys.exit(f"no extracted netlist at {netlist}; it comes from `make build/extracted/memristor.spice`")
     params = memristor.PARAMS
     try:
-        problems = device_differences(netlist.read_text(), memristor.schematic(params))
+        read_extraction(netlist, memristor.schematic(params))
     except ValueError as error:
-        sys.exit(f"{netlist}: {error}")
-    if problems:
-        sys.exit(f"{netlist} does not hold the devices of the parameter set ({'; '.join(problems)}); "
-                 "extract the cell again")
+        sys.exit(str(error))
     limit = idle_limit()
     found = {corner["name"]: corner for corner in corners.corners()}
     missing = [name for name in DISTURB_CORNERS if name not in found]

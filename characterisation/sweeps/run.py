@@ -14,7 +14,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT))
 
 from assmeris import benches, corners, kit, ngspice  # noqa: E402
-from assmeris.netlist import device_differences, kit_devices  # noqa: E402
+from assmeris.netlist import kit_devices, read_extraction  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
 from assmeris.measure import memristor as measures  # noqa: E402
 from assmeris.measure.waves import MeasureError, crossings, interpolate, read_wrdata  # noqa: E402
@@ -276,12 +276,10 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     args = parser.parse_args(argv)
     netlist = args.netlist.resolve()
-    if not netlist.is_file():
-        sys.exit(f"no extracted netlist at {netlist}; run `signoff extract signoff/synapse.toml memristor` first")
-    text = netlist.read_text()
-    problems = device_differences(text, memristor.schematic(memristor.PARAMS))
-    if problems:
-        sys.exit(f"{netlist} does not match the cell's current parameters ({'; '.join(problems)}); extract it again")
+    try:
+        text = read_extraction(netlist, memristor.schematic(memristor.PARAMS))
+    except ValueError as error:
+        sys.exit(str(error))
 
     found = corners.corners()
     names = [corner["name"] for corner in found]
