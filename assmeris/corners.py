@@ -45,8 +45,8 @@ def header(corner, seed=None):
     if seed is not None and (not isinstance(seed, int) or seed < 1):
         raise ValueError(f"a mismatch seed must be a positive integer, not {seed!r}")
     lines = [f".param {name}={value}" for name, value in
-             (("MC_MM_SWITCH", 0 if seed is None else 1), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
-              ("mismatch_factor", 1))]
+             (("MC_MM_SWITCH", 0 if seed is None else 1), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+              ("process_mc_factor", 1), ("mismatch_factor", 1))]
     lines += [f".include {combined / name}" for name in files]
     if seed is not None:
         lines.append(f".option seed={seed}")
