@@ -35,7 +35,8 @@ class Params:
     design_frequency: float = 1500.0      # Hz
     decay_current: float = 0.5e-9         # A, I_D
     read_voltage: float = 0.1             # V above VREF
-    levels: tuple = (0.1, 0.2, 0.3, 0.4, 0.5)   # VC of each stored level (V), until the weight table; erased is VC at VSS
+    # VC of each stored level (V), until the weight table; erased is VC at VSS
+    levels: tuple = (0.1, 0.2, 0.3, 0.4, 0.5)
 
 
 PARAMS = Params()
