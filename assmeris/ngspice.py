@@ -1,5 +1,6 @@
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 from . import kit
 
@@ -19,3 +20,19 @@ def run(folder, name, deck, kit_init=True):
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
     return log, result.returncode
+
+
+def run_jobs(jobs, workers, errors):
+    """Run each job, a (function, *arguments) tuple by key, on a pool of workers, in the order of jobs.
+
+    Returns the results and the caught errors, each by key. An error of a type outside errors propagates.
+    """
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {key: pool.submit(*job) for key, job in jobs.items()}
+    results, failures = {}, {}
+    for key, future in futures.items():
+        try:
+            results[key] = future.result()
+        except errors as error:
+            failures[key] = error
+    return results, failures

@@ -5,7 +5,6 @@ import math
 import re
 import statistics
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -359,16 +358,9 @@ def characterise(params, netlist):
         jobs[("stack", seed)] = (run_stack, RUNS / "stack" / f"seed_{seed:02d}", f"M2 and M3 alone, seed {seed}",
                                  corners.header(corner, seed=seed), params, {"both": None})
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {key: pool.submit(job[0], *job[1:]) for key, job in jobs.items()}
-    results, failures = {}, []
-    for key, future in futures.items():
-        try:
-            results[key] = future.result()
-        except (RuntimeError, MeasureError, OSError) as error:
-            failures.append(f"{key[0]} {key[1]}: {error}")
+    results, failures = ngspice.run_jobs(jobs, WORKERS, (RuntimeError, MeasureError, OSError))
     if failures:
-        raise RuntimeError("\n".join(failures))
+        raise RuntimeError("\n".join(f"{group} {name}: {error}" for (group, name), error in failures.items()))
     return results
 
 

@@ -4,7 +4,6 @@ import ast
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -626,19 +625,12 @@ def report(results, names):
 def main():
     argparse.ArgumentParser(prog=COMMAND).parse_args()
     names = [corner["name"] for corner in corners.corners()]
-    jobs = [(flavour, cell, corner) for flavour, cell in DEVICES for corner in corners.corners()]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {(flavour, corner["name"]): pool.submit(characterise, flavour, cell, corner)
-                   for flavour, cell, corner in jobs}
-    results, failures = {}, []
-    for key, future in futures.items():
-        try:
-            results[key] = future.result()
-        except (RuntimeError, FitError, OSError) as error:
-            failures.append(f"{key[0]} at {key[1]}: {error}")
+    jobs = {(flavour, corner["name"]): (characterise, flavour, cell, corner)
+            for flavour, cell in DEVICES for corner in corners.corners()}
+    results, failures = ngspice.run_jobs(jobs, WORKERS, (RuntimeError, FitError, OSError))
     if failures:
-        for failure in failures:
-            print(failure, file=sys.stderr)
+        for (flavour, corner), error in failures.items():
+            print(f"{flavour} at {corner}: {error}", file=sys.stderr)
         return 1
     RESULTS.write_text(report(results, names))
     print(RESULTS.read_text())

@@ -5,7 +5,6 @@ import re
 import statistics
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -413,27 +412,17 @@ def main():
     if missing:
         sys.exit(f"the specification has no corner {', '.join(missing)}")
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        disturb_jobs = {name: pool.submit(characterise_disturb, found[name], netlist, params)
-                        for name in DISTURB_CORNERS}
-        idle_jobs = {(name, seed): pool.submit(characterise_idle, found[name], seed, netlist, params)
-                     for name in DISTURB_CORNERS for seed in (None, *SEEDS)}
-    failures = []
-    disturb, samples = {}, {}
-    for name, job in disturb_jobs.items():
-        try:
-            disturb[name] = job.result()
-        except (RuntimeError, MeasureError, ValueError) as error:
-            failures.append(f"read disturb at {name}: {error}")
-    for (name, seed), job in idle_jobs.items():
-        try:
-            samples[(name, seed)] = job.result()
-        except (RuntimeError, MeasureError, ValueError) as error:
-            failures.append(f"idle at {name}, seed {seed}: {error}")
+    jobs = {("read disturb", name, None): (characterise_disturb, found[name], netlist, params)
+            for name in DISTURB_CORNERS}
+    jobs.update({("idle", name, seed): (characterise_idle, found[name], seed, netlist, params)
+                 for name in DISTURB_CORNERS for seed in (None, *SEEDS)})
+    results, failures = ngspice.run_jobs(jobs, WORKERS, (RuntimeError, MeasureError, ValueError))
     if failures:
-        for failure in failures:
-            print(failure, file=sys.stderr)
+        for (kind, name, seed), error in failures.items():
+            print(f"{kind} at {name}" + (f", seed {seed}" if kind == "idle" else "") + f": {error}", file=sys.stderr)
         return 1
+    disturb = {name: result for (kind, name, _), result in results.items() if kind == "read disturb"}
+    samples = {(name, seed): result for (kind, name, seed), result in results.items() if kind == "idle"}
 
     idle = {name: summarise_idle(samples[(name, None)], {seed: samples[(name, seed)] for seed in SEEDS})
             for name in DISTURB_CORNERS}

@@ -2,7 +2,6 @@
 import argparse
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -83,18 +82,12 @@ def main():
     if not netlist.is_file():
         sys.exit(f"no extracted netlist at {netlist}; run `signoff extract signoff/synapse.toml memristor` first")
 
-    jobs = [(corner, gmin) for corner in corners.corners() for gmin in GMINS]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {(corner["name"], gmin): pool.submit(characterise, corner, gmin, netlist) for corner, gmin in jobs}
-    results, failures = {}, []
-    for key, future in futures.items():
-        try:
-            results[key] = future.result()
-        except (RuntimeError, MeasureError) as error:
-            failures.append(f"{key[0]}, gmin {key[1]:g}: {error}")
+    jobs = {(corner["name"], gmin): (characterise, corner, gmin, netlist)
+            for corner in corners.corners() for gmin in GMINS}
+    results, failures = ngspice.run_jobs(jobs, WORKERS, (RuntimeError, MeasureError))
     if failures:
-        for failure in failures:
-            print(failure, file=sys.stderr)
+        for (name, gmin), error in failures.items():
+            print(f"{name}, gmin {gmin:g}: {error}", file=sys.stderr)
         return 1
 
     names = [corner["name"] for corner in corners.corners()]

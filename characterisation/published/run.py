@@ -4,7 +4,6 @@ import dataclasses
 import re
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -348,19 +347,12 @@ def main():
         (RUNS / cell.name).mkdir(parents=True, exist_ok=True)
         (RUNS / cell.name / "memristor.spice").write_text(netlist(cell, params))
 
-    jobs = [(cell, corner) for cell in study for corner in corners.corners()]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {(cell.name, corner["name"]): pool.submit(characterise, cell, corner, params)
-                   for cell, corner in jobs}
-    results, failures = {}, []
-    for key, future in futures.items():
-        try:
-            results[key] = future.result()
-        except (RuntimeError, MeasureError) as error:
-            failures.append(f"{key[0]}, {key[1]}: {error}")
+    jobs = {(cell.name, corner["name"]): (characterise, cell, corner, params)
+            for cell in study for corner in corners.corners()}
+    results, failures = ngspice.run_jobs(jobs, WORKERS, (RuntimeError, MeasureError))
     if failures:
-        for failure in failures:
-            print(failure, file=sys.stderr)
+        for (name, corner), error in failures.items():
+            print(f"{name}, {corner}: {error}", file=sys.stderr)
         return 1
 
     names = [corner["name"] for corner in corners.corners()]

@@ -6,7 +6,6 @@ import importlib.util
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -285,21 +284,14 @@ def main(argv=None):
     names = [corner["name"] for corner in found]
     capacitances = {corner["name"]: mim_capacitance(text, *kit_mim_parameters(corner)) for corner in found}
     grid = frequencies(memristor.PARAMS.design_frequency)
-    jobs = [(corner, frequency) for corner in found for frequency in grid]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {(corner["name"], frequency): pool.submit(characterise, corner, frequency, netlist,
-                                                             capacitances[corner["name"]])
-                   for corner, frequency in jobs}
-    rows, failures = [], []
-    for (name, frequency), future in futures.items():
-        try:
-            rows += future.result()
-        except (RuntimeError, MeasureError) as error:
-            failures.append(f"{name}, {frequency:g} Hz: {error}")
+    jobs = {(corner["name"], frequency): (characterise, corner, frequency, netlist, capacitances[corner["name"]])
+            for corner in found for frequency in grid}
+    results, failures = ngspice.run_jobs(jobs, WORKERS, (RuntimeError, MeasureError))
     if failures:
-        for failure in failures:
-            print(failure, file=sys.stderr)
+        for (name, frequency), error in failures.items():
+            print(f"{name}, {frequency:g} Hz: {error}", file=sys.stderr)
         return 1
+    rows = [row for found_rows in results.values() for row in found_rows]
 
     write_sweep(rows, RUNS / "sweep.csv")
     write_sweep(rows, SWEEP)
