@@ -9,6 +9,7 @@ from assmeris.cells import memristor
 from assmeris.measure.waves import MeasureError
 
 import runners
+import wrdata
 
 choices = runners.load("choices")
 
@@ -61,12 +62,6 @@ def test_ngspice_op_print_is_read(tmp_path):
 
 
 # SWEEPS
-
-def write_sweep(path, columns):
-    rows = zip(*columns.values())
-    path.write_text(" ".join(columns) + "\n" + "".join(" ".join(f"{v:.12e}" for v in row) + "\n" for row in rows))
-    return path
-
 
 def test_sweep_point_is_picked():
     sweep = [k * 0.005 for k in range(102)]
@@ -134,7 +129,7 @@ def write_sine(folder, settings, growth=(0.0, 0.0), resistance=1e7, capacitance=
         volts = [amplitude * math.sin(w * t) for t in times]
         amps = [(v / resistance + capacitance * amplitude * w * math.cos(w * t)) * (1 + grow * t / stop)
                 for t, v in zip(times, volts)]
-        write_sweep(folder / run["file"], {
+        wrdata.write(folder / run["file"], {
             "time": times, "v(plus)": [benches.VREF + v for v in volts], "v(minus)": [benches.VREF] * points,
             "i(vplus)": [-i for i in amps], "v(vnw)": [1.8] * points, "v(xdut.vc)": [0.3] * points,
             "v(xdut.x)": [0.95] * points})

@@ -7,6 +7,7 @@ from assmeris.cells import memristor
 from assmeris.measure.waves import MeasureError, read_wrdata
 
 import runners
+import wrdata
 
 conductance = runners.load("conductance")
 
@@ -30,17 +31,10 @@ rx x MINUS 1e3
 """
 
 
-def write_sweep(path, columns):
-    names = list(columns)
-    rows = zip(*columns.values())
-    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{v:.12e}" for v in row) + "\n" for row in rows))
-    return path
-
-
 # DC SWEEP FILES
 
 def test_sweep_is_read(tmp_path):
-    path = write_sweep(tmp_path / "s.txt", {"v-sweep": [0.1, 0.2], "i(vplus)": [-2e-9, -1e-9]})
+    path = wrdata.write(tmp_path / "s.txt", {"v-sweep": [0.1, 0.2], "i(vplus)": [-2e-9, -1e-9]})
     assert read_wrdata(path, ["i(vplus)"], scale="v-sweep") == {"v-sweep": [0.1, 0.2], "i(vplus)": [-2e-9, -1e-9]}
 
 
@@ -64,19 +58,19 @@ def test_short_sweep_line_fails(tmp_path):
 
 
 def test_sweep_without_the_column_fails(tmp_path):
-    path = write_sweep(tmp_path / "s.txt", {"v-sweep": [0.1, 0.2], "i(vminus)": [1e-9, 2e-9]})
+    path = wrdata.write(tmp_path / "s.txt", {"v-sweep": [0.1, 0.2], "i(vminus)": [1e-9, 2e-9]})
     with pytest.raises(MeasureError, match="no column for i\\(vplus\\)"):
         read_wrdata(path, ["i(vplus)"], scale="v-sweep")
 
 
 def test_transient_file_is_not_a_sweep(tmp_path):
-    path = write_sweep(tmp_path / "s.txt", {"time": [0, 1e-6], "i(vplus)": [-1e-9, -1e-9]})
+    path = wrdata.write(tmp_path / "s.txt", {"time": [0, 1e-6], "i(vplus)": [-1e-9, -1e-9]})
     with pytest.raises(MeasureError, match="not a header starting with v-sweep"):
         read_wrdata(path, ["i(vplus)"], scale="v-sweep")
 
 
 def test_sweep_that_does_not_rise_fails(tmp_path):
-    path = write_sweep(tmp_path / "s.txt", {"v-sweep": [0.1, 0.1], "i(vplus)": [-1e-9, -1e-9]})
+    path = wrdata.write(tmp_path / "s.txt", {"v-sweep": [0.1, 0.1], "i(vplus)": [-1e-9, -1e-9]})
     with pytest.raises(MeasureError, match="does not rise"):
         read_wrdata(path, ["i(vplus)"], scale="v-sweep")
 

@@ -10,16 +10,11 @@ from assmeris.netlist import kit_devices
 from assmeris.measure.waves import MeasureError
 
 import runners
+import wrdata
 
 disturb = runners.load("disturb")
 
 WINDOW = disturb.READ_WINDOW
-
-
-def write_wave(path, columns):
-    rows = zip(*columns.values())
-    path.write_text(" ".join(columns) + "\n" + "".join(" ".join(f"{v:.12e}" for v in row) + "\n" for row in rows))
-    return path
 
 
 def falling(rate_pct, windows=100, points=20):
@@ -138,7 +133,7 @@ def test_stack_under_the_floor_fails():
 
 def disturb_wave(path, stop=2e-3, start=0.0, points=11):
     times = [start + (stop - start) * k / (points - 1) for k in range(points)]
-    return write_wave(path, {"time": times, "i(vplus)": [-1e-8] * points, "v(xdut.vc)": [0.1] * points})
+    return wrdata.write(path, {"time": times, "i(vplus)": [-1e-8] * points, "v(xdut.vc)": [0.1] * points})
 
 
 def test_read_disturb_gives_conductance(tmp_path):
@@ -170,18 +165,18 @@ def test_disturb_waveform_without_the_preset_start_fails(tmp_path):
 
 
 def test_bias_sweep_without_a_column_fails(tmp_path):
-    write_wave(tmp_path / "bias.txt", {"time": [0, 1.0], "i(vplus)": [0, 1], "i(vhold)": [0, 1]})
+    wrdata.write(tmp_path / "bias.txt", {"time": [0, 1.0], "i(vplus)": [0, 1], "i(vhold)": [0, 1]})
     with pytest.raises(MeasureError, match="no column"):
         disturb.read_bias(tmp_path / "bias.txt", 1.0)
 
 
 def test_capacitance_from_the_ramp(tmp_path):
-    write_wave(tmp_path / "cap.txt", {"time": [0, disturb.CAP_RAMP], "i(vcap)": [-2e-6, -2e-6]})
+    wrdata.write(tmp_path / "cap.txt", {"time": [0, disturb.CAP_RAMP], "i(vcap)": [-2e-6, -2e-6]})
     assert disturb.read_capacitance(tmp_path / "cap.txt", disturb.CAP_RAMP) == pytest.approx(2e-12)
 
 
 def test_negative_capacitance_fails(tmp_path):
-    write_wave(tmp_path / "cap.txt", {"time": [0, disturb.CAP_RAMP], "i(vcap)": [2e-6, 2e-6]})
+    wrdata.write(tmp_path / "cap.txt", {"time": [0, disturb.CAP_RAMP], "i(vcap)": [2e-6, 2e-6]})
     with pytest.raises(MeasureError, match="not positive"):
         disturb.read_capacitance(tmp_path / "cap.txt", disturb.CAP_RAMP)
 
@@ -193,7 +188,7 @@ def idle_settings():
 
 @pytest.mark.parametrize("erased, emulate", [(-0.3e-9, 0.2e-9), (0.2e-9, -0.3e-9)])
 def test_idle_cases_take_magnitudes(tmp_path, erased, emulate):
-    write_wave(tmp_path / "idle.txt", {"time": [0, 1e-3], "i(vplus_erased)": [0, erased],
+    wrdata.write(tmp_path / "idle.txt", {"time": [0, 1e-3], "i(vplus_erased)": [0, erased],
                                        "i(vplus_emulate)": [0, emulate]})
     assert disturb.idle_cases(idle_settings(), tmp_path) == {"erased": abs(erased), "emulate": abs(emulate)}
 

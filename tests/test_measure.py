@@ -7,15 +7,10 @@ from assmeris.measure import memristor as measures
 from assmeris.measure.__main__ import main
 from assmeris.measure.waves import MeasureError, read_wrdata, require_end
 
+import wrdata
+
 FREQUENCY = 300.0
 CYCLES = 6
-
-
-def write_wave(path, columns):
-    names = list(columns)
-    rows = zip(*columns.values())
-    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{v:.12e}" for v in row) + "\n" for row in rows))
-    return path
 
 
 def sine_wave(path, conductance=lambda t: 1e-6, cycles=CYCLES, frequency=FREQUENCY, points=600):
@@ -23,7 +18,7 @@ def sine_wave(path, conductance=lambda t: 1e-6, cycles=CYCLES, frequency=FREQUEN
     stop = (cycles + 0.25) / frequency
     times = [stop * k / (cycles * points) for k in range(cycles * points + 1)]
     plus = [0.9 + 0.6 * math.sin(2 * math.pi * frequency * t) for t in times]
-    return write_wave(path, {
+    return wrdata.write(path, {
         "time": times, "v(plus)": plus, "v(minus)": [0.9] * len(times),
         "i(vplus)": [-conductance(t) * (v - 0.9) for t, v in zip(times, plus)],
         "v(vnw)": [1.8] * len(times), "v(xdut.vc)": [0.4] * len(times), "v(xdut.x)": [0.9] * len(times),
@@ -50,7 +45,7 @@ def test_empty_waveform_fails(tmp_path):
 
 
 def test_missing_column_fails(tmp_path):
-    write_wave(tmp_path / "w.txt", {"time": [0, 1], "v(plus)": [0, 1]})
+    wrdata.write(tmp_path / "w.txt", {"time": [0, 1], "v(plus)": [0, 1]})
     with pytest.raises(MeasureError, match="no column for i\\(vplus\\)"):
         read_wrdata(tmp_path / "w.txt", ["v(plus)", "i(vplus)"])
 
@@ -73,7 +68,7 @@ def test_garbled_line_fails(tmp_path, line, message):
 
 
 def test_time_that_does_not_rise_fails(tmp_path):
-    write_wave(tmp_path / "w.txt", {"time": [0, 1, 1], "v(plus)": [0, 1, 2]})
+    wrdata.write(tmp_path / "w.txt", {"time": [0, 1, 1], "v(plus)": [0, 1, 2]})
     with pytest.raises(MeasureError, match="does not rise"):
         read_wrdata(tmp_path / "w.txt", ["v(plus)"])
 
@@ -167,7 +162,7 @@ def test_lobe_ratio_without_area_at_the_design_frequency_fails():
 # IDLE AND RETENTION
 
 def test_idle_without_a_source_column_fails(tmp_path):
-    write_wave(tmp_path / "idle.txt", {"time": [0, 1e-3], "i(vplus_a)": [1e-10, 1e-10]})
+    wrdata.write(tmp_path / "idle.txt", {"time": [0, 1e-3], "i(vplus_a)": [1e-10, 1e-10]})
     settings = {"file": "idle.txt", "stop": 1e-3, "sources": {"vplus_a": "a", "vplus_b": "b"}}
     with pytest.raises(MeasureError, match="no column"):
         measures.idle_figures(settings, tmp_path)
@@ -175,7 +170,7 @@ def test_idle_without_a_source_column_fails(tmp_path):
 
 @pytest.mark.parametrize("first, second, worst", [(2e-10, -5e-10, "b"), (-5e-10, 2e-10, "a")])
 def test_idle_takes_the_largest_magnitude_in_both_orders(tmp_path, first, second, worst):
-    write_wave(tmp_path / "idle.txt", {"time": [0, 1e-3], "i(vplus_a)": [first, 0], "i(vplus_b)": [second, 0]})
+    wrdata.write(tmp_path / "idle.txt", {"time": [0, 1e-3], "i(vplus_a)": [first, 0], "i(vplus_b)": [second, 0]})
     settings = {"file": "idle.txt", "stop": 1e-3, "sources": {"vplus_a": "a", "vplus_b": "b"}}
     found, lines = measures.idle_figures(settings, tmp_path)
     assert found["current_na"] == pytest.approx(0.5)
@@ -184,14 +179,14 @@ def test_idle_takes_the_largest_magnitude_in_both_orders(tmp_path, first, second
 
 @pytest.mark.parametrize("later", [-1.01e-8, -0.99e-8])
 def test_retention_drift_is_a_magnitude_either_way(tmp_path, later):
-    write_wave(tmp_path / "r.txt", {"time": [0, 1, 2], "i(vplus)": [-1e-8, -1e-8, later]})
+    wrdata.write(tmp_path / "r.txt", {"time": [0, 1, 2], "i(vplus)": [-1e-8, -1e-8, later]})
     settings = {"file": "r.txt", "stop": 2, "read_voltage": 0.1, "reads": [0.5, 2]}
     found, _ = measures.retention_figures(settings, tmp_path)
     assert found["drift_pct"] == pytest.approx(1.0)
 
 
 def test_retention_without_read_current_fails(tmp_path):
-    write_wave(tmp_path / "r.txt", {"time": [0, 1, 2], "i(vplus)": [0.0, 0.0, -1e-8]})
+    wrdata.write(tmp_path / "r.txt", {"time": [0, 1, 2], "i(vplus)": [0.0, 0.0, -1e-8]})
     settings = {"file": "r.txt", "stop": 2, "read_voltage": 0.1, "reads": [0.5, 2]}
     with pytest.raises(MeasureError, match="not positive"):
         measures.retention_figures(settings, tmp_path)

@@ -7,6 +7,7 @@ from assmeris.cells import memristor
 from assmeris.measure.waves import MeasureError
 
 import runners
+import wrdata
 
 published = runners.load("published")
 
@@ -14,18 +15,11 @@ FREQUENCY = 1500.0
 CYCLES = 6
 
 
-def write_wave(path, columns):
-    names = list(columns)
-    rows = zip(*columns.values())
-    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{v:.12e}" for v in row) + "\n" for row in rows))
-    return path
-
-
 def sine_with_state(path, state, cycles=CYCLES, frequency=FREQUENCY, points=400):
     """The bench's sine on PLUS with VC given as a function of time."""
     stop = (cycles + 0.25) / frequency
     times = [stop * k / (cycles * points) for k in range(cycles * points + 1)]
-    return write_wave(path, {
+    return wrdata.write(path, {
         "time": times, "v(plus)": [0.9 + 0.6 * math.sin(2 * math.pi * frequency * t) for t in times],
         "v(minus)": [0.9] * len(times), "v(xdut.vc)": [state(t) for t in times],
     }), stop
@@ -73,7 +67,7 @@ def test_cut_short_run_fails(tmp_path):
 
 
 def test_missing_state_column_fails(tmp_path):
-    path = write_wave(tmp_path / "w.txt", {"time": [0, 1e-3], "v(plus)": [0.9, 1.0], "v(minus)": [0.9, 0.9]})
+    path = wrdata.write(tmp_path / "w.txt", {"time": [0, 1e-3], "v(plus)": [0.9, 1.0], "v(minus)": [0.9, 0.9]})
     with pytest.raises(MeasureError, match="no column for v\\(xdut.vc\\)"):
         published.state_trace(path, FREQUENCY, CYCLES, 1e-3)
 
@@ -136,7 +130,7 @@ def test_run_shorter_than_a_window_fails():
 def idle_files(folder, currents):
     times = grid()
     sources = {f"vplus_{name}": name for name in currents}
-    write_wave(folder / "idle.txt", dict({"time": times},
+    wrdata.write(folder / "idle.txt", dict({"time": times},
                                          **{f"i(vplus_{name})": [value] * len(times) for name, value in currents.items()}))
     return {"file": "idle.txt", "stop": times[-1], "sources": sources}
 
