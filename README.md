@@ -104,4 +104,4 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 ## CI
 
-The last whole run of `.ci/run` on a clean clone of commit ff0d07c with an empty HOME took 31 s on 8 cores (build, 424 tests, and signoff with the memristor benches and the two planted faults) and ended with SIGNOFF OPEN, exit status 0. The same run held to 2 cores with `taskset` took 66 s. The sizing runners of `make sizing` are not part of CI.
+The last whole run of `.ci/run` on a clean clone of commit 6b25cf0 with an empty HOME took 37 s on 8 cores (build, 427 tests, and signoff with the memristor benches and the two planted faults) and ended with SIGNOFF OPEN, exit status 0. A run of commit ff0d07c held to 2 cores with `taskset` took 66 s. The sizing runners of `make sizing` are not part of CI.
