@@ -61,13 +61,13 @@ Results of `signoff run signoff/synapse.toml` on commit a76751f:
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | idle_current (nA) | at most 1 | 0.0026 | 0.000027 | 0.070 |
-| pinch (%) | at most 2 | 0.0120 to 0.0139 over 40 samples (0.0130 nominal) | 0.0067 | 0.0272 |
+| pinch and pinch_corners (%) | at most 2 | 0.0120 to 0.0139 over 40 samples (0.0130 nominal) | 0.0067 | 0.0272 |
 | peak_power (uW) | at most 1 | 0.255 | 0.250 | 0.258 |
 | junction_bias (V) | at most 0.3 | 0.0035 | 0.0031 | 0.0040 |
 | lobe_ratio (%) | at most 30 | 16.65 | 16.59 | 16.81 |
 | retention (%, stretch) | at most 1 | 13.3 | 0.046 | 53.9 |
 
-The pinch row is judged on the samples; the figures at ss_cold and ff_hot are those the sine bench prints there. The largest idle current is the erased level at ff_hot, where M1 sees Vsg = VREF, and erase mode gives the same 0.070 nA. M1 in hvt cannot carry I_D at Vsg = VREF at any corner, so in emulate mode with no input M4 takes VC down to VSS and the cell draws close to what the erased level does (0.063 nA at ff_hot). The junction figure comes from the start of each run: when the erase current falls, DECAY falls and couples VC about 4 mV below VSS through M4's gate-drain capacitance. In the last two cycles every junction is reversed. The closest is PLUS's p+ at the input peak of 1.5 V against VNW, reversed by 0.1 V at ss_cold (VNW = 1.6 V), 0.3 V at tt and 0.45 V at ff_hot, and VC stays at least 0.25 V above VSS (sine waveforms of the same run). The retention row is missed at tt and ff_hot, because M4's off current lowers VC by 10.3 mV and 98.8 mV in the hold; it is a stretch row and is listed in `signoff/pending`, and the sizing study gives the analysis. The sizing notes hold the margins of every row, the frequency sweeps, the read disturb and the recorded attempts with the published circuit.
+The pinch row is judged on the 40 samples at tt, and the pinch_corners row, which the specification added later, holds the same limit at every corner without mismatch. The same run's sine figures at ss_cold and ff_hot are the ones that pinch_corners judges now. The largest idle current is the erased level at ff_hot, where M1 sees Vsg = VREF, and erase mode gives the same 0.070 nA. M1 in hvt cannot carry I_D at Vsg = VREF at any corner, so in emulate mode with no input M4 takes VC down to VSS and the cell draws close to what the erased level does (0.063 nA at ff_hot). The junction figure comes from the start of each run: when the erase current falls, DECAY falls and couples VC about 4 mV below VSS through M4's gate-drain capacitance. In the last two cycles every junction is reversed. The closest is PLUS's p+ at the input peak of 1.5 V against VNW, reversed by 0.1 V at ss_cold (VNW = 1.6 V), 0.3 V at tt and 0.45 V at ff_hot, and VC stays at least 0.25 V above VSS (sine waveforms of the same run). The retention row is missed at tt and ff_hot, because M4's off current lowers VC by 10.3 mV and 98.8 mV in the hold; it is a stretch row and is listed in `signoff/pending`, and the sizing study gives the analysis. The sizing notes hold the margins of every row, the frequency sweeps, the read disturb and the recorded attempts with the published circuit.
 
 The two state-node faults of the plan, VC shorted to MINUS and VC shorted to VSS, are patches in `tests/faults/` that change both the schematic and the layout. signoff's faults check plants each in a copy and runs the lobe row, which each fails with a ratio of 988 % to 1005 % at every corner (commit a76751f), because the cell keeps no state and only its capacitive loop, which grows with frequency, is left.
 
