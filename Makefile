@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
@@ -9,7 +10,7 @@ SCHEMATICS = $(CELLS:%=build/spice/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 DECKS = $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all views signoff test clean review-cases gmin-check sizing devices published sweeps disturb conductance choices
+.PHONY: all views signoff test guard clean review-cases gmin-check sizing devices published sweeps disturb conductance choices
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -32,6 +33,9 @@ signoff: views
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+guard: $(SCHEMATICS) $(LAYOUTS)
+	$(PYTHON_EXE) -m assmeris.measure.guard $(CELLS)
 
 clean:
 	rm -rf build

@@ -175,7 +175,7 @@ def test_row_without_limit_fails():
 
 def test_memristor_rows_of_the_specification():
     names = [row["name"] for row in published.memristor_rows()]
-    assert names == ["idle_current", "pinch", "lobe_ratio", "peak_power", "junction_bias"]
+    assert names == ["idle_current", "pinch", "pinch_corners", "lobe_ratio", "peak_power", "junction_bias"]
 
 
 def test_limits_without_memristor_rows_fail(tmp_path):

@@ -1,0 +1,5 @@
+* Two NMOS, for the guard cases
+.subckt case D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.4
+XM2 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.4
+.ends case
