@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep this table for the findings R1 to R9 of the design review of the plan (Memristive synapse on SKY130). Each row gives the failing case, the severity that the review gave it, the fix that is taken or planned, and the test or run that covers it. Most of these tests are not built yet, and for those the row names the step of the plan's order of work that will supply them. The memristor cell through layout and sign-off in CI (step 1) and its revision with the discharge NMOS M4 (step 2) show the points given under R1 and R2. The memristor benches (step 3) run R1 and R8, take the idle half of R7, and run case 5 of the second review. The sizing study (step 4, ``doc/sizing.rst``) takes R2, R5, R6, R8 and R12 as far as the cell alone can. The figures come from ``signoff run signoff/synapse.toml`` on commit a76751f, from ``make gmin-check`` (``characterisation/gmin/results.md``) and from the sizing study's runners in ``characterisation/``.
+We keep this table for the findings R1 to R9 of the design review of the plan (Memristive synapse on SKY130). Each row gives the failing case, the severity that the review gave it, the fix that is taken or planned, and the test or run that covers it. Most of these tests are not built yet, and for those the row names the step of the plan's order of work that will supply them. The memristor cell through layout and sign-off in CI (step 1) and its revision with the discharge NMOS M4 (step 2) show the points given under R1 and R2. The memristor benches (step 3) run R1 and R8, take the idle half of R7, and run case 5 of the second review. The sizing study (step 4, ``doc/sizing.rst``) takes R2, R5, R6, R8 and R12 as far as the cell alone can. The guard-ring check (step 5) takes the other half of R7, and R13. The figures come from ``signoff run signoff/synapse.toml`` on commit a76751f, from ``make gmin-check`` (``characterisation/gmin/results.md``) and from the sizing study's runners in ``characterisation/``.
 
 The second table holds the five cases raised in a second review of the plan, which was made by reading the plan and the specification. Cases 1, 2 and 5 were first run once at tt on the cell of Table 1 (Section III) of *New Zero Power Memristor Emulator Model and Its Application in Memristive Neural Computation*, with its wells on VDD and no M4, in the review-case run committed with f8c59cb. They were run again on the revised cell by ``python3 characterisation/review_cases/run.py``, whose figures are in ``characterisation/review_cases/results.md``. The third table holds the findings R10 to R14 of the review of the revised plan.
 
@@ -59,8 +59,8 @@ The second table holds the five cases raised in a second review of the plan, whi
      - medium
      - Taken in the idle bench. Its figure is the largest magnitude of the input current over its window and over every case.
 
-       Planned. The guard check counts the transistors in each layout and fails when the count differs from the schematic's, or when a file or cell is missing.
-     - Guard cases in ``tests/cases``. An empty GDS and a wrong top cell must fail, and a ring with a one-grid gap must count as unringed, guard-ring check (step 5).
+       Taken in the guard check (``assmeris/measure/guard.py``). It counts the gate segments of each layout and prints no figure when that count differs from the schematic's transistor lines or from the transistors of signoff's extracted netlist, when a GDS, its cell or a layer that it needs is missing or empty, or when a schematic cannot be read.
+     - Run. ``tests/test_guard.py`` draws its cases as small GDS files, with their schematics in ``tests/cases/guard``. An empty file, an empty cell, a wrong top cell, an unreadable GDS or schematic, a missing layer, a count that differs from the schematic's or from the extraction, and a gate under both or neither implant each fail with no figure, and an n-tap or p-tap ring with a gap of one 5 nm grid step counts its PMOS as unringed. On the memristor the check finds 4 transistors, the count by hand of M1 to M4 with one gate segment each (``signoff run signoff/synapse.toml`` on commit c09277f).
 
        Run. In ``tests/test_benches.py`` the idle bench with a known circuit that pushes 50 pA out of PLUS prints 0.05 nA, and circuits whose current is largest at the highest or at the erased level each give the larger one.
    * - R8
@@ -152,10 +152,10 @@ The second table holds the five cases raised in a second review of the plan, whi
      - medium
      - Taken in the cell. M4 has a closed p-tap ring of its own that encloses no n-well, apart from the outer ring, and the PMOS devices have a closed n-tap ring in a well that lies inside the outer ring.
 
-       Planned. The guard check counts an NMOS as ringed only by a closed p-tap ring that encloses no n-well, and a PMOS only when its n-tap ring is closed and its well lies inside a closed p-tap ring. Three faults delete one ring each.
+       Taken in the guard check. An NMOS counts as ringed only by a closed p-tap ring that encloses no n-well, and a PMOS only by a closed n-tap ring inside its own n-well, with that n-well inside a closed p-tap ring. Three faults delete one ring each.
      - Shown now on the drawn shapes by the layout tests of the cell (``tests/test_memristor_layout.py``): each ring is closed around its devices, M4's own ring encloses no well, and each ring opens when any one side is removed.
 
-       The guard check on the GDS with nested-ring cases in ``tests/cases``, and the three deleted-ring faults in signoff's faults check, guard-ring check (step 5). Not built yet (listed).
+       Run. ``tests/test_guard.py`` has an NMOS inside an outer p-tap ring that encloses a well, with and without a ring of its own (0 and 1 unringed), and a PMOS whose ring lies in another well (1 unringed). In ``signoff run signoff/synapse.toml`` on commit c09277f the guard bench prints 0 unringed devices on the memristor, and signoff's faults check catches each deleted ring by the guard_ring row: the n-tap ring with 3 unringed (M1 to M3), M4's ring with 1 (M4) and the outer ring with 3 (M1 to M3), the counts by hand.
    * - R14
      - kT/C of a 0.4 pF feedback capacitor is about 20 pA rms through 5 MOhm, 2 % of a 1 nA level, and the amplifier's noise adds to it. The write procedure stops at the first read at or below target, so noise stops it early and scatters the levels, while every bench is a noiseless transient.
      - medium

@@ -6,11 +6,11 @@ Every layout is drawn by our own Python layout-primitive library (`assmeris/layo
 
 ## Status
 
-| cell | schematic | layout | DRC | LVS | benches |
-|---|---|---|---|---|---|
-| memristor | yes | yes | clean | matches | idle, sine, lobe, retention |
-| readout | no | no | | | |
-| crossbar3x1 | no | no | | | |
+| cell | schematic | layout | DRC | LVS | guard rings | benches |
+|---|---|---|---|---|---|---|
+| memristor | yes | yes | clean | matches | 4 of 4 transistors ringed | idle, sine, lobe, retention |
+| readout | no | no | | | | |
+| crossbar3x1 | no | no | | | | |
 
 The memristor is sized by the sizing study (`doc/sizing.rst`): M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, and a 2 x 2 array of 15.5 um MiM units (about 2 pF). Every open item is listed in `signoff/pending`.
 
@@ -67,11 +67,32 @@ Results of `signoff run signoff/synapse.toml` on commit a76751f:
 | lobe_ratio (%) | at most 30 | 16.65 | 16.59 | 16.81 |
 | retention (%, stretch) | at most 1 | 13.3 | 0.046 | 53.9 |
 
-The pinch row is judged on the 40 samples at tt, and the pinch_corners row, which the specification added later, holds the same limit at every corner without mismatch. The same run's sine figures at ss_cold and ff_hot are the ones that pinch_corners judges now. The largest idle current is the erased level at ff_hot, where M1 sees Vsg = VREF, and erase mode gives the same 0.070 nA. M1 in hvt cannot carry I_D at Vsg = VREF at any corner, so in emulate mode with no input M4 takes VC down to VSS and the cell draws close to what the erased level does (0.063 nA at ff_hot). The junction figure comes from the start of each run: when the erase current falls, DECAY falls and couples VC about 4 mV below VSS through M4's gate-drain capacitance. In the last two cycles every junction is reversed. The closest is PLUS's p+ at the input peak of 1.5 V against VNW, reversed by 0.1 V at ss_cold (VNW = 1.6 V), 0.3 V at tt and 0.45 V at ff_hot, and VC stays at least 0.25 V above VSS (sine waveforms of the same run). The retention row is missed at tt and ff_hot, because M4's off current lowers VC by 10.3 mV and 98.8 mV in the hold; it is a stretch row and is listed in `signoff/pending`, and the sizing study gives the analysis. The sizing notes hold the margins of every row, the frequency sweeps, the read disturb and the recorded attempts with the published circuit.
+The pinch row is judged on the 40 samples at tt, and the pinch_corners row, which the specification added later, holds the same limit at every corner without mismatch. In `signoff run signoff/synapse.toml` on commit c09277f pinch_corners is met with 0.0067 % at ss_cold to 0.0272 % at ff_hot, the figures of the table. The largest idle current is the erased level at ff_hot, where M1 sees Vsg = VREF, and erase mode gives the same 0.070 nA. M1 in hvt cannot carry I_D at Vsg = VREF at any corner, so in emulate mode with no input M4 takes VC down to VSS and the cell draws close to what the erased level does (0.063 nA at ff_hot). The junction figure comes from the start of each run: when the erase current falls, DECAY falls and couples VC about 4 mV below VSS through M4's gate-drain capacitance. In the last two cycles every junction is reversed. The closest is PLUS's p+ at the input peak of 1.5 V against VNW, reversed by 0.1 V at ss_cold (VNW = 1.6 V), 0.3 V at tt and 0.45 V at ff_hot, and VC stays at least 0.25 V above VSS (sine waveforms of the same run). The retention row is missed at tt and ff_hot, because M4's off current lowers VC by 10.3 mV and 98.8 mV in the hold; it is a stretch row and is listed in `signoff/pending`, and the sizing study gives the analysis. The sizing notes hold the margins of every row, the frequency sweeps, the read disturb and the recorded attempts with the published circuit.
 
 The two state-node faults of the plan, VC shorted to MINUS and VC shorted to VSS, are patches in `tests/faults/` that change both the schematic and the layout. signoff's faults check plants each in a copy and runs the lobe row, which each fails with a ratio of 988 % to 1005 % at every corner (commit a76751f), because the cell keeps no state and only its capacitive loop, which grows with frequency, is left.
 
 `make gmin-check` repeats the sine, lobe and retention benches at every corner with gmin at 1e-18 S and 1e-17 S and writes `characterisation/gmin/results.md`. On commit a76751f the sine and lobe figures move by less than one part in a million, and the retention drift by at most 0.009 points (its README gives the detail).
+
+## Guard-ring check
+
+Extraction cannot see a guard ring, so the rings are checked on the GDS itself by `assmeris/measure/guard.py`, which runs under `$PYTHON_EXE` (the kit's Python with the klayout module) as signoff's guard bench. It takes every gate segment (diffusion under poly) as one transistor, a PMOS where it lies under the p+ implant and an NMOS under the n+ implant, and decides for each whether it is ringed.
+
+| device | counts as ringed when |
+|---|---|
+| PMOS | a closed n-tap ring lies in the same n-well and encloses the gate, and that n-well lies inside a closed p-tap ring |
+| NMOS | a closed p-tap ring encloses the gate and no n-well, and the gate is in no n-well |
+
+A ring is closed when its merged tap has a hole, so a gap of one grid step opens it. M4 lies in its own p-tap ring and in the cell's outer one, and the outer ring encloses the well, so only M4's own ring counts for it. The check prints `unringed_devices` (the guard_ring row) and `transistors_CELL` for each cell, and a line for every unringed device. It prints no figure and exits with an error when a GDS, its top cell or a layer that it needs is missing or empty, when a gate lies under both implants or neither, when a schematic cannot be read, or when the count of gate segments differs from the count of transistor lines in the cell's schematic (through every subcircuit that it places) or from the transistors of the netlist that signoff extracted from the same GDS. `make guard` runs it on the built layouts.
+
+In `signoff run signoff/synapse.toml` on commit c09277f (the clean-clone run of .ci/run recorded below) the check finds the 4 transistors of the memristor, M1 to M4 with one gate segment each as counted by hand from the parameter set, and 0 unringed. Three planted faults in `tests/faults/` each delete the tap and contacts of one ring in the layout generator and leave its straps and labels. signoff's faults check catches each by the guard_ring row, with the counts by hand.
+
+| fault | unringed devices |
+|---|---|
+| n-tap ring deleted | 3 (M1, M2, M3) |
+| M4's p-tap ring deleted | 1 (M4) |
+| outer p-tap ring deleted | 3 (M1, M2, M3) |
+
+`tests/test_guard.py` draws its cases as small GDS files in each test's own temporary folder, because GDS is never committed, with their schematics in `tests/cases/guard/`. Among them are a PMOS in its ring and the rings with a one-grid gap, a PMOS whose ring lies in another well, a well with no p-tap ring, an NMOS with and without its own ring inside an outer ring that encloses a well, two devices of which one is ringed in both orders of drawing and of place, a unit placed twice, and every refused input.
 
 ## Sizing study
 
@@ -94,14 +115,15 @@ The two state-node faults of the plan, VC shorted to MINUS and VC shorted to VSS
 | `make` | builds every netlist and layout into `build/` and runs `signoff run signoff/synapse.toml` |
 | `make views` | builds netlists and layouts only |
 | `make test` | runs the tests (pytest) |
+| `make guard` | runs the guard-ring check on the built layouts |
 | `make review-cases` | reruns the short review-case simulations of `characterisation/review_cases` |
 | `make gmin-check` | extracts the memristor and reruns the gmin check of `characterisation/gmin` |
 | `bash .ci/run` | what CI runs: installs, builds, tests, signs off and prints `signoff/pending` |
 
-The project needs `signoff`, the sign-off command installed on this machine, together with Magic, Netgen, ngspice, KLayout and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/synapse.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on this machine, together with Magic, Netgen, ngspice, KLayout, a Python with the klayout module in `$PYTHON_EXE` (`.ci/run` takes `/opt/eda/bin/python3` when it is unset) and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/synapse.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
 `signoff/synapse.limits.toml` is an exact copy of the team's locked specification, made once with `rsync -rl --exclude pending ../shared/lock/ .`; signoff compares it with the lock itself.
 
 ## CI
 
-The last whole run of `.ci/run` on a clean clone of commit 6b25cf0 with an empty HOME took 37 s on 8 cores (build, 427 tests, and signoff with the memristor benches and the two planted faults) and ended with SIGNOFF OPEN, exit status 0. A run of commit ff0d07c held to 2 cores with `taskset` took 66 s. The sizing runners of `make sizing` are not part of CI.
+The last whole run of `.ci/run` on a clean clone of commit c09277f with an empty HOME took 36 s on 8 cores (build, 472 tests, and signoff with the memristor benches, the guard bench and the five planted faults) and ended with SIGNOFF OPEN, exit status 0. A run of commit ff0d07c held to 2 cores with `taskset` took 66 s. The sizing runners of `make sizing` are not part of CI.
