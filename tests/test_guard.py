@@ -391,3 +391,13 @@ def test_command_runs_under_the_kit_python(tmp_path):
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines()[-1] == "unringed_devices = 0"
 
+
+def test_command_without_klayout_fails(tmp_path):
+    stub = tmp_path / "stub" / "klayout"
+    stub.mkdir(parents=True)
+    (stub / "__init__.py").write_text('raise ImportError("no klayout module here")\n')
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join([str(stub.parent), str(ROOT)]))
+    result = subprocess.run([sys.executable, "-m", "assmeris.measure.guard", "memristor"], cwd=tmp_path,
+                            capture_output=True, text=True, env=environment, timeout=120)
+    assert result.returncode != 0
+    assert result.stdout == "" and "no klayout module" in result.stderr
