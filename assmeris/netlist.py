@@ -27,8 +27,12 @@ def _number(text):
     return float(lower)
 
 
-def parse_subckts(text):
-    """Subcircuits of a flat SPICE file: X instances with key=value parameters only."""
+def parse_subckts(text, other_elements=False):
+    """Subcircuits of a flat SPICE file: X instances with key=value parameters only.
+
+    other_elements lets a subcircuit hold other elements too (the wiring capacitors of an extraction),
+    which are left out.
+    """
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -68,6 +72,8 @@ def parse_subckts(text):
                 except ValueError:
                     raise ValueError(f"unreadable value {word!r} in {line!r}") from None
             current.instances.append(Instance(words[0], positional[:-1], positional[-1], params))
+        elif other_elements and current is not None and keyword[0].isalpha():
+            continue
         else:
             raise ValueError(f"unexpected line: {line!r}")
     if current is not None:

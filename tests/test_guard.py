@@ -337,6 +337,11 @@ def test_extraction_of_the_same_count_passes(tmp_path, capsys):
     assert status == 0 and figures["unringed_devices"] == 0
 
 
+def test_memristor_extraction_holds_its_four_transistors():
+    extracted = CASES.parent / "extracted_memristor.spice"
+    assert guard.netlist_transistors(extracted) == {"memristor": 4}
+
+
 def test_extraction_of_another_count_fails(tmp_path, capsys):
     drawing = Drawing()
     ringed_pmos(drawing)

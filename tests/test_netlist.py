@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from assmeris.cells import memristor
-from assmeris.netlist import device_differences, kit_devices, read_extraction
+from assmeris.netlist import device_differences, kit_devices, parse_subckts, read_extraction
 
 EXTRACTED = (Path(__file__).resolve().parent / "cases" / "extracted_memristor.spice").read_text()
 PARAMS = memristor.Params(m1_flavour="pfet_01v8_hvt")
@@ -59,3 +59,11 @@ def test_stale_or_missing_extraction_fails(tmp_path):
         read_extraction(tmp_path / "memristor.spice", memristor.schematic(PARAMS))
     with pytest.raises(ValueError, match="no extracted netlist"):
         read_extraction(tmp_path / "none.spice", memristor.schematic(PARAMS))
+
+
+def test_wiring_capacitors_are_refused_unless_other_elements_are_allowed():
+    with pytest.raises(ValueError, match="unexpected line"):
+        parse_subckts(EXTRACTED)
+    (cell,) = parse_subckts(EXTRACTED, other_elements=True).values()
+    assert len(cell.instances) == 8
+    assert sum("fet" in instance.model for instance in cell.instances) == 4

@@ -64,34 +64,15 @@ def schematic_transistors(path, cell):
 
 
 def netlist_transistors(path):
-    """Count of kit MOS lines in each subcircuit of an extracted netlist, which may hold any other element."""
+    """Count of kit MOS lines in each subcircuit of an extracted netlist."""
     path = Path(path)
     if not path.is_file():
         raise GuardError(f"no extracted netlist at {path}")
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line)
-    counts, current = {}, None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None or len(words) < 2:
-                raise GuardError(f"{path}: bad .subckt line {line.strip()!r}")
-            current = words[1]
-            counts[current] = 0
-        elif keyword == ".ends":
-            if current is None:
-                raise GuardError(f"{path}: .ends outside a subcircuit")
-            current = None
-        elif current is not None and keyword.startswith("x"):
-            counts[current] += sum(bool(TRANSISTOR.match(word)) for word in words[1:])
-    if current is not None:
-        raise GuardError(f"{path}: subcircuit {current} has no .ends")
-    return counts
+    try:
+        subckts = parse_subckts(path.read_text(), other_elements=True)
+    except ValueError as error:
+        raise GuardError(f"{path}: {error}") from None
+    return {name: sum(bool(TRANSISTOR.match(i.model)) for i in subckt.instances) for name, subckt in subckts.items()}
 
 
 # LAYOUT
