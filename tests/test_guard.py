@@ -116,6 +116,15 @@ def test_ring_with_a_one_grid_gap_is_open(tmp_path, capsys, ring):
     assert unringed(tmp_path, capsys, drawing, "pmos") == 1
 
 
+def test_ring_whose_sides_touch_only_at_corners_is_open(tmp_path, capsys):
+    drawing = Drawing()
+    drawing.mos("n", 0, 0)
+    for side in [(-1.5, -1.5, 2.4, -1.0), (2.4, -1.0, 2.9, 2.5), (-1.0, 2.0, 2.4, 2.5), (-1.5, -1.0, -1.0, 2.0)]:
+        drawing.box("tap", *side)
+        drawing.box("psdm", *side)
+    assert unringed(tmp_path, capsys, drawing, "nmos") == 1
+
+
 def test_pmos_whose_ring_lies_in_another_well_is_unringed(tmp_path, capsys):
     drawing = Drawing()
     drawing.mos("p", 0, 0)

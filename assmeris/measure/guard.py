@@ -105,9 +105,12 @@ def read_layers(path, cell):
 
 
 def rings(taps):
-    """Each closed ring of a tap region, as (ring, [holes])."""
+    """Each closed ring of a tap region, as (ring, [holes]).
+
+    Taps that touch only at a corner are kept apart, so that such a point does not close a ring.
+    """
     found = []
-    for polygon in taps.each():
+    for polygon in taps.merged(True, 0).each():
         holes = [db.Region(db.Polygon(list(polygon.each_point_hole(index)))) for index in range(polygon.holes())]
         if holes:
             found.append((db.Region(polygon), holes))
