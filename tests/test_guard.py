@@ -32,7 +32,7 @@ class Drawing:
         self.box("poly", x + 0.5, y - 0.2, x + 0.9, y + 1.2, cell)
         self.box("psdm" if kind == "p" else "nsdm", x - 0.125, y - 0.125, x + 1.525, y + 1.125, cell)
 
-    def ring(self, kind, x1, y1, x2, y2, gap=0.0):
+    def ring(self, kind, x1, y1, x2, y2, gap=0.0, contacts=True):
         """A tap ring whose inner edge is (x1, y1, x2, y2); a gap cuts its right side."""
         implant = "nsdm" if kind == "n" else "psdm"
         sides = [(x1 - RING, y1 - RING, x2 + RING, y1), (x1 - RING, y2, x2 + RING, y2 + RING),
@@ -43,8 +43,14 @@ class Drawing:
         else:
             sides.append((x2, y1, x2 + RING, y2))
         for side in sides:
-            self.box("tap", *side)
-            self.box(implant, *side)
+            self.tap(implant, *side, contacts=contacts)
+
+    def tap(self, implant, x1, y1, x2, y2, contacts=True):
+        """A strip of tap under its implant, with a contact strip along it unless told otherwise."""
+        self.box("tap", x1, y1, x2, y2)
+        self.box(implant, x1, y1, x2, y2)
+        if contacts:
+            self.box("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
 
     def well(self, x1, y1, x2, y2):
         self.box("nwell", x1, y1, x2, y2)
@@ -120,8 +126,7 @@ def test_ring_whose_sides_touch_only_at_corners_is_open(tmp_path, capsys):
     drawing = Drawing()
     drawing.mos("n", 0, 0)
     for side in [(-1.5, -1.5, 2.4, -1.0), (2.4, -1.0, 2.9, 2.5), (-1.0, 2.0, 2.4, 2.5), (-1.5, -1.0, -1.0, 2.0)]:
-        drawing.box("tap", *side)
-        drawing.box("psdm", *side)
+        drawing.tap("psdm", *side)
     assert unringed(tmp_path, capsys, drawing, "nmos") == 1
 
 
@@ -162,8 +167,15 @@ def test_nmos_in_its_own_p_tap_ring_is_ringed(tmp_path, capsys):
 def test_nmos_beside_an_open_tap_strip_is_unringed(tmp_path, capsys):
     drawing = Drawing()
     drawing.mos("n", 0, 0)
-    drawing.box("tap", -1.5, -0.5, -1.0, 1.5)
-    drawing.box("psdm", -1.5, -0.5, -1.0, 1.5)
+    drawing.tap("psdm", -1.5, -0.5, -1.0, 1.5)
+    assert unringed(tmp_path, capsys, drawing, "nmos") == 1
+
+
+def test_ring_without_contacts_does_not_count(tmp_path, capsys):
+    drawing = Drawing()
+    drawing.mos("n", 0, 0)
+    drawing.ring("p", -1, -1, 2.4, 2, contacts=False)
+    drawing.tap("psdm", 4, -0.5, 4.5, 1.5)
     assert unringed(tmp_path, capsys, drawing, "nmos") == 1
 
 
@@ -231,8 +243,7 @@ def test_cells_add_up_in_either_order(tmp_path, capsys):
     good, bad = Drawing("good"), Drawing("bad")
     ringed_nmos(good)
     bad.mos("n", 0, 0)
-    bad.box("tap", -1.5, -0.5, -1.0, 1.5)
-    bad.box("psdm", -1.5, -0.5, -1.0, 1.5)
+    bad.tap("psdm", -1.5, -0.5, -1.0, 1.5)
     for drawing in (good, bad):
         drawing.write(tmp_path / "gds" / f"{drawing.top.name}.gds")
         place_schematic(tmp_path, "nmos", drawing.top.name)

@@ -14,10 +14,11 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "licon": (66, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
-ALWAYS_NEEDED = ("diff", "tap", "poly", "nsdm", "psdm")
+ALWAYS_NEEDED = ("diff", "tap", "poly", "licon", "nsdm", "psdm")
 TRANSISTOR = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 
 
@@ -104,16 +105,17 @@ def read_layers(path, cell):
     return regions, layout.dbu
 
 
-def rings(taps):
-    """Each closed ring of a tap region, as (ring, [holes]).
+def rings(taps, contacts):
+    """Each closed and contacted ring of a tap region, as (ring, [holes]).
 
     Taps that touch only at a corner are kept apart, so that such a point does not close a ring.
     """
     found = []
     for polygon in taps.merged(True, 0).each():
+        ring = db.Region(polygon)
         holes = [db.Region(db.Polygon(list(polygon.each_point_hole(index)))) for index in range(polygon.holes())]
-        if holes:
-            found.append((db.Region(polygon), holes))
+        if holes and not (ring & contacts).is_empty():
+            found.append((ring, holes))
     return found
 
 
@@ -124,8 +126,8 @@ def covers(outer, inner):
 def find_devices(regions):
     """Every gate segment (diffusion under poly) with its kind and why it is unringed, if it is."""
     wells = [db.Region(polygon) for polygon in regions["nwell"].each()]
-    n_rings = rings(regions["tap"] & regions["nsdm"])
-    p_rings = rings(regions["tap"] & regions["psdm"])
+    n_rings = rings(regions["tap"] & regions["nsdm"], regions["licon"])
+    p_rings = rings(regions["tap"] & regions["psdm"], regions["licon"])
     devices = []
     for polygon in (regions["diff"] & regions["poly"]).merged().each():
         gate = db.Region(polygon)

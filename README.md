@@ -82,7 +82,7 @@ Extraction cannot see a guard ring, so the rings are checked on the GDS itself b
 | PMOS | a closed n-tap ring lies in the same n-well and encloses the gate, and that n-well lies inside a closed p-tap ring |
 | NMOS | a closed p-tap ring encloses the gate and no n-well, and the gate is in no n-well |
 
-A ring is closed when its merged tap has a hole, so a gap of one grid step opens it. M4 lies in its own p-tap ring and in the cell's outer one, and the outer ring encloses the well, so only M4's own ring counts for it. The check prints `unringed_devices` (the guard_ring row) and `transistors_CELL` for each cell, and a line for every unringed device. It prints no figure and exits with an error when a GDS, its top cell or a layer that it needs is missing or empty, when a gate lies under both implants or neither, when a schematic cannot be read, or when the count of gate segments differs from the count of transistor lines in the cell's schematic (through every subcircuit that it places) or from the transistors of the netlist that signoff extracted from the same GDS. `make guard` runs it on the built layouts.
+A ring counts when its merged tap has a hole and carries at least one contact (licon). A gap of one grid step opens a ring, and so do sides that touch only at a corner. M4 lies in its own p-tap ring and in the cell's outer one, and the outer ring encloses the well, so only M4's own ring counts for it. The check prints `unringed_devices` (the guard_ring row) and `transistors_CELL` for each cell, and a line for every unringed device. It prints no figure and exits with an error when a GDS, its top cell or a layer that it needs is missing or empty, when a gate lies under both implants or neither, when a schematic cannot be read, or when the count of gate segments differs from the count of transistor lines in the cell's schematic (through every subcircuit that it places) or from the transistors of the netlist that signoff extracted from the same GDS. `make guard` runs it on the built layouts.
 
 In `signoff run signoff/synapse.toml` on commit c09277f (the clean-clone run of .ci/run recorded below) the check finds the 4 transistors of the memristor, M1 to M4 with one gate segment each as counted by hand from the parameter set, and 0 unringed. Three planted faults in `tests/faults/` each delete the tap and contacts of one ring in the layout generator and leave its straps and labels. signoff's faults check catches each by the guard_ring row, with the counts by hand.
 
@@ -92,7 +92,7 @@ In `signoff run signoff/synapse.toml` on commit c09277f (the clean-clone run of 
 | M4's p-tap ring deleted | 1 (M4) |
 | outer p-tap ring deleted | 3 (M1, M2, M3) |
 
-`tests/test_guard.py` draws its cases as small GDS files in each test's own temporary folder, because GDS is never committed, with their schematics in `tests/cases/guard/`. Among them are a PMOS in its ring and the rings with a one-grid gap, a PMOS whose ring lies in another well, a well with no p-tap ring, an NMOS with and without its own ring inside an outer ring that encloses a well, two devices of which one is ringed in both orders of drawing and of place, a unit placed twice, and every refused input.
+`tests/test_guard.py` draws its cases as small GDS files in each test's own temporary folder, because GDS is never committed, with their schematics in `tests/cases/guard/`. Among them are a PMOS in its ring, rings with a one-grid gap, a ring whose sides touch only at corners, a ring with no contact, a PMOS whose ring lies in another well, a well with no p-tap ring, an NMOS with and without its own ring inside an outer ring that encloses a well, two devices of which one is ringed in both orders of drawing and of place, a unit placed twice, and every refused input.
 
 ## Sizing study
 
