@@ -60,7 +60,7 @@ The second table holds the five cases raised in a second review of the plan, whi
      - Taken in the idle bench. Its figure is the largest magnitude of the input current over its window and over every case.
 
        Taken in the guard check (``assmeris/measure/guard.py``). It counts the gate segments of each layout and prints no figure when that count differs from the schematic's transistor lines or from the transistors of signoff's extracted netlist, when a GDS, its cell or a layer that it needs is missing or empty, or when a schematic cannot be read.
-     - Run. ``tests/test_guard.py`` draws its cases as small GDS files, with their schematics in ``tests/cases/guard``. An empty file, an empty cell, a wrong top cell, an unreadable GDS or schematic, a missing layer, a count that differs from the schematic's or from the extraction, and a gate under both or neither implant each fail with no figure, and an n-tap or p-tap ring with a gap of one 5 nm grid step counts its PMOS as unringed. On the memristor the check finds 4 transistors, the count by hand of M1 to M4 with one gate segment each (``signoff run signoff/synapse.toml`` on commit c09277f).
+     - Run. ``tests/test_guard.py`` draws its cases as small GDS files, with their schematics in ``tests/cases/guard``. An empty file, an empty cell, a wrong top cell, an unreadable GDS or schematic, a missing layer, a count that differs from the schematic's or from the extraction, and a gate under both or neither implant each fail with no figure, and an n-tap or p-tap ring with a gap of one 5 nm grid step counts its PMOS as unringed. On the memristor the check finds 4 transistors, the count by hand of M1 to M4 with one gate segment each (``signoff run signoff/synapse.toml`` on commit 9220d01).
 
        Run. In ``tests/test_benches.py`` the idle bench with a known circuit that pushes 50 pA out of PLUS prints 0.05 nA, and circuits whose current is largest at the highest or at the erased level each give the larger one.
    * - R8
@@ -155,7 +155,7 @@ The second table holds the five cases raised in a second review of the plan, whi
        Taken in the guard check. An NMOS counts as ringed only by a closed p-tap ring that encloses no n-well, and a PMOS only by a closed n-tap ring inside its own n-well, with that n-well inside a closed p-tap ring. Three faults delete one ring each.
      - Shown now on the drawn shapes by the layout tests of the cell (``tests/test_memristor_layout.py``): each ring is closed around its devices, M4's own ring encloses no well, and each ring opens when any one side is removed.
 
-       Run. ``tests/test_guard.py`` has an NMOS inside an outer p-tap ring that encloses a well, with and without a ring of its own (0 and 1 unringed), and a PMOS whose ring lies in another well (1 unringed). In ``signoff run signoff/synapse.toml`` on commit c09277f the guard bench prints 0 unringed devices on the memristor, and signoff's faults check catches each deleted ring by the guard_ring row: the n-tap ring with 3 unringed (M1 to M3), M4's ring with 1 (M4) and the outer ring with 3 (M1 to M3), the counts by hand.
+       Run. ``tests/test_guard.py`` has an NMOS inside an outer p-tap ring that encloses a well, with and without a ring of its own (0 and 1 unringed), and a PMOS whose ring lies in another well (1 unringed). In ``signoff run signoff/synapse.toml`` on commit 9220d01 the guard bench prints 0 unringed devices on the memristor, and signoff's faults check catches each deleted ring by the guard_ring row: the n-tap ring with 3 unringed (M1 to M3), M4's ring with 1 (M4) and the outer ring with 3 (M1 to M3), the counts by hand.
    * - R14
      - kT/C of a 0.4 pF feedback capacitor is about 20 pA rms through 5 MOhm, 2 % of a 1 nA level, and the amplifier's noise adds to it. The write procedure stops at the first read at or below target, so noise stops it early and scatters the levels, while every bench is a noiseless transient.
      - medium

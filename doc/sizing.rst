@@ -208,7 +208,7 @@ The lobe ratio is the only memristor row that the frequency moves near its limit
 Margins
 -------
 
-From ``signoff run signoff/synapse.toml`` on commit a76751f, on the extracted netlist. The pinch row is judged on 40 mismatch samples at tt. The ss_cold and ff_hot pinch figures are those that the sine bench prints at those corners, which the pinch_corners row, added to the specification after this run, now judges (the same figures in ``signoff run signoff/synapse.toml`` on commit c09277f).
+From ``signoff run signoff/synapse.toml`` on commit a76751f, on the extracted netlist. The pinch row is judged on 40 mismatch samples at tt. The ss_cold and ff_hot pinch figures are those that the sine bench prints at those corners, which the pinch_corners row, added to the specification after this run, now judges (the same figures in ``signoff run signoff/synapse.toml`` on commit 9220d01).
 
 .. list-table:: Memristor rows against their limits
    :header-rows: 1

@@ -67,7 +67,7 @@ Results of `signoff run signoff/synapse.toml` on commit a76751f:
 | lobe_ratio (%) | at most 30 | 16.65 | 16.59 | 16.81 |
 | retention (%, stretch) | at most 1 | 13.3 | 0.046 | 53.9 |
 
-The pinch row is judged on the 40 samples at tt, and the pinch_corners row, which the specification added later, holds the same limit at every corner without mismatch. In `signoff run signoff/synapse.toml` on commit c09277f pinch_corners is met with 0.0067 % at ss_cold to 0.0272 % at ff_hot, the figures of the table. The largest idle current is the erased level at ff_hot, where M1 sees Vsg = VREF, and erase mode gives the same 0.070 nA. M1 in hvt cannot carry I_D at Vsg = VREF at any corner, so in emulate mode with no input M4 takes VC down to VSS and the cell draws close to what the erased level does (0.063 nA at ff_hot). The junction figure comes from the start of each run: when the erase current falls, DECAY falls and couples VC about 4 mV below VSS through M4's gate-drain capacitance. In the last two cycles every junction is reversed. The closest is PLUS's p+ at the input peak of 1.5 V against VNW, reversed by 0.1 V at ss_cold (VNW = 1.6 V), 0.3 V at tt and 0.45 V at ff_hot, and VC stays at least 0.25 V above VSS (sine waveforms of the same run). The retention row is missed at tt and ff_hot, because M4's off current lowers VC by 10.3 mV and 98.8 mV in the hold; it is a stretch row and is listed in `signoff/pending`, and the sizing study gives the analysis. The sizing notes hold the margins of every row, the frequency sweeps, the read disturb and the recorded attempts with the published circuit.
+The pinch row is judged on the 40 samples at tt, and the pinch_corners row, which the specification added later, holds the same limit at every corner without mismatch. In `signoff run signoff/synapse.toml` on commit 9220d01 pinch_corners is met with 0.0067 % at ss_cold to 0.0272 % at ff_hot, the figures of the table. The largest idle current is the erased level at ff_hot, where M1 sees Vsg = VREF, and erase mode gives the same 0.070 nA. M1 in hvt cannot carry I_D at Vsg = VREF at any corner, so in emulate mode with no input M4 takes VC down to VSS and the cell draws close to what the erased level does (0.063 nA at ff_hot). The junction figure comes from the start of each run: when the erase current falls, DECAY falls and couples VC about 4 mV below VSS through M4's gate-drain capacitance. In the last two cycles every junction is reversed. The closest is PLUS's p+ at the input peak of 1.5 V against VNW, reversed by 0.1 V at ss_cold (VNW = 1.6 V), 0.3 V at tt and 0.45 V at ff_hot, and VC stays at least 0.25 V above VSS (sine waveforms of the same run). The retention row is missed at tt and ff_hot, because M4's off current lowers VC by 10.3 mV and 98.8 mV in the hold; it is a stretch row and is listed in `signoff/pending`, and the sizing study gives the analysis. The sizing notes hold the margins of every row, the frequency sweeps, the read disturb and the recorded attempts with the published circuit.
 
 The two state-node faults of the plan, VC shorted to MINUS and VC shorted to VSS, are patches in `tests/faults/` that change both the schematic and the layout. signoff's faults check plants each in a copy and runs the lobe row, which each fails with a ratio of 988 % to 1005 % at every corner (commit a76751f), because the cell keeps no state and only its capacitive loop, which grows with frequency, is left.
 
@@ -84,7 +84,7 @@ Extraction cannot see a guard ring, so the rings are checked on the GDS itself b
 
 A ring counts when its merged tap has a hole and carries at least one contact (licon). A gap of one grid step opens a ring, and so do sides that touch only at a corner. M4 lies in its own p-tap ring and in the cell's outer one, and the outer ring encloses the well, so only M4's own ring counts for it. The check prints `unringed_devices` (the guard_ring row) and `transistors_CELL` for each cell, and a line for every unringed device. It prints no figure and exits with an error when a GDS, its top cell or a layer that it needs is missing or empty, when a gate lies under both implants or neither, when a schematic cannot be read, or when the count of gate segments differs from the count of transistor lines in the cell's schematic (through every subcircuit that it places) or from the transistors of the netlist that signoff extracted from the same GDS. `make guard` runs it on the built layouts.
 
-In `signoff run signoff/synapse.toml` on commit c09277f (the clean-clone run of .ci/run recorded below) the check finds the 4 transistors of the memristor, M1 to M4 with one gate segment each as counted by hand from the parameter set, and 0 unringed. Three planted faults in `tests/faults/` each delete the tap and contacts of one ring in the layout generator and leave its straps and labels. signoff's faults check catches each by the guard_ring row, with the counts by hand.
+In `signoff run signoff/synapse.toml` on commit 9220d01 (the clean-clone run of .ci/run recorded below) the check finds the 4 transistors of the memristor, M1 to M4 with one gate segment each as counted by hand from the parameter set, and 0 unringed. Three planted faults in `tests/faults/` each delete the tap and contacts of one ring in the layout generator and leave its straps and labels. signoff's faults check catches each by the guard_ring row, with the counts by hand.
 
 | fault | unringed devices |
 |---|---|
@@ -126,4 +126,4 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 ## CI
 
-The last whole run of `.ci/run` on a clean clone of commit c09277f with an empty HOME took 36 s on 8 cores (build, 472 tests, and signoff with the memristor benches, the guard bench and the five planted faults) and ended with SIGNOFF OPEN, exit status 0. A run of commit ff0d07c held to 2 cores with `taskset` took 66 s. The sizing runners of `make sizing` are not part of CI.
+The last whole run of `.ci/run` on a clean clone of commit 9220d01 with an empty HOME took 35 s on 8 cores (build, 478 tests, and signoff with the memristor benches, the guard bench and the five planted faults) and ended with SIGNOFF OPEN, exit status 0. A run of the same commit held to 2 cores with `taskset` took 63 s. The sizing runners of `make sizing` are not part of CI.
