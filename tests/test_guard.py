@@ -320,12 +320,7 @@ def test_garbled_schematic_fails(tmp_path, capsys):
 def test_schematic_that_places_itself_fails(tmp_path, capsys):
     drawing = Drawing()
     ringed_nmos(drawing)
-    drawing.write(tmp_path / "gds" / "case.gds")
-    (tmp_path / "spice").mkdir()
-    (tmp_path / "spice" / "case.spice").write_text(".subckt case A B\nXU1 A B case\n.ends case\n")
-    assert guard.main(["case", "--gds", str(tmp_path / "gds"), "--spice", str(tmp_path / "spice")]) == 1
-    out, err = capsys.readouterr()
-    assert out == "" and "places itself" in err
+    assert "places itself" in refused(tmp_path, capsys, drawing, "places_itself")
 
 
 @pytest.mark.parametrize("layer", sorted(guard.LAYERS))
