@@ -83,12 +83,18 @@ def place_schematic(tmp_path, schematic, cell="case"):
     (tmp_path / "spice" / f"{cell}.spice").write_text(text)
 
 
+def command(tmp_path, capsys, cells, *extra):
+    """Exit status, output and errors of the guard's command line on the run's gds and spice folders."""
+    status = guard.main([*cells, "--gds", str(tmp_path / "gds"), "--spice", str(tmp_path / "spice"), *extra])
+    out, err = capsys.readouterr()
+    return status, out, err
+
+
 def run(tmp_path, capsys, drawing, schematic, *extra, cell="case"):
     """Exit status, figures and errors of the guard's command line on one drawn case."""
     drawing.write(tmp_path / "gds" / f"{cell}.gds")
     place_schematic(tmp_path, schematic, cell)
-    status = guard.main([cell, "--gds", str(tmp_path / "gds"), "--spice", str(tmp_path / "spice"), *extra])
-    out, err = capsys.readouterr()
+    status, out, err = command(tmp_path, capsys, [cell], *extra)
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     return status, {name: int(value) for name, value in figures.items()}, err
 
@@ -248,8 +254,8 @@ def test_cells_add_up_in_either_order(tmp_path, capsys):
         drawing.write(tmp_path / "gds" / f"{drawing.top.name}.gds")
         place_schematic(tmp_path, "nmos", drawing.top.name)
     for cells in (["good", "bad"], ["bad", "good"]):
-        assert guard.main([*cells, "--gds", str(tmp_path / "gds"), "--spice", str(tmp_path / "spice")]) == 0
-        out = capsys.readouterr().out
+        status, out, _ = command(tmp_path, capsys, cells)
+        assert status == 0
         assert "unringed_devices = 1" in out.splitlines()
         assert {"transistors_good = 1", "transistors_bad = 1"} <= set(out.splitlines())
 
@@ -258,25 +264,18 @@ def test_cells_add_up_in_either_order(tmp_path, capsys):
 
 def test_missing_gds_fails(tmp_path, capsys):
     place_schematic(tmp_path, "pmos")
-    assert guard.main(["case", "--gds", str(tmp_path / "gds"), "--spice", str(tmp_path / "spice")]) == 1
-    out, err = capsys.readouterr()
-    assert out == "" and "no layout" in err
+    status, out, err = command(tmp_path, capsys, ["case"])
+    assert status == 1 and out == "" and "no layout" in err
 
 
-def test_empty_file_fails(tmp_path, capsys):
+@pytest.mark.parametrize("content", [b"", b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 8],
+                         ids=["empty", "garbled"])
+def test_empty_or_garbled_gds_fails(tmp_path, capsys, content):
     (tmp_path / "gds").mkdir()
-    (tmp_path / "gds" / "case.gds").write_bytes(b"")
+    (tmp_path / "gds" / "case.gds").write_bytes(content)
     place_schematic(tmp_path, "pmos")
-    assert guard.main(["case", "--gds", str(tmp_path / "gds"), "--spice", str(tmp_path / "spice")]) == 1
-    assert capsys.readouterr().out == ""
-
-
-def test_garbled_gds_fails(tmp_path, capsys):
-    (tmp_path / "gds").mkdir()
-    (tmp_path / "gds" / "case.gds").write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 8)
-    place_schematic(tmp_path, "pmos")
-    assert guard.main(["case", "--gds", str(tmp_path / "gds"), "--spice", str(tmp_path / "spice")]) == 1
-    assert capsys.readouterr().out == ""
+    status, out, _ = command(tmp_path, capsys, ["case"])
+    assert status == 1 and out == ""
 
 
 def test_empty_top_cell_fails(tmp_path, capsys):
@@ -306,9 +305,8 @@ def test_layout_without_transistors_fails_against_its_schematic(tmp_path, capsys
 
 def test_missing_schematic_fails(tmp_path, capsys):
     Drawing().write(tmp_path / "gds" / "case.gds")
-    assert guard.main(["case", "--gds", str(tmp_path / "gds"), "--spice", str(tmp_path / "spice")]) == 1
-    out, err = capsys.readouterr()
-    assert out == "" and "no schematic" in err
+    status, out, err = command(tmp_path, capsys, ["case"])
+    assert status == 1 and out == "" and "no schematic" in err
 
 
 def test_garbled_schematic_fails(tmp_path, capsys):
