@@ -15,9 +15,10 @@ GMIN = 1e-18
 # lowers VC only by about I_D / (C f) per cycle.
 ERASE_CURRENT = 1e-6
 ERASE_TIME = 1e-6
-# At ten times the design frequency M1 tops VC up only a little at each peak, so VC needs more cycles to settle.
+# At ten times the design frequency M1 tops VC up only a little at each peak, so the loop area settles by about a
+# quarter of what is left in each cycle and needs many more cycles than at f_d.
 SINE_CYCLES = 6
-FAST_CYCLES = 16
+FAST_CYCLES = 40
 STEPS_PER_CYCLE = 1000
 
 IDLE_STOP = 1e-3

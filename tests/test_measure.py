@@ -101,36 +101,116 @@ def test_waveform_of_another_frequency_fails(tmp_path):
         measures.analyse_sine(path, "f_d", FREQUENCY, CYCLES, (CYCLES + 0.25) / (FREQUENCY * 1.02))
 
 
-def test_conductance_creeping_past_the_tolerance_is_unsettled(tmp_path):
+def test_conductance_creeping_past_the_change_tolerance_is_unsettled(tmp_path):
     path, stop = sine_wave(tmp_path / "w.txt", conductance=lambda t: 1e-6 * (1 + 0.011 * t * FREQUENCY))
     run = measures.analyse_sine(path, "f_d", FREQUENCY, CYCLES, stop)
-    assert any("peak_current" in problem for problem in measures.settle_problems(run))
+    assert any("peak_current moved from" in problem for problem in measures.settle_problems(run))
 
 
-def test_conductance_creeping_inside_the_tolerance_is_settled(tmp_path):
+def test_linear_creep_inside_the_change_tolerance_is_unsettled(tmp_path):
     path, stop = sine_wave(tmp_path / "w.txt", conductance=lambda t: 1e-6 * (1 + 0.009 * t * FREQUENCY))
     run = measures.analyse_sine(path, "f_d", FREQUENCY, CYCLES, stop)
-    assert measures.settle_problems(run) == []
+    assert any("peak_current" in problem and "not dying out" in problem
+               for problem in measures.settle_problems(run))
+
+
+def converging(left, ratio=0.75, sign=1):
+    """A conductance that settles as ratio per cycle with about the given share still to go after the peak current
+    of the last whole cycle: the positive crest at 5.25 periods while it falls, the negative at 5.75 while it rises."""
+    amount = sign * left / ratio ** (5.25 if sign > 0 else 5.75)
+    return lambda t: 1e-6 * (1 + amount * ratio ** (t * FREQUENCY))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("left, settled", [(0.0009, True), (0.0011, False)])
+def test_slow_convergence_is_bounded_by_what_is_left(tmp_path, sign, left, settled):
+    path, stop = sine_wave(tmp_path / "w.txt", conductance=converging(left, sign=sign))
+    run = measures.analyse_sine(path, "f_d", FREQUENCY, CYCLES, stop)
+    problems = [problem for problem in measures.settle_problems(run) if "peak_current" in problem]
+    assert (problems == []) is settled
+    assert all("still drifting" in problem for problem in problems)
+
+
+def three(field, values):
+    return measures.SineRun("f_d", FREQUENCY, [cycle(**{field: value}) for value in values], 0.0)
+
+
+def area_floor(field, base):
+    return measures.SETTLE_AREA_FLOOR * 0.6 * 100e-9 / base if field == "area" else 0.0
 
 
 @pytest.mark.parametrize("field", ["peak_current", "peak_power", "area"])
-def test_settling_tolerance_of_each_figure(field):
-    before = cycle()
-    base = getattr(before, field)
-    floor = measures.SETTLE_AREA_FLOOR * 0.6 * 100e-9 / base if field == "area" else 0.0
-    inside = measures.SineRun("f_d", FREQUENCY, [before, cycle(**{field: base * (1.0099 + floor)})], 0.0)
-    outside = measures.SineRun("f_d", FREQUENCY, [before, cycle(**{field: base * (1.0102 + floor)})], 0.0)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_change_tolerance_of_each_figure(field, sign):
+    base = getattr(cycle(), field)
+    floor = area_floor(field, base)
+    inside = three(field, [base * (1 - sign / 2), base, base * (1 + sign * (0.0099 + floor))])
+    outside = three(field, [base * (1 - sign / 2), base, base * (1 + sign * (0.0102 + floor))])
     assert not any(field in problem for problem in measures.settle_problems(inside))
-    assert any(field in problem for problem in measures.settle_problems(outside))
+    assert any(f"{field} moved from" in problem for problem in measures.settle_problems(outside))
+
+
+@pytest.mark.parametrize("field", ["peak_current", "peak_power", "area"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_remaining_tolerance_of_each_figure(field, sign):
+    base = getattr(cycle(), field)
+    floor = area_floor(field, base)
+    for left, settled in ((0.00099, True), (0.00101, False)):
+        step = sign * (left + floor) * base
+        run = three(field, [base - 3 * step, base - step, base])
+        problems = [problem for problem in measures.settle_problems(run) if field in problem]
+        assert (problems == []) is settled
+        assert all("still drifting" in problem for problem in problems)
 
 
 @pytest.mark.parametrize("field, share", [("rise_current", "rise_share"), ("fall_current", "fall_share")])
-def test_settling_tolerance_of_each_crossing(field, share):
-    before = cycle()
-    inside = measures.SineRun("f_d", FREQUENCY, [before, cycle(**{field: 1.049e-9})], 0.0)
-    outside = measures.SineRun("f_d", FREQUENCY, [before, cycle(**{field: 1.051e-9})], 0.0)
+def test_change_tolerance_of_each_crossing(field, share):
+    inside = three(field, [0.1e-9, 1e-9, 1.049e-9])
+    outside = three(field, [0.1e-9, 1e-9, 1.051e-9])
     assert not any(share in problem for problem in measures.settle_problems(inside))
-    assert any(share in problem for problem in measures.settle_problems(outside))
+    assert any(f"{share} (%) moved from" in problem for problem in measures.settle_problems(outside))
+
+
+@pytest.mark.parametrize("field, share", [("rise_current", "rise_share"), ("fall_current", "fall_share")])
+@pytest.mark.parametrize("left, settled", [(0.0049, True), (0.0051, False)])
+def test_remaining_tolerance_of_each_crossing(field, share, left, settled):
+    step = left * 1e-9      # a share of 1 point is 1e-9 A against the 100 nA peak
+    run = three(field, [1e-9 + 3 * step, 1e-9 + step, 1e-9])
+    assert (not any(share in problem for problem in measures.settle_problems(run))) is settled
+
+
+def noise(base):
+    return measures.SETTLE_NOISE * (measures.SETTLE_REMAINING * base + measures.SETTLE_AREA_FLOOR * 0.6 * 100e-9)
+
+
+@pytest.mark.parametrize("before, latest", [(1e-12, 1.01e-12), (-1e-12, 1.01e-12), (0.0, 1.1), (0.0, -1.1)])
+def test_drift_that_does_not_die_out_is_unsettled(before, latest):
+    base = 5e-9
+    if before == 0.0:
+        latest *= noise(base)
+    run = three("area", [base - before, base, base + latest])
+    assert any("not dying out" in problem for problem in measures.settle_problems(run))
+
+
+@pytest.mark.parametrize("latest", [0.9, -0.9])
+def test_change_under_the_noise_floor_is_settled(latest):
+    base = 5e-9
+    run = three("area", [base, base, base + latest * noise(base)])
+    assert measures.settle_problems(run) == []
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the last three cycles see only the faster of two decays")
+def test_slow_second_decay_under_a_fast_one_is_unsettled():
+    # Each cycle halves a fast term and keeps 99 % of a slow one, so 0.2 % of the area is still to go.
+    values = [5e-9 * (1 + 0.004 * 0.5 ** k + 0.002 * 0.99 ** k) for k in (3, 4, 5)]
+    run = measures.SineRun("f_d", FREQUENCY, [cycle(area=value) for value in values], 0.0)
+    assert any("area" in problem for problem in measures.settle_problems(run))
+
+
+def test_run_of_three_crossings_fails(tmp_path):
+    path, stop = sine_wave(tmp_path / "w.txt", cycles=3)
+    with pytest.raises(MeasureError, match="four rising crossings"):
+        measures.analyse_sine(path, "f_d", FREQUENCY, 3, stop)
 
 
 def test_zero_crossing_share_takes_the_worse_crossing_in_both_orders():
@@ -141,20 +221,20 @@ def test_zero_crossing_share_takes_the_worse_crossing_in_both_orders():
 
 def test_junction_figure_takes_the_worse_frequency_in_both_orders():
     for biases in ((0.1, 0.2), (0.2, 0.1)):
-        runs = [measures.SineRun(label, f, [cycle(), cycle()], bias)
+        runs = [measures.SineRun(label, f, [cycle(), cycle(), cycle()], bias)
                 for label, f, bias in zip(("f_d", "10 f_d"), (FREQUENCY, 10 * FREQUENCY), biases)]
         assert measures.sine_figures(runs)["junction_forward_v"] == 0.2
 
 
 def test_reversed_junctions_print_zero():
-    runs = [measures.SineRun("f_d", FREQUENCY, [cycle(), cycle()], -0.3),
-            measures.SineRun("10 f_d", 10 * FREQUENCY, [cycle(), cycle()], -0.25)]
+    runs = [measures.SineRun("f_d", FREQUENCY, [cycle(), cycle(), cycle()], -0.3),
+            measures.SineRun("10 f_d", 10 * FREQUENCY, [cycle(), cycle(), cycle()], -0.25)]
     assert measures.sine_figures(runs)["junction_forward_v"] == 0.0
 
 
 def test_lobe_ratio_without_area_at_the_design_frequency_fails():
-    runs = [measures.SineRun("f_d", FREQUENCY, [cycle(area=0.0), cycle(area=0.0)], -0.3),
-            measures.SineRun("10 f_d", 10 * FREQUENCY, [cycle(), cycle()], -0.3)]
+    runs = [measures.SineRun("f_d", FREQUENCY, [cycle(area=0.0), cycle(area=0.0), cycle(area=0.0)], -0.3),
+            measures.SineRun("10 f_d", 10 * FREQUENCY, [cycle(), cycle(), cycle()], -0.3)]
     with pytest.raises(MeasureError, match="undefined"):
         measures.lobe_figures(runs)
 

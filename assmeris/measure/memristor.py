@@ -7,10 +7,15 @@ LOOP_COLUMNS = ["v(plus)", "v(minus)", "i(vplus)"]
 JUNCTION_COLUMNS = ["v(vnw)", "v(xdut.vc)", "v(xdut.x)"]
 
 # SETTLING
-# The last two cycles of a sine run must agree this closely, or the cell has not settled.
-SETTLE_RELATIVE = 0.01          # peak current, peak power and loop area
-SETTLE_AREA_FLOOR = 1e-4        # loop area, as a share of peak voltage times peak current
-SETTLE_SHARE_POINTS = 0.05      # zero-crossing share, in percentage points
+# A figure must change by less than the change tolerance over the last cycle, and the drift left after it, taken
+# from the last three cycles as a geometric series, must be under the remaining tolerance. A change smaller than
+# SETTLE_NOISE of the remaining tolerance is solver noise and counts as none.
+SETTLE_RELATIVE = 0.01          # change over the last cycle: peak current, peak power and loop area
+SETTLE_REMAINING = 0.001        # drift left: the same three figures
+SETTLE_AREA_FLOOR = 1e-4        # loop area, as a share of peak voltage times peak current, added to both
+SETTLE_SHARE_POINTS = 0.05      # change over the last cycle of each zero-crossing share, in percentage points
+SETTLE_SHARE_REMAINING = 0.005  # drift left of each share, in percentage points
+SETTLE_NOISE = 1e-3
 
 
 @dataclass
@@ -39,7 +44,7 @@ class Cycle:
 class SineRun:
     label: str
     frequency: float
-    cycles: list                # the last two whole cycles, earlier first
+    cycles: list                # the last three whole cycles, earliest first
     junction_bias: float        # V, largest forward bias over the whole run, negative when every junction is reversed;
                                 # None where the run did not record the inner nodes
 
@@ -96,15 +101,15 @@ def analyse_sine(path, label, frequency, cycles, stop, junctions=True):
     falls = crossings(times, volts, rising=False)
     if len(rises) != cycles:
         raise MeasureError(f"{path}: {len(rises)} rising zero crossings of the input where {cycles} are expected")
-    if cycles < 3:
-        raise MeasureError(f"{path}: two whole cycles need at least three rising crossings")
+    if cycles < 4:
+        raise MeasureError(f"{path}: three whole cycles need at least four rising crossings")
     # The input starts at phase zero, so a crossing away from its instant means another run's waveform.
     for count, instant in enumerate(rises, start=1):
         if abs(instant * frequency - count) > 0.01:
             raise MeasureError(f"{path}: rising crossing {count} at {instant:g} s does not fit {frequency:g} Hz")
 
     measured = []
-    for rise, next_rise in zip(rises[-3:-1], rises[-2:]):
+    for rise, next_rise in zip(rises[-4:-1], rises[-3:]):
         between = [t for t in falls if rise < t < next_rise]
         if len(between) != 1:
             raise MeasureError(f"{path}: {len(between)} falling crossings between {rise:g} s and {next_rise:g} s")
@@ -112,19 +117,38 @@ def analyse_sine(path, label, frequency, cycles, stop, junctions=True):
     return SineRun(label, frequency, measured, junction_bias(wave) if junctions else None)
 
 
+def drift_problem(values, change, remaining):
+    """Why a figure over the last three cycles (earliest first) has not settled, or None."""
+    first, middle, last = values
+    before, latest = middle - first, last - middle
+    if abs(latest) > change:
+        return f"moved from {middle:.4g} to {last:.4g} over the last cycle"
+    if abs(latest) <= SETTLE_NOISE * remaining:
+        return None
+    if abs(latest) >= abs(before):
+        return f"moved by {before:.3g} and then {latest:.3g} over the last two cycles, a drift that is not dying out"
+    ratio = abs(latest / before)
+    left = abs(latest) * ratio / (1 - ratio)
+    if left > remaining:
+        return f"is still drifting: about {left:.3g} is left after {last:.4g}, taken as a geometric series"
+    return None
+
+
 def settle_problems(run):
-    """Differences between the last two cycles beyond the settling tolerance."""
-    before, last = run.cycles
+    """Figures of a sine run that have not settled over its last three cycles."""
     problems = []
-    scale = max(before.peak_voltage * before.peak_current, last.peak_voltage * last.peak_current)
+    scale = max(cycle.peak_voltage * cycle.peak_current for cycle in run.cycles[-2:])
     for name, floor in (("peak_current", 0), ("peak_power", 0), ("area", SETTLE_AREA_FLOOR * scale)):
-        a, b = getattr(before, name), getattr(last, name)
-        if abs(b - a) > SETTLE_RELATIVE * max(abs(a), abs(b)) + floor:
-            problems.append(f"{run.label}: {name} moved from {a:.4g} to {b:.4g} over the last cycle")
+        values = [getattr(cycle, name) for cycle in run.cycles]
+        size = max(abs(value) for value in values[-2:])
+        problem = drift_problem(values, SETTLE_RELATIVE * size + floor, SETTLE_REMAINING * size + floor)
+        if problem:
+            problems.append(f"{run.label}: {name} {problem}")
     for name in ("rise_share", "fall_share"):
-        a, b = getattr(before, name), getattr(last, name)
-        if abs(b - a) > SETTLE_SHARE_POINTS:
-            problems.append(f"{run.label}: {name} moved from {a:.4g} % to {b:.4g} % over the last cycle")
+        values = [getattr(cycle, name) for cycle in run.cycles]
+        problem = drift_problem(values, SETTLE_SHARE_POINTS, SETTLE_SHARE_REMAINING)
+        if problem:
+            problems.append(f"{run.label}: {name} (%) {problem}")
     return problems
 
 

@@ -26,7 +26,7 @@ LONG_CYCLES = 30
 LONG_MARKS = (1, 6, 10, 20, 30)     # cycles after which VC is reported in the long run
 # The long deck still carries the bench's run at ten times the design frequency; it is cut to the fewest cycles
 # that the measurement accepts and is not reported.
-LONG_FAST_CYCLES = 3
+LONG_FAST_CYCLES = 4
 IDLE_WINDOW = 10e-6                 # s, the idle bench's print step
 WRITE_LEVEL = 0.0                   # V above VSS on M1's gate in attempts 2 and 3
 
