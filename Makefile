@@ -43,7 +43,11 @@ clean:
 review-cases: build/spice/memristor.spice
 	$(PYTHON) characterisation/review_cases/run.py
 
-build/extracted/memristor.spice: $(SCHEMATICS) $(LAYOUTS)
+# The characterisation runners take this netlist only while `make -q` finds it up to date, so it names the cell's
+# own sources besides the views built from them.
+EXTRACTION_SOURCES = assmeris/cells/memristor.py templates/memristor.spice.j2 $(wildcard assmeris/layout/*.py)
+
+build/extracted/memristor.spice: build/spice/memristor.spice build/gds/memristor.gds $(EXTRACTION_SOURCES)
 	signoff extract signoff/synapse.toml memristor
 
 gmin-check: build/extracted/memristor.spice

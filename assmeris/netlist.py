@@ -1,4 +1,5 @@
-from collections import Counter
+import os
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -101,30 +102,32 @@ def kit_devices(text):
     return sorted(found)
 
 
-def device_differences(extracted, schematic):
-    """Kit devices of an extracted netlist that the schematic lacks, and the reverse; empty when they agree.
+# EXTRACTION
 
-    Characterisation runs build lone devices from the parameter set, so they refuse an extraction of other sizes.
-    """
-    have, want = Counter(kit_devices(extracted)), Counter(kit_devices(schematic))
-    extra = sorted((have - want).elements())
-    lacking = sorted((want - have).elements())
-    problems = []
-    if extra:
-        problems.append("not in the schematic: " + ", ".join(f"{m} {w:g}/{l:g}" for m, w, l, _ in extra))
-    if lacking:
-        problems.append("not extracted: " + ", ".join(f"{m} {w:g}/{l:g}" for m, w, l, _ in lacking))
-    return problems
+EXTRACTION = "build/extracted/memristor.spice"
 
 
-def read_extraction(path, schematic):
-    """Text of an extracted netlist, which must hold exactly the kit devices of the schematic."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no extracted netlist at {path}; it comes from `make build/extracted/memristor.spice`")
-    text = path.read_text()
-    problems = device_differences(text, schematic)
-    if problems:
-        raise ValueError(f"{path} does not hold the devices of the cell's parameters ({'; '.join(problems)}); "
-                         "extract it again")
-    return text
+def read_current_extraction(root):
+    """Text of the extracted memristor netlist under root, once make finds it up to date."""
+    root = Path(root)
+    if not root.is_dir():
+        raise ValueError(f"no project folder at {root}")
+
+    # A make that starts a runner passes its own options down in MAKEFLAGS, and -B there would call every
+    # target stale, so the question is asked without them.
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    try:
+        result = subprocess.run(["make", "-q", EXTRACTION], cwd=root, env=environment,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise ValueError(f"make is not on PATH, so {EXTRACTION} cannot be checked") from None
+    if result.returncode == 1:
+        raise ValueError(f"{EXTRACTION} is missing or out of date; run `make {EXTRACTION}` first")
+    if result.returncode != 0:
+        message = result.stderr.strip() or result.stdout.strip()
+        raise ValueError(f"`make -q {EXTRACTION}` exited with {result.returncode}: {message}")
+    try:
+        return (root / EXTRACTION).read_text()
+    except OSError as error:
+        raise ValueError(f"make holds {EXTRACTION} current but it cannot be read: {error}") from None

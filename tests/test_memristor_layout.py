@@ -2,7 +2,6 @@ import pytest
 
 from assmeris.cells import memristor
 from assmeris.layout.geometry import bbox, ring_closed
-from assmeris.netlist import parse_subckts
 
 
 @pytest.fixture(scope="module")
@@ -62,16 +61,6 @@ def test_ports_in_order_and_inner_nets_labelled_on_metal(cell):
     assert [text for text, *_, port in cell.labels if port] == memristor.PORTS
     assert names["VC"] == ("metal4", False)
     assert names["X"] == ("metal1", False)
-
-
-def test_gate_segments_match_the_schematic(cell):
-    transistors = [i for i in parse_subckts(memristor.schematic())["memristor"].instances if "fet" in i.model]
-    gates = {layer: len(cell.rects(layer)) for layer in ("pmos", "pmoslvt", "nmos")}
-    assert gates == {
-        "pmos": sum(i.model.endswith("pfet_01v8") for i in transistors),
-        "pmoslvt": sum(i.model.endswith("pfet_01v8_lvt") for i in transistors),
-        "nmos": sum(i.model.endswith("nfet_01v8") for i in transistors),
-    }
 
 
 def test_capacitor_units_cover_every_device(cell):

@@ -1,41 +1,14 @@
-import dataclasses
+import os
 from pathlib import Path
 
 import pytest
 
-from assmeris.cells import memristor
-from assmeris.netlist import device_differences, kit_devices, parse_subckts, read_extraction
+from assmeris.netlist import EXTRACTION, kit_devices, parse_subckts, read_current_extraction
 
 EXTRACTED = (Path(__file__).resolve().parent / "cases" / "extracted_memristor.spice").read_text()
-PARAMS = memristor.Params(m1_flavour="pfet_01v8_hvt")
 
 
-def test_extracted_netlist_of_the_same_sizes_matches():
-    assert device_differences(EXTRACTED, memristor.schematic(PARAMS)) == []
-
-
-def test_changed_width_is_found_both_ways():
-    problems = device_differences(EXTRACTED, memristor.schematic(dataclasses.replace(PARAMS, m2_w=1.0)))
-    assert problems == ["not in the schematic: sky130_fd_pr__pfet_01v8_lvt 0.84/8",
-                        "not extracted: sky130_fd_pr__pfet_01v8_lvt 1/8"]
-
-
-def test_changed_flavour_is_found():
-    problems = device_differences(EXTRACTED, memristor.schematic(dataclasses.replace(PARAMS, m1_flavour="pfet_01v8")))
-    assert problems == ["not in the schematic: sky130_fd_pr__pfet_01v8_hvt 2/20",
-                        "not extracted: sky130_fd_pr__pfet_01v8 2/20"]
-
-
-def test_lost_capacitor_unit_is_found():
-    fewer = EXTRACTED.replace("X7 vc MINUS sky130_fd_pr__cap_mim_m3_1 l=15.5 w=15.5\n", "")
-    assert device_differences(fewer, memristor.schematic(PARAMS)) == [
-        "not extracted: sky130_fd_pr__cap_mim_m3_1 15.5/15.5"]
-
-
-def test_empty_extraction_lacks_every_device():
-    (problem,) = device_differences("", memristor.schematic(PARAMS))
-    assert problem.startswith("not extracted:") and problem.count("sky130_fd_pr__") == 8
-
+# KIT DEVICES
 
 def test_multiplier_is_kept_with_the_device():
     assert len(kit_devices("X1 a b sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 m=4\n")) == 1
@@ -48,22 +21,77 @@ def test_device_without_a_readable_width_fails(garble):
         kit_devices(EXTRACTED.replace(*garble))
 
 
-def test_extraction_of_the_same_devices_is_read(tmp_path):
-    (tmp_path / "memristor.spice").write_text(EXTRACTED)
-    assert read_extraction(tmp_path / "memristor.spice", memristor.schematic(PARAMS)) == EXTRACTED
-
-
-def test_stale_or_missing_extraction_fails(tmp_path):
-    (tmp_path / "memristor.spice").write_text(EXTRACTED.replace("w=0.84 l=8", "w=1 l=8"))
-    with pytest.raises(ValueError, match="extract it again"):
-        read_extraction(tmp_path / "memristor.spice", memristor.schematic(PARAMS))
-    with pytest.raises(ValueError, match="no extracted netlist"):
-        read_extraction(tmp_path / "none.spice", memristor.schematic(PARAMS))
-
-
 def test_wiring_capacitors_are_refused_unless_other_elements_are_allowed():
     with pytest.raises(ValueError, match="unexpected line"):
         parse_subckts(EXTRACTED)
     (cell,) = parse_subckts(EXTRACTED, other_elements=True).values()
     assert len(cell.instances) == 8
     assert sum("fet" in instance.model for instance in cell.instances) == 4
+
+
+# EXTRACTION
+
+MAKEFILE = f"""{EXTRACTION}: cell.py
+\tmkdir -p build/extracted && cp cell.py $@
+"""
+
+
+def project(folder, target_age=None, makefile=MAKEFILE):
+    """A folder whose Makefile builds the extraction from cell.py; the target, if any, is target_age s newer."""
+    (folder / "Makefile").write_text(makefile)
+    (folder / "cell.py").write_text("cell\n")
+    os.utime(folder / "cell.py", (1e9, 1e9))
+    if target_age is not None:
+        target = folder / EXTRACTION
+        target.parent.mkdir(parents=True)
+        target.write_text(EXTRACTED)
+        os.utime(target, (1e9 + target_age, 1e9 + target_age))
+    return folder
+
+
+@pytest.mark.parametrize("target_age", [0, 1])
+def test_current_extraction_is_read(tmp_path, target_age):
+    assert read_current_extraction(project(tmp_path, target_age)) == EXTRACTED
+
+
+def test_extraction_older_than_its_source_fails(tmp_path):
+    with pytest.raises(ValueError, match=f"out of date; run `make {EXTRACTION}`"):
+        read_current_extraction(project(tmp_path, -1))
+
+
+def test_missing_extraction_fails(tmp_path):
+    with pytest.raises(ValueError, match="missing or out of date"):
+        read_current_extraction(project(tmp_path))
+
+
+def test_options_of_a_calling_make_are_not_passed_on(tmp_path, monkeypatch):
+    monkeypatch.setenv("MAKEFLAGS", "B")
+    assert read_current_extraction(project(tmp_path, 1)) == EXTRACTED
+
+
+def test_make_missing_from_path_fails(tmp_path, monkeypatch):
+    folder = project(tmp_path, 1)
+    (tmp_path / "bin").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(ValueError, match="make is not on PATH"):
+        read_current_extraction(folder)
+
+
+@pytest.mark.parametrize("makefile, target_age, message", [
+    (MAKEFILE.replace("\t", ""), 1, "missing separator"),
+    (MAKEFILE.replace("cell.py\n", "layout.py\n", 1), 1, "No rule to make target 'layout.py'"),
+    ("all:\n\ttrue\n", None, f"No rule to make target '{EXTRACTION}'"),
+])
+def test_makefile_error_fails(tmp_path, makefile, target_age, message):
+    with pytest.raises(ValueError, match=f"exited with 2: .*{message}"):
+        read_current_extraction(project(tmp_path, target_age, makefile))
+
+
+def test_rule_that_writes_nothing_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot be read"):
+        read_current_extraction(project(tmp_path, makefile=f"{EXTRACTION}:\n"))
+
+
+def test_missing_project_folder_fails(tmp_path):
+    with pytest.raises(ValueError, match="no project folder"):
+        read_current_extraction(tmp_path / "absent")

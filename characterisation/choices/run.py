@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from assmeris import benches, corners, ngspice  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
-from assmeris.netlist import read_extraction  # noqa: E402
+from assmeris.netlist import read_current_extraction  # noqa: E402
 from assmeris.layout.primitives import Mos  # noqa: E402
 from assmeris.measure import memristor as measures  # noqa: E402
 from assmeris.measure.waves import MeasureError, read_wrdata  # noqa: E402
@@ -387,12 +387,11 @@ def sine_table(found, names, netlist, params):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
-    args = parser.parse_args(argv)
-    netlist = args.netlist.resolve()
+    parser.parse_args(argv)
+    netlist = NETLIST
     params = memristor.PARAMS
     try:
-        read_extraction(netlist, memristor.schematic(params))
+        read_current_extraction(ROOT)
     except ValueError as error:
         sys.exit(str(error))
 

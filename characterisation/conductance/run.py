@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from assmeris import benches, corners, kit, ngspice  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
-from assmeris.netlist import read_extraction  # noqa: E402
+from assmeris.netlist import read_current_extraction  # noqa: E402
 from assmeris.layout.primitives import Mos  # noqa: E402
 from assmeris.measure.waves import MeasureError, interpolate, read_wrdata  # noqa: E402
 
@@ -524,11 +524,10 @@ def table(params, width, spreads, coefficient, draws):
 
 def main():
     parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
-    args = parser.parse_args()
-    netlist = args.netlist.resolve()
+    parser.parse_args()
+    netlist = NETLIST
     try:
-        read_extraction(netlist, memristor.schematic(memristor.PARAMS))
+        read_current_extraction(ROOT)
     except ValueError as error:
         sys.exit(str(error))
 

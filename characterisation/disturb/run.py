@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from assmeris import benches, corners, ngspice  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
-from assmeris.netlist import read_extraction  # noqa: E402
+from assmeris.netlist import read_current_extraction  # noqa: E402
 from assmeris.measure import memristor as measures  # noqa: E402
 from assmeris.measure.waves import MeasureError, interpolate, read_wrdata, require_end  # noqa: E402
 
@@ -398,12 +398,11 @@ def idle_tables(idle, limit, seeds):
 
 def main():
     parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
-    args = parser.parse_args()
-    netlist = args.netlist.resolve()
+    parser.parse_args()
+    netlist = NETLIST
     params = memristor.PARAMS
     try:
-        read_extraction(netlist, memristor.schematic(params))
+        read_current_extraction(ROOT)
     except ValueError as error:
         sys.exit(str(error))
     limit = idle_limit()

@@ -13,7 +13,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT))
 
 from assmeris import benches, corners, kit, ngspice  # noqa: E402
-from assmeris.netlist import kit_devices, read_extraction  # noqa: E402
+from assmeris.netlist import kit_devices, read_current_extraction  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
 from assmeris.measure import memristor as measures  # noqa: E402
 from assmeris.measure.waves import MeasureError, crossings, interpolate, read_wrdata  # noqa: E402
@@ -272,11 +272,10 @@ def report(rows, capacitances, names, netlist):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
-    args = parser.parse_args(argv)
-    netlist = args.netlist.resolve()
+    parser.parse_args(argv)
+    netlist = NETLIST
     try:
-        text = read_extraction(netlist, memristor.schematic(memristor.PARAMS))
+        text = read_current_extraction(ROOT)
     except ValueError as error:
         sys.exit(str(error))
 

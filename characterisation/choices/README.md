@@ -6,7 +6,7 @@ The sizing notes (`doc/sizing.rst`) chose M1's flavour and size, M4's size, the 
 python3 characterisation/choices/run.py
 ```
 
-The runner reads `PARAMS` from `assmeris/cells/memristor.py` at run time and writes `results.md`. It needs the extracted netlist `build/extracted/memristor.spice` and stops before any run when its transistors differ from those of `memristor.schematic(PARAMS)`. Each run has its own folder under `build/characterisation/choices/`, the kit's models at the corner from `assmeris.corners.header`, gmin = 1e-18 S with Gear integration, and one ngspice thread, with two runs at a time. The runner stops with an error and writes no table when ngspice reports an error, a printed current or a waveform is missing or cannot be read, a dc sweep does not reach a requested VC, or a current flows against the direction of its device or read. The 75 runs take about 45 s on this machine.
+The runner reads `PARAMS` from `assmeris/cells/memristor.py` at run time and writes `results.md`. It needs the extracted netlist `build/extracted/memristor.spice` and stops before any run when the Makefile does not hold that netlist up to date (`make -q`). `make choices` extracts the cell again first. Each run has its own folder under `build/characterisation/choices/`, the kit's models at the corner from `assmeris.corners.header`, gmin = 1e-18 S with Gear integration, and one ngspice thread, with two runs at a time. The runner stops with an error and writes no table when ngspice reports an error, a printed current or a waveform is missing or cannot be read, a dc sweep does not reach a requested VC, or a current flows against the direction of its device or read. The 75 runs take about 45 s on this machine.
 
 ## What is run
 

@@ -6,7 +6,7 @@ M2 and M3 form the cell's conductance, in series from PLUS through X to MINUS wi
 python3 characterisation/conductance/run.py
 ```
 
-The runner reads the sizes and levels from `PARAMS` at run time and writes `results.md`. It needs the extracted netlist `build/extracted/memristor.spice` and stops with an error when its transistors differ from those of `PARAMS`, so a stale extraction is never measured.
+The runner reads the sizes and levels from `PARAMS` at run time and writes `results.md`. It needs the extracted netlist `build/extracted/memristor.spice` and stops with an error when the Makefile does not hold that netlist up to date (`make -q`), so a stale extraction is never measured. `make conductance` extracts the cell again first.
 
 ## Method
 

@@ -6,7 +6,7 @@ A read raises PLUS to VREF plus the read voltage with MINUS at VREF and DECAY at
 python3 characterisation/disturb/run.py
 ```
 
-The runner reads the parameter set from `assmeris/cells/memristor.py` at run time and refuses to run when the extracted netlist `build/extracted/memristor.spice` holds other devices than that parameter set gives, so a change of sizing needs a fresh extraction first. Each run has its own folder under `build/characterisation/disturb/`, one ngspice thread, and gmin = 1e-18 S with Gear integration. Two runs go at once. The runner writes `results.md`, and stops with an error and writes nothing when ngspice reports an error or a figure cannot be measured. The whole run takes about 25 s on this machine.
+The runner reads the parameter set from `assmeris/cells/memristor.py` at run time and refuses to run when the Makefile does not hold the extracted netlist `build/extracted/memristor.spice` up to date (`make -q`). A change to the cell's generator, template or layout code therefore needs a fresh extraction first, which `make disturb` makes. Each run has its own folder under `build/characterisation/disturb/`, one ngspice thread, and gmin = 1e-18 S with Gear integration. Two runs go at once. The runner writes `results.md`, and stops with an error and writes nothing when ngspice reports an error or a figure cannot be measured. The whole run takes about 25 s on this machine.
 
 ## What is run
 

@@ -14,7 +14,7 @@ The grid has six points a decade through f_d, from 102 Hz to 22 kHz at f_d = 1.5
 
 Two columns are added for the hand analysis. The ripple of VC is the maximum less the minimum of `v(xdut.vc)` over the last cycle at f. Its hand value is I_D / (C f), with I_D = `PARAMS.decay_current` and C the MiM instances of the extracted netlist as the kit's model computes them at the corner, C = 2 fF/um2 x (W + 0.15 um) x (L + 0.15 um) per unit at tt. That gives 1.96 pF at tt, 2.21 pF at ss_cold and 1.72 pF at ff_hot (cap corners high and low).
 
-Each point first runs with the bench's own cycle counts (6 at f, 16 at 10 f). A point whose run has not settled is kept in the table with its problems, in parentheses and drawn as a cross, and is run once more with four times as many cycles. The curves join only settled points, and a point that settled only in the longer run is drawn as an open circle. The lobe ratio needs both runs settled, and the other figures only the run at f. The runner stops with an error and writes nothing when ngspice reports an error, a waveform cannot be measured, or the extracted netlist does not hold the devices of the current `PARAMS` (a stale extraction). Every run has its own folder under `build/characterisation/sweeps/CORNER/`, one ngspice thread, gmin = 1e-18 S and Gear integration, and two runs go at once. The whole sweep takes about 80 s on this machine.
+Each point first runs with the bench's own cycle counts (6 at f, 16 at 10 f). A point whose run has not settled is kept in the table with its problems, in parentheses and drawn as a cross, and is run once more with four times as many cycles. The curves join only settled points, and a point that settled only in the longer run is drawn as an open circle. The lobe ratio needs both runs settled, and the other figures only the run at f. The runner stops with an error and writes nothing when ngspice reports an error, a waveform cannot be measured, or the Makefile does not hold the extracted netlist up to date (a stale extraction). Every run has its own folder under `build/characterisation/sweeps/CORNER/`, one ngspice thread, gmin = 1e-18 S and Gear integration, and two runs go at once. The whole sweep takes about 80 s on this machine.
 
 ## Results
 
