@@ -1,5 +1,4 @@
 import math
-import shutil
 from pathlib import Path
 
 import pytest
@@ -53,7 +52,6 @@ def test_current_against_the_device_fails():
         choices.device_current(0.0, 1, "M1")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_ngspice_op_print_is_read(tmp_path):
     deck = "\n".join(["* op print", "vd_a a 0 1", "r1 a 0 1k", ".control", "op", "print i(vd_a)", ".endc", ".end", ""])
     log, status = ngspice.run(tmp_path, "deck.sp", deck, kit_init=False)

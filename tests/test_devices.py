@@ -2,6 +2,8 @@ import math
 
 import pytest
 
+from assmeris import corners
+
 import runners
 
 devices = runners.load("devices")
@@ -292,6 +294,45 @@ def test_table_lists_every_row_off_in_either_order():
     for order in (rows, rows[::-1]):
         text = "\n".join(devices.table("x", order, 3))
         assert "b at tt" in text and "c at ff_hot" in text and "a at tt" not in text
+
+
+# KIT DEVICES AT TT
+
+# u0 Cox / 2 leaves out Abulk of pfet_01v8 and hvt and the mobility that lvt carries in its negative ua, so the
+# runner lists all three PMOS flavours as off in Kp at tt.
+KP_BELOW_HAND = ("pfet_01v8", "pfet_01v8_hvt")
+KP_ABOVE_HAND = ("pfet_01v8_lvt",)
+
+
+@pytest.fixture(scope="module")
+def rows_at_tt(tmp_path_factory):
+    scratch = tmp_path_factory.mktemp("devices")
+    (corner,) = [corner for corner in corners.corners() if corner["name"] == "tt"]
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(devices, "ROOT", scratch)
+        patch.setattr(devices, "RUNS", scratch / "runs")
+        results = {(flavour, "tt"): devices.characterise(flavour, cell, corner) for flavour, cell in devices.DEVICES}
+    return devices.figure_rows(results, ["tt"])
+
+
+def test_fitted_threshold_is_within_the_limit_of_its_hand_value(rows_at_tt):
+    assert [flavour for flavour, *_ in rows_at_tt["vt"]] == [flavour for flavour, _ in devices.DEVICES]
+    for flavour, _, fitted, hand in rows_at_tt["vt"]:
+        assert fitted == pytest.approx(hand, rel=devices.OFF_LIMIT), flavour
+    assert devices.table("|Vt|", rows_at_tt["vt"], 4)[-2] == "More than 20% off the hand value: none."
+
+
+def test_fitted_kp_is_within_the_limit_or_listed_off(rows_at_tt):
+    assert [flavour for flavour, *_ in rows_at_tt["kp"]] == [flavour for flavour, _ in devices.DEVICES]
+    for flavour, _, fitted, hand in rows_at_tt["kp"]:
+        if flavour in KP_BELOW_HAND:
+            assert fitted < hand * (1 - devices.OFF_LIMIT), flavour
+        elif flavour in KP_ABOVE_HAND:
+            assert fitted > hand * (1 + devices.OFF_LIMIT), flavour
+        else:
+            assert fitted == pytest.approx(hand, rel=devices.OFF_LIMIT), flavour
+    assert devices.table("Kp", rows_at_tt["kp"], 4)[-2] == (
+        "More than 20% off the hand value: pfet_01v8 at tt, pfet_01v8_hvt at tt, pfet_01v8_lvt at tt.")
 
 
 # MODEL FILES

@@ -1,6 +1,5 @@
 import dataclasses
 import math
-import shutil
 
 import pytest
 
@@ -238,7 +237,6 @@ cstate vc MINUS 1p
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_read_deck_on_a_known_cell(tmp_path):
     deck, stop = disturb.read_deck([".param vdd=1.8", FAKE_CELL], memristor.PARAMS, 0.1)
     log, status = ngspice.run(tmp_path, "deck.sp", deck, kit_init=False)
