@@ -180,7 +180,7 @@ def test_remaining_tolerance_of_each_crossing(field, share, left, settled):
 
 
 def noise(base):
-    return measures.SETTLE_NOISE * (measures.SETTLE_REMAINING * base + measures.SETTLE_AREA_FLOOR * 0.6 * 100e-9)
+    return measures.SETTLE_NOISE * base + measures.SETTLE_AREA_FLOOR * 0.6 * 100e-9 / 100
 
 
 @pytest.mark.parametrize("before, latest", [(1e-12, 1.01e-12), (-1e-12, 1.01e-12), (0.0, 1.1), (0.0, -1.1)])
@@ -197,6 +197,15 @@ def test_change_under_the_noise_floor_is_settled(latest):
     base = 5e-9
     run = three("area", [base, base, base + latest * noise(base)])
     assert measures.settle_problems(run) == []
+
+
+@pytest.mark.parametrize("field, share", [("rise_current", "rise_share"), ("fall_current", "fall_share")])
+@pytest.mark.parametrize("factor, settled", [(0.9, True), (1.1, False)])
+def test_noise_floor_of_each_crossing(field, share, factor, settled):
+    # a share of 1 point is 1e-9 A against the 100 nA peak
+    latest = factor * (measures.SETTLE_NOISE + measures.SETTLE_SHARE_REMAINING / 100) * 1e-9
+    run = three(field, [1e-9, 1e-9, 1e-9 + latest])
+    assert (not any(share in problem for problem in measures.settle_problems(run))) is settled
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the last three cycles see only the faster of two decays")

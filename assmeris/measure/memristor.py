@@ -8,14 +8,15 @@ JUNCTION_COLUMNS = ["v(vnw)", "v(xdut.vc)", "v(xdut.x)"]
 
 # SETTLING
 # A figure must change by less than the change tolerance over the last cycle, and the drift left after it, taken
-# from the last three cycles as a geometric series, must be under the remaining tolerance. A change smaller than
-# SETTLE_NOISE of the remaining tolerance is solver noise and counts as none.
+# from the last three cycles as a geometric series, must be under the remaining tolerance. A change under the noise
+# share of the figure, plus a hundredth of the area floor or of a share's remaining tolerance, is solver noise and
+# counts as none.
 SETTLE_RELATIVE = 0.01          # change over the last cycle: peak current, peak power and loop area
 SETTLE_REMAINING = 0.001        # drift left: the same three figures
 SETTLE_AREA_FLOOR = 1e-4        # loop area, as a share of peak voltage times peak current, added to both
 SETTLE_SHARE_POINTS = 0.05      # change over the last cycle of each zero-crossing share, in percentage points
 SETTLE_SHARE_REMAINING = 0.005  # drift left of each share, in percentage points
-SETTLE_NOISE = 1e-3
+SETTLE_NOISE = 1e-5
 
 
 @dataclass
@@ -117,13 +118,13 @@ def analyse_sine(path, label, frequency, cycles, stop, junctions=True):
     return SineRun(label, frequency, measured, junction_bias(wave) if junctions else None)
 
 
-def drift_problem(values, change, remaining):
+def drift_problem(values, change, remaining, noise):
     """Why a figure over the last three cycles (earliest first) has not settled, or None."""
     first, middle, last = values
     before, latest = middle - first, last - middle
     if abs(latest) > change:
         return f"moved from {middle:.4g} to {last:.4g} over the last cycle"
-    if abs(latest) <= SETTLE_NOISE * remaining:
+    if abs(latest) <= noise:
         return None
     if abs(latest) >= abs(before):
         return f"moved by {before:.3g} and then {latest:.3g} over the last two cycles, a drift that is not dying out"
@@ -141,12 +142,15 @@ def settle_problems(run):
     for name, floor in (("peak_current", 0), ("peak_power", 0), ("area", SETTLE_AREA_FLOOR * scale)):
         values = [getattr(cycle, name) for cycle in run.cycles]
         size = max(abs(value) for value in values[-2:])
-        problem = drift_problem(values, SETTLE_RELATIVE * size + floor, SETTLE_REMAINING * size + floor)
+        problem = drift_problem(values, SETTLE_RELATIVE * size + floor, SETTLE_REMAINING * size + floor,
+                                SETTLE_NOISE * size + floor / 100)
         if problem:
             problems.append(f"{run.label}: {name} {problem}")
     for name in ("rise_share", "fall_share"):
         values = [getattr(cycle, name) for cycle in run.cycles]
-        problem = drift_problem(values, SETTLE_SHARE_POINTS, SETTLE_SHARE_REMAINING)
+        size = max(abs(value) for value in values[-2:])
+        problem = drift_problem(values, SETTLE_SHARE_POINTS, SETTLE_SHARE_REMAINING,
+                                SETTLE_NOISE * size + SETTLE_SHARE_REMAINING / 100)
         if problem:
             problems.append(f"{run.label}: {name} (%) {problem}")
     return problems
