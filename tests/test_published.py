@@ -25,10 +25,6 @@ def sine_with_state(path, state, cycles=CYCLES, frequency=FREQUENCY, points=400)
     }), stop
 
 
-def rows(**values):
-    return dict({"name": "pinch", "figure": "sine.zero_cross_pct", "max": 2, "unit": "%"}, **values)
-
-
 # STATE TRACE
 
 def test_state_at_cycle_ends_and_range_of_a_rising_state(tmp_path):
@@ -110,7 +106,6 @@ def test_current_just_past_the_idle_limit_over_one_window():
     amps = [1.01e-9 if 195e-6 <= t <= 215e-6 else 0.1e-9 for t in times]
     mean, at = published.window_mean_peak(times, amps, 10e-6)
     assert mean > 1e-9 and at == pytest.approx(200e-6)
-    assert published.misses(rows(name="idle_current", figure="idle.current_na", max=1), mean * 1e9)
 
 
 @pytest.mark.parametrize("first, second", [(-2e-9, 1e-9), (1e-9, -2e-9)])
@@ -158,36 +153,34 @@ def test_idle_mean_of_a_cut_run_fails(tmp_path):
 
 # ROWS
 
-@pytest.mark.parametrize("value, missed", [(2.0, False), (2.01, True), (-1.0, False)])
-def test_row_with_a_maximum(value, missed):
-    assert published.misses(rows(), value) is missed
+@pytest.mark.parametrize("bounds, text", [({"max": 2}, "at most 2 %"), ({"min": 40}, "at least 40 %"),
+                                          ({"min": -1, "max": 2}, "-1 to 2 %")])
+def test_limit_is_printed_as_words(bounds, text):
+    assert published.limit_text(dict({"name": "pinch", "unit": "%"}, **bounds)) == text
 
 
-@pytest.mark.parametrize("value, missed", [(40.0, False), (39.9, True)])
-def test_row_with_a_minimum(value, missed):
-    assert published.misses({"name": "psrr", "min": 40}, value) is missed
-
-
-def test_row_without_limit_fails():
-    with pytest.raises(ValueError, match="no limit"):
-        published.misses({"name": "pinch"}, 1.0)
+def test_row_without_bound_fails():
+    with pytest.raises(ValueError, match="no bound"):
+        published.limit_text({"name": "pinch", "unit": "%"})
 
 
 def test_memristor_rows_of_the_specification():
-    names = [row["name"] for row in published.memristor_rows()]
-    assert names == ["idle_current", "pinch", "pinch_corners", "lobe_ratio", "peak_power", "junction_bias"]
+    rows = published.printed_rows()
+    assert [name for name, *_ in rows] == ["idle_current", "pinch", "pinch_corners", "lobe_ratio", "peak_power",
+                                           "junction_bias"]
+    assert rows[1] == ("pinch", "sine.zero_cross_pct", "at most 2 %")
 
 
 def test_limits_without_memristor_rows_fail(tmp_path):
     (tmp_path / "limits.toml").write_text('[[spec]]\nname = "psrr"\ncell = "readout"\nmin = 40\n')
     with pytest.raises(ValueError, match="no memristor rows"):
-        published.memristor_rows(tmp_path / "limits.toml")
+        published.printed_rows(tmp_path / "limits.toml")
 
 
 def test_garbled_limits_fail(tmp_path):
     (tmp_path / "limits.toml").write_text("[[spec]\nname = \n")
     with pytest.raises(tomllib.TOMLDecodeError):
-        published.memristor_rows(tmp_path / "limits.toml")
+        published.printed_rows(tmp_path / "limits.toml")
 
 
 # NGSPICE LOG

@@ -151,21 +151,26 @@ def idle_mean(settings, folder):
     return means[name], sources[name]
 
 
-def memristor_rows(limits=LIMITS):
-    """The memristor rows of the specification that are not stretch rows."""
+def limit_text(row):
+    """The bound of a specification row as words, to print beside a figure."""
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}".strip()
+    if "max" in row:
+        return f"at most {row['max']:g} {unit}".strip()
+    if "min" in row:
+        return f"at least {row['min']:g} {unit}".strip()
+    raise ValueError(f"row {row.get('name')} has no bound")
+
+
+def printed_rows(limits=LIMITS):
+    """The memristor rows of the specification that are not stretch rows, each as (name, figure, limit)."""
     table = tomllib.loads(Path(limits).read_text())
-    rows = [row for row in table.get("spec", []) if row.get("cell") == "memristor" and not row.get("stretch")]
+    rows = [(row["name"], row["figure"], limit_text(row)) for row in table.get("spec", [])
+            if row.get("cell") == "memristor" and not row.get("stretch")]
     if not rows:
         raise ValueError(f"{limits} has no memristor rows")
     return rows
-
-
-def misses(row, value):
-    if "max" in row:
-        return value > row["max"]
-    if "min" in row:
-        return value < row["min"]
-    raise ValueError(f"row {row['name']} has no limit")
 
 
 # RUNS
@@ -305,22 +310,21 @@ def results_table(study, results, names, rows, params):
             out.append(f"| {cell.name} | {name} | {found['figures']['idle.current_na']:.4g} | {found['idle_case']} "
                        f"| {mean * 1e9:.4g} | {case} |")
 
-    out += ["", "## Memristor rows", "",
-            "A figure past its limit is marked MISS. A sine run that has not settled would make signoff's measurement "
-            "stop with an error, so its sine and lobe rows are marked unsettled as well.", "",
+    out += ["", "## Figures beside the memristor rows", "",
+            "Each figure of the bench beside the bound of its row in the specification, which signoff judges on the "
+            "extracted cell. A sine run that has not settled would make the bench's measurement stop with an error, "
+            "so its sine and lobe figures are marked unsettled.", "",
             "| cell | row | limit | " + " | ".join(names) + " |", "|---|---|---|" + "---|" * len(names)]
     for cell in study:
-        for row in rows:
-            limit = f"at most {row['max']:g} {row['unit']}" if "max" in row else f"at least {row['min']:g} {row['unit']}"
+        for row, figure, limit in rows:
             entries = []
             for name in names:
                 found = results[(cell.name, name)]
-                value = found["figures"][row["figure"]]
-                entry = f"{value:.4g}" + (" MISS" if misses(row, value) else "")
-                if row["figure"].split(".")[0] in ("sine", "lobe") and found["settle"]:
+                entry = f"{found['figures'][figure]:.4g}"
+                if figure.split(".")[0] in ("sine", "lobe") and found["settle"]:
                     entry += ", unsettled"
                 entries.append(entry)
-            out.append(f"| {cell.name} | {row['name']} | {limit} | " + " | ".join(entries) + " |")
+            out.append(f"| {cell.name} | {row} | {limit} | " + " | ".join(entries) + " |")
 
     out += ["", "## Settle problems", ""]
     for cell in study:
@@ -342,7 +346,7 @@ def main():
     argparse.ArgumentParser(prog=COMMAND).parse_args()
     params = memristor.PARAMS
     study = cells(params)
-    rows = memristor_rows()
+    rows = printed_rows()
     for cell in study:
         (RUNS / cell.name).mkdir(parents=True, exist_ok=True)
         (RUNS / cell.name / "memristor.spice").write_text(netlist(cell, params))
