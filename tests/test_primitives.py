@@ -171,3 +171,12 @@ def test_p_tap_ring_in_the_substrate_closes_around_an_nmos():
 def test_rung_outside_ring_is_refused():
     with pytest.raises(ValueError, match="outside"):
         guard_ring(Layout("x"), Rect(0, 0, 10000, 10000), "n", rungs=[20000])
+
+
+def test_poly_ends_a_gate_by_the_endcap_rule_below_the_diffusion():
+    cell = Layout("n")
+    mos = Mos("M4", "nfet_01v8", 1, 10)
+    mos.draw(cell)
+    (gate,) = mos.gates
+    below = [rect for rect in cell.rects("poly") if rect.y2 == gate.y1 and rect.x1 == gate.x1]
+    assert [gate.y1 - rect.y1 for rect in below] == [130]

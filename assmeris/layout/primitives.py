@@ -87,7 +87,7 @@ class Mos:
 
     SD = 330        # contacted diffusion: licon.1 plus 80 nm either side (licon.11, licon.5a)
     GAP = 300       # uncontacted diffusion between stacked gates (poly.2)
-    ENDCAP = 150    # poly.8
+    ENDCAP = rule_nm("poly.8")
     BAR_GAP = 450   # diffusion edge to gate strap, clear of licon.9 and licon.14
     BAR = 350       # gate strap height: licon.1 plus 90 nm either side (licon.8a)
 
