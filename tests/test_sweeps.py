@@ -7,6 +7,7 @@ import pytest
 from assmeris import benches, corners, ngspice
 from assmeris.cells import memristor
 from assmeris.measure.waves import MeasureError
+from assmeris.netlist import EXTRACTION
 
 import runners
 
@@ -48,16 +49,13 @@ EXTRACTED = (Path(__file__).resolve().parent / "cases" / "extracted_memristor.sp
 PROVISIONAL = memristor.Params(m1_flavour="pfet_01v8_hvt")
 
 
-def test_runner_stops_on_a_netlist_of_other_sizes(tmp_path):
-    extra = "XC9 VC MINUS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5\n.ends memristor"
-    (tmp_path / "memristor.spice").write_text(memristor.schematic().replace(".ends memristor", extra))
-    with pytest.raises(SystemExit, match="does not hold the devices of the cell.s parameters"):
-        sweeps.main(["--netlist", str(tmp_path / "memristor.spice")])
-
-
-def test_runner_stops_without_a_netlist(tmp_path):
-    with pytest.raises(SystemExit, match="no extracted netlist"):
-        sweeps.main(["--netlist", str(tmp_path / "absent.spice")])
+@pytest.mark.parametrize("makefile", [f"{EXTRACTION}: cell.py\n\ttrue\n", ""])
+def test_runner_stops_unless_make_holds_the_extraction_current(tmp_path, monkeypatch, makefile):
+    (tmp_path / "Makefile").write_text(makefile)
+    (tmp_path / "cell.py").write_text("")
+    monkeypatch.setattr(sweeps, "ROOT", tmp_path)
+    with pytest.raises(SystemExit, match=f"make.* {EXTRACTION}"):
+        sweeps.main([])
 
 
 PARAMETERS = """* parameters
@@ -106,13 +104,15 @@ def test_kit_capacitance_is_highest_at_ss_cold_and_lowest_at_ff_hot():
 
 # RIPPLE OF VC
 
-def write_wave(path, vc, frequency=1000.0, cycles=3, points=400, columns=("v(plus)", "v(minus)", "v(xdut.vc)")):
-    """A wrdata file with a sine input of the bench's timing and VC from vc(t)."""
+def write_wave(path, vc, frequency=1000.0, cycles=3, points=400,
+               columns=("v(plus)", "v(minus)", "i(vplus)", "v(xdut.vc)"), conductance=1e-6):
+    """A wrdata file with a sine input of the bench's timing into a resistor, and VC from vc(t)."""
     period = 1 / frequency
     lines = ["time " + " ".join(columns)]
     for index in range(int((cycles + 0.25) * points) + 1):
         t = index * period / points
-        values = {"v(plus)": 0.9 + 0.6 * math.sin(2 * math.pi * frequency * t), "v(minus)": 0.9, "v(xdut.vc)": vc(t)}
+        volts = 0.6 * math.sin(2 * math.pi * frequency * t)
+        values = {"v(plus)": 0.9 + volts, "v(minus)": 0.9, "i(vplus)": -conductance * volts, "v(xdut.vc)": vc(t)}
         lines.append(f"{t:.9e} " + " ".join(f"{values[name]:.9e}" for name in columns))
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -131,32 +131,46 @@ def sawtooth(high, low, peak_first):
 @pytest.mark.parametrize("peak_first", [True, False])
 def test_ripple_is_taken_over_the_last_cycle_only(tmp_path, peak_first):
     path = write_wave(tmp_path / "wave.txt", sawtooth(0.40, 0.35, peak_first))
-    low, high = sweeps.vc_range(path, 3)
-    assert low == pytest.approx(0.35, abs=1e-6) and high == pytest.approx(0.40, abs=1e-6)
+    state = sweeps.last_cycle(path, 3)
+    assert state["low"] == pytest.approx(0.35, abs=1e-6) and state["high"] == pytest.approx(0.40, abs=1e-6)
+    # the crest of the last cycle is a quarter of the way through it
+    assert state["crest_vc"] == pytest.approx(0.3875 if peak_first else 0.3625, abs=1e-6)
 
 
 def test_ripple_just_inside_the_cycle_counts(tmp_path):
     def vc(t):
         return 0.5 if 2.9e-3 < t < 2.95e-3 else 0.3
-    low, high = sweeps.vc_range(write_wave(tmp_path / "wave.txt", vc), 3)
-    assert (low, high) == (0.3, 0.5)
+    state = sweeps.last_cycle(write_wave(tmp_path / "wave.txt", vc), 3)
+    assert (state["low"], state["high"]) == (0.3, 0.5)
+
+
+@pytest.mark.parametrize("conductance", [1e-6, 2e-6])
+def test_current_at_the_crest_is_that_of_the_last_cycle(tmp_path, conductance):
+    state = sweeps.last_cycle(write_wave(tmp_path / "wave.txt", lambda t: 0.3, conductance=conductance), 3)
+    assert state["crest_current"] == pytest.approx(0.6 * conductance, rel=1e-4)
+
+
+def test_missing_current_column_fails(tmp_path):
+    path = write_wave(tmp_path / "wave.txt", lambda t: 0.3, columns=("v(plus)", "v(minus)", "v(xdut.vc)"))
+    with pytest.raises(MeasureError, match="no column for i\\(vplus\\)"):
+        sweeps.last_cycle(path, 3)
 
 
 def test_wrong_number_of_cycles_fails(tmp_path):
     path = write_wave(tmp_path / "wave.txt", lambda t: 0.3)
     with pytest.raises(MeasureError, match="3 rising zero crossings of the input where 4"):
-        sweeps.vc_range(path, 4)
+        sweeps.last_cycle(path, 4)
 
 
 def test_missing_wave_fails(tmp_path):
     with pytest.raises(MeasureError, match="no waveform file"):
-        sweeps.vc_range(tmp_path / "absent.txt", 3)
+        sweeps.last_cycle(tmp_path / "absent.txt", 3)
 
 
 def test_missing_vc_column_fails(tmp_path):
-    path = write_wave(tmp_path / "wave.txt", lambda t: 0.3, columns=("v(plus)", "v(minus)"))
+    path = write_wave(tmp_path / "wave.txt", lambda t: 0.3, columns=("v(plus)", "v(minus)", "i(vplus)"))
     with pytest.raises(MeasureError, match="no column for v\\(xdut.vc\\)"):
-        sweeps.vc_range(path, 3)
+        sweeps.last_cycle(path, 3)
 
 
 def test_garbled_wave_fails(tmp_path):
@@ -165,7 +179,7 @@ def test_garbled_wave_fails(tmp_path):
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="unreadable line"):
-        sweeps.vc_range(path, 3)
+        sweeps.last_cycle(path, 3)
 
 
 # ONE POINT ON A KNOWN CIRCUIT
@@ -192,7 +206,7 @@ def stand_in_point(folder, circuit, frequency):
 
 def test_capacitor_point_gives_a_tenfold_lobe_and_the_ripple_of_vc(tmp_path):
     row = stand_in_point(tmp_path, STAND_IN, 2000.0)
-    assert row["frequency_hz"] == 2000.0 and (row["cycles_f"], row["cycles_10f"]) == (6, 16)
+    assert row["frequency_hz"] == 2000.0 and (row["cycles_f"], row["cycles_10f"]) == (benches.SINE_CYCLES, benches.FAST_CYCLES)
     assert row["settled_f"] and row["settled_10f"] and row["problems"] == ""
     assert row["lobe_ratio_pct"] == pytest.approx(1000, rel=0.01)
     assert row["loop_area_nva"] == pytest.approx(math.pi * 100e-12 * 2 * math.pi * 2000 * 0.36 * 1e9, rel=0.01)
@@ -251,7 +265,8 @@ def row(corner="tt", frequency=1500.0, settled_f=True, settled_10f=True, ratio=1
     return {"corner": corner, "design_frequency_hz": 1500.0, "frequency_hz": frequency, "cycles_f": cycles,
             "cycles_10f": cycles * 16 // 6, "settled_f": settled_f, "settled_10f": settled_10f,
             "loop_area_nva": 40.0 * 1500 / frequency, "lobe_ratio_pct": ratio, "zero_cross_pct": 0.013,
-            "peak_power_uw": 0.25, "peak_current_na": 437.0, "junction_forward_v": 0.0035, "vc_low_v": 0.27,
+            "peak_power_uw": 0.25, "peak_current_na": 437.0, "crest_current_na": 402.0, "crest_vc_v": 0.43,
+            "junction_forward_v": 0.0035, "vc_low_v": 0.27,
             "vc_high_v": 0.39, "vc_ripple_mv": 123.0, "vc_ripple_hand_mv": 170.0,
             "problems": "" if settled_f and settled_10f else "f: area moved from 1.39e-08 to 1.364e-08"}
 

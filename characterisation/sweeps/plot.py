@@ -20,7 +20,8 @@ RIPPLE_FIGURE = ROOT / "doc" / "sizing_frequency_ripple.png"
 COMMAND = "python3 characterisation/sweeps/plot.py"
 
 COLUMNS = ["corner", "design_frequency_hz", "frequency_hz", "cycles_f", "cycles_10f", "settled_f", "settled_10f", "loop_area_nva",
-           "lobe_ratio_pct", "zero_cross_pct", "peak_power_uw", "peak_current_na", "junction_forward_v",
+           "lobe_ratio_pct", "zero_cross_pct", "peak_power_uw", "peak_current_na", "crest_current_na", "crest_vc_v",
+           "junction_forward_v",
            "vc_low_v", "vc_high_v", "vc_ripple_mv", "vc_ripple_hand_mv", "problems"]
 TEXT = {"corner", "problems"}
 FLAGS = {"settled_f", "settled_10f"}

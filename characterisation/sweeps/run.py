@@ -100,9 +100,10 @@ def mim_capacitance(text, area, offset):
 
 # MEASUREMENT
 
-def vc_range(path, cycles):
-    """Lowest and highest v(xdut.vc) over the last whole cycle of the input, between its last two rising crossings."""
-    wave = read_wrdata(path, ["v(plus)", "v(minus)", "v(xdut.vc)"])
+def last_cycle(path, cycles):
+    """VC over the last whole cycle of the input, between its last two rising crossings: lowest, highest, and its
+    value at the positive crest of the input, with the input current there."""
+    wave = read_wrdata(path, ["v(plus)", "v(minus)", "i(vplus)", "v(xdut.vc)"])
     times, vc = wave["time"], wave["v(xdut.vc)"]
     volts = [plus - minus for plus, minus in zip(wave["v(plus)"], wave["v(minus)"])]
     rises = crossings(times, volts, rising=True)
@@ -111,7 +112,9 @@ def vc_range(path, cycles):
     start, end = rises[-2], rises[-1]
     values = [interpolate(times, vc, start), interpolate(times, vc, end)]
     values += [value for t, value in zip(times, vc) if start < t < end]
-    return min(values), max(values)
+    crest = start + (end - start) / 4
+    return {"low": min(values), "high": max(values), "crest_vc": interpolate(times, vc, crest),
+            "crest_current": -interpolate(times, wave["i(vplus)"], crest)}
 
 
 def log_problems(log, status):
@@ -130,7 +133,8 @@ def point(settings, folder, decay_current, capacitance):
         raise MeasureError("the sweep needs a sine run with the inner probes at f and one at 10 f")
     at, fast = runs
     problems = [measures.settle_problems(run) for run in runs]
-    low, high = vc_range(Path(folder) / settings["runs"][0]["file"], settings["runs"][0]["cycles"])
+    state = last_cycle(Path(folder) / settings["runs"][0]["file"], settings["runs"][0]["cycles"])
+    low, high = state["low"], state["high"]
     cycle = at.last
     if cycle.area <= 0:
         raise MeasureError(f"no loop area at {at.frequency:g} Hz, so the lobe ratio is undefined")
@@ -145,6 +149,8 @@ def point(settings, folder, decay_current, capacitance):
         "zero_cross_pct": cycle.zero_cross_share,
         "peak_power_uw": cycle.peak_power * 1e6,
         "peak_current_na": cycle.peak_current * 1e9,
+        "crest_current_na": state["crest_current"] * 1e9,
+        "crest_vc_v": state["crest_vc"],
         "junction_forward_v": max(0.0, at.junction_bias),
         "vc_low_v": low,
         "vc_high_v": high,
@@ -232,9 +238,11 @@ def report(rows, capacitances, names, netlist):
              f"A point is run with the bench's cycle counts ({benches.SINE_CYCLES} at f, {benches.FAST_CYCLES} at 10 f) "
              f"and, where that run has not settled, once more with {LONG} times as many. "
              "A figure in parentheses is from a run that has not settled and is left out of the curves.", "",
+             "The current and VC at the crest are taken at the positive crest of the input in the last whole cycle at f.", "",
              "| corner | f (Hz) | cycles at f, 10 f | loop area (nV A) | lobe ratio (%) | zero-crossing share (%) | peak power (uW) "
-             "| peak current (nA) | junction forward bias (V) | VC ripple (mV) | I_D / (C f) (mV) | lowest VC (V) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| peak current (nA) | current at the crest (nA) | VC at the crest (V) | junction forward bias (V) "
+             "| VC ripple (mV) | I_D / (C f) (mV) | lowest VC (V) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         def shown(key, settled):
             text = _number(row[key])
@@ -244,7 +252,7 @@ def report(rows, capacitances, names, netlist):
         frequency = f"{row['frequency_hz']:g}" + (" (f_d)" if row["frequency_hz"] == design else "")
         cells = [row["corner"], frequency, f"{row['cycles_f']:g}, {row['cycles_10f']:g}", shown("loop_area_nva", at), shown("lobe_ratio_pct", both),
                  shown("zero_cross_pct", at), shown("peak_power_uw", at), shown("peak_current_na", at),
-                 shown("junction_forward_v", at), shown("vc_ripple_mv", at), _number(row["vc_ripple_hand_mv"]),
+                 shown("crest_current_na", at), shown("crest_vc_v", at), shown("junction_forward_v", at), shown("vc_ripple_mv", at), _number(row["vc_ripple_hand_mv"]),
                  shown("vc_low_v", at)]
         lines.append("| " + " | ".join(cells) + " |")
 
