@@ -16,7 +16,7 @@ from assmeris.cells import memristor  # noqa: E402
 from assmeris.netlist import read_current_extraction  # noqa: E402
 from assmeris.layout.primitives import Mos  # noqa: E402
 from assmeris.measure import memristor as measures  # noqa: E402
-from assmeris.measure.waves import MeasureError, read_wrdata  # noqa: E402
+from assmeris.measure.waves import MeasureError, interpolate, read_wrdata, require_end  # noqa: E402
 
 RUNS = ROOT / "build" / "characterisation" / "choices"
 RESULTS = Path(__file__).resolve().parent / "results.md"
@@ -32,6 +32,9 @@ M1_OTHER_READS = (0.05, -0.1)           # V above VREF, for M1 of PARAMS
 # M4 ALONE
 M4_FLAVOUR = "nfet_01v8"
 M4_SIZES = ((1.0, 10.0), (0.5, 10.0), (1.0, 20.0), (0.42, 20.0), (2.0, 20.0), (1.0, 40.0))
+
+# M4 OF ANOTHER LENGTH IN THE EXTRACTED CELL
+M4_LENGTHS = (20.0, 40.0)               # um, at M4's own width
 
 # CELL CONDUCTANCE
 VC_STEP = 5e-3                          # V, of the dc sweep of VC
@@ -236,6 +239,82 @@ def cell_deck(preamble, netlist, plus, params):
         f"dc vstate 0 {stop + VC_STEP:.9g} {VC_STEP:.9g}", "wrdata cell.txt i(vplus)", ".endc", ".end", ""])
 
 
+def cell_variant(text, m4_length=None, keep_m4=True, keep_rest=True):
+    """The extracted cell with M4 redrawn at another length, left out, or alone.
+
+    A longer M4 is a stack of segments as Mos lists them, and each segment takes the diffusions that Magic
+    extracted for M4, so that M4's drain junction on VC stays as drawn.
+    """
+    lines = text.splitlines()
+    if any(line.startswith("+") for line in lines):
+        raise ValueError("the extracted netlist has continuation lines, which this runner does not read")
+    m4 = [index for index, line in enumerate(lines) if "sky130_fd_pr__nfet_01v8" in line.split()]
+    if len(m4) != 1:
+        raise ValueError(f"{len(m4)} nfet_01v8 instances in the extracted netlist where M4 alone is expected")
+    words = lines[m4[0]].split()
+    drain, gate, source, body = words[1:5]
+    values = {word.split("=", 1)[0].lower(): word.split("=", 1)[1] for word in words if "=" in word}
+    try:
+        width = float(values["w"])
+        junctions = " ".join(f"{key}={values[key]}" for key in ("ad", "as", "pd", "ps"))
+    except (KeyError, ValueError):
+        raise ValueError(f"M4's line gives no readable w, ad, as, pd and ps: {lines[m4[0]]!r}") from None
+    replaced = [lines[m4[0]]]
+    if m4_length is not None:
+        rows = Mos("M4", "nfet_01v8", width, m4_length).devices(drain=drain, gate=gate, source=source, body=body)
+        replaced = [f"X{row['name']} {row['d']} {row['g']} {row['s']} {row['b']} {row['model']} w={row['w']:g} "
+                    f"l={row['l']:g} {junctions}" for row in rows]
+    out = []
+    for index, line in enumerate(lines):
+        if index == m4[0]:
+            out += replaced if keep_m4 else []
+        elif line.strip() and line[0].isalpha() and not keep_rest:
+            continue
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def balance_variants(params):
+    """Cells whose hold current out of VC is printed: (tag, title, M4 length, keep M4, keep the rest)."""
+    own = f"{params.m4_w:g}/{params.m4_l:g}"
+    variants = [("cell", f"cell, M4 {own}", None, True, True), ("no_m4", "cell without M4", None, False, True),
+                ("m4", f"M4 {own} alone", None, True, False)]
+    for length in M4_LENGTHS:
+        size = f"{params.m4_w:g}/{length:g}"
+        tag = f"{length:g}".replace(".", "p")
+        variants += [(f"cell_m4_{tag}", f"cell, M4 {size}", length, True, True),
+                     (f"m4_{tag}", f"M4 {size} alone", length, True, False)]
+    return variants
+
+
+def balance_deck(preamble, netlists, vc):
+    """Each variant in hold with VC held at vc by a top-level source; its current is printed."""
+    lines, printed = [], []
+    for netlist in netlists.values():
+        lines += [f".include {netlist}"]
+    lines += ["", f"vref ref 0 {benches.VREF}"]
+    for tag in netlists:
+        lines += [f"x{tag} ref ref 0 vnw 0 memristor_{tag}", f"vstate_{tag} x{tag}.vc 0 {vc:.9g}"]
+        printed.append(f"i(vstate_{tag})")
+    return op_deck(f"hold current out of VC at {vc:g} V", preamble, lines, printed), printed
+
+
+def renamed(text, tag):
+    """The netlist with its subcircuit renamed, so that several variants can share a deck."""
+    return text.replace(".subckt memristor ", f".subckt memristor_{tag} ", 1).replace(
+        ".ends memristor", f".ends memristor_{tag}", 1)
+
+
+def vc_change(settings, folder):
+    """VC at the second read less VC at the first, from the retention bench's waveform."""
+    path = Path(folder) / settings["file"]
+    wave = read_wrdata(path, ["v(xdut.vc)"])
+    require_end(wave["time"], settings["stop"], path)
+    first, second = (interpolate(wave["time"], wave["v(xdut.vc)"], at) for at in settings["reads"])
+    return second - first
+
+
 # RUNS
 
 def simulate(folder, deck):
@@ -271,6 +350,33 @@ def run_cell(corner, netlist, plus, params):
     sweep = read_wrdata(folder / "cell.txt", ["i(vplus)"], scale="v-sweep")
     return {vc: conductance(sweep_point(sweep["v-sweep"], sweep["i(vplus)"], vc), plus, benches.VREF)
             for vc in vc_points(params)}
+
+
+def run_balance(corner, text, params):
+    folder = RUNS / "balance" / corner["name"]
+    middle = params.levels[len(params.levels) // 2]
+    netlists = {}
+    for tag, _, length, keep_m4, keep_rest in balance_variants(params):
+        path = RUNS / "netlists" / f"balance_{tag}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(renamed(cell_variant(text, length, keep_m4, keep_rest), tag))
+        netlists[tag] = path
+    deck, printed = balance_deck(corners.header(corner), netlists, middle)
+    values = read_printed(simulate(folder, deck), printed)
+    # The holding source takes in what flows into VC, so the current out of VC is its current reversed.
+    return {tag: -values[name] for tag, name in zip(netlists, printed)}
+
+
+def run_retention(corner, text, length, params):
+    label = "extracted" if length is None else f"m4_{length:g}".replace(".", "p")
+    path = RUNS / "netlists" / f"retention_{label}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(cell_variant(text, length))
+    deck, settings = benches.bench("retention", params, preamble=corners.header(corner) + [f".include {path}"])
+    folder = RUNS / "retention" / label / corner["name"]
+    simulate(folder, deck)
+    figures, _ = measures.retention_figures(settings, folder)
+    return {"drift_pct": figures["drift_pct"], "vc_change": vc_change(settings, folder)}
 
 
 def run_sine(corner, netlist, label, params, frequency, decay_current):
@@ -344,6 +450,40 @@ def cell_table(found, names, netlist, params):
     return lines
 
 
+def balance_table(found, names, params):
+    middle = params.levels[len(params.levels) // 2]
+    variants = balance_variants(params)
+    lines = ["## Hold current out of VC at the middle level", "",
+             f"The extracted cell in hold (PLUS and MINUS at VREF = {benches.VREF:g} V, DECAY at VSS, VNW at the "
+             f"corner's VDD) with VC held at {middle:g} V by a source on the cell's VC, and the current that the "
+             "source must supply, in fA. A positive figure leaves VC. The cell is whole, without M4, or M4 alone, "
+             f"and a longer M4 is a stack of segments each with M4's extracted diffusions, at M4's width.", "",
+             "| corner | " + " | ".join(title for _, title, *_ in variants) + " |",
+             "|---|" + "---|" * len(variants)]
+    for name in names:
+        lines.append(f"| {name} | " + " | ".join(_number(found[name][tag] * 1e15) for tag, *_ in variants) + " |")
+    return lines
+
+
+def retention_table(found, names, params):
+    middle = params.levels[len(params.levels) // 2]
+    lengths = (None, *M4_LENGTHS)
+    lines = ["## Retention bench with a longer M4", "",
+             f"The project's retention bench (hold from VC = {middle:g} V for {benches.RETENTION_HOLD:g} s between "
+             "two reads) on the extracted cell, and on the same netlist with M4 redrawn as for the table above. "
+             "The drift is the bench's `drift_pct`, and the change of VC is taken between the two reads.", "",
+             "| M4 (um) | " + " | ".join(f"drift {name} (%)" for name in names) + " | "
+             + " | ".join(f"change of VC {name} (mV)" for name in names) + " |",
+             "|---|" + "---|" * 2 * len(names)]
+    for length in lengths:
+        size = f"{params.m4_w:g}/{params.m4_l if length is None else length:g}"
+        size += " (extracted)" if length is None else ""
+        lines.append(f"| {size} | " + " | ".join(_number(found[(name, length)]["drift_pct"]) for name in names)
+                     + " | " + " | ".join(_number(found[(name, length)]["vc_change"] * 1e3) for name in names)
+                     + " |")
+    return lines
+
+
 def sine_cells():
     return [("extracted", "extracted", DECAY_CURRENTS),
             ("schematic", "schematic", EARLIER_CURRENTS),
@@ -391,7 +531,9 @@ def main(argv=None):
     netlist = NETLIST
     params = memristor.PARAMS
     try:
-        read_current_extraction(ROOT)
+        text = read_current_extraction(ROOT)
+        for length in (None, *M4_LENGTHS):
+            cell_variant(text, length)
     except ValueError as error:
         sys.exit(str(error))
 
@@ -417,12 +559,15 @@ def main(argv=None):
     jobs.update({("m4", corner["name"]): (run_m4, corner, params) for corner in found})
     jobs.update({("cell", (corner["name"], plus)): (run_cell, corner, netlist, plus, params)
                  for corner in found for plus in reads})
+    jobs.update({("balance", corner["name"]): (run_balance, corner, text, params) for corner in found})
+    jobs.update({("retention", (corner["name"], length)): (run_retention, corner, text, length, params)
+                 for corner in found for length in (None, *M4_LENGTHS)})
     found_results, failures = ngspice.run_jobs(jobs, WORKERS, (RuntimeError, MeasureError, ValueError))
     if failures:
         for (group, key), error in failures.items():
             print(f"{group} {key}: {error}", file=sys.stderr)
         return 1
-    results = {group: {} for group in ("m1", "m4", "cell", "sine")}
+    results = {group: {} for group in ("m1", "m4", "cell", "balance", "retention", "sine")}
     for (group, key), result in found_results.items():
         results[group][key] = result
 
@@ -433,6 +578,8 @@ def main(argv=None):
     lines += m1_table(results["m1"], names, params) + [""]
     lines += m4_table(results["m4"], names, params) + [""]
     lines += cell_table(results["cell"], names, shown, params) + [""]
+    lines += balance_table(results["balance"], names, params) + [""]
+    lines += retention_table(results["retention"], names, params) + [""]
     lines += sine_table(results["sine"], names, shown, params)
     RESULTS.write_text("\n".join(lines) + "\n")
     print(RESULTS.read_text())
