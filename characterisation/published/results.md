@@ -22,9 +22,9 @@ Sine, lobe and idle benches at gmin 1e-18 S, f_d = 1500 Hz, I_D = 0.5 nA in the 
 | attempt3 | tt | 6.471 | 0.009886 | 27.15 | 683.9 | 0 | 0 |
 | attempt3 | ss_cold | 4.536 | 0.01238 | 29.22 | 659.1 | 0 | 0 |
 | attempt3 | ff_hot | 10.1 | 0.007177 | 24.97 | 722.1 | 0 | 0 |
-| revised | tt | 0.009669 | 0.2537 | 436.6 | 15.52 | 0.00362 | 0 |
-| revised | ss_cold | 0.002521 | 0.2489 | 427 | 15.34 | 0.0032 | 0 |
-| revised | ff_hot | 0.0258 | 0.2573 | 443.6 | 15.78 | 0.00418 | 0 |
+| revised | tt | 0.009669 | 0.2537 | 436.6 | 15.32 | 0.00362 | 0 |
+| revised | ss_cold | 0.002521 | 0.2489 | 427 | 15.14 | 0.0032 | 0 |
+| revised | ff_hot | 0.0258 | 0.2573 | 443.6 | 15.64 | 0.00418 | 0 |
 
 ## VC in the bench's run at f_d (6 cycles)
 
@@ -68,9 +68,9 @@ VC in volts at the first sample and at the end of each cycle named.
 
 | cell | corner | first | after 1 | after 6 | after 10 | after 20 | after 30 | change in cycle 30 (mV) | lowest | highest | zero-crossing share in cycle 30 (%) | peak power (uW) | settle problems |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| attempt1 | tt | 0.0000 | 0.4976 | 0.6226 | 0.6518 | 0.6877 | 0.7069 | 1.56 | -0.0000 | 0.7180 | 14.04 | 0.0005157 | 4 |
-| attempt1 | ss_cold | 0.0000 | 0.3921 | 0.5034 | 0.5314 | 0.5665 | 0.5857 | 1.57 | 0.0000 | 0.5951 | 14.32 | 0.0005084 | 4 |
-| attempt1 | ff_hot | 0.0000 | 0.6172 | 0.7465 | 0.7767 | 0.8145 | 0.8350 | 1.69 | 0.0000 | 0.8497 | 13.66 | 0.0005534 | 4 |
+| attempt1 | tt | 0.0000 | 0.4976 | 0.6226 | 0.6518 | 0.6877 | 0.7069 | 1.56 | -0.0000 | 0.7180 | 14.04 | 0.0005157 | 5 |
+| attempt1 | ss_cold | 0.0000 | 0.3921 | 0.5034 | 0.5314 | 0.5665 | 0.5857 | 1.57 | 0.0000 | 0.5951 | 14.32 | 0.0005084 | 5 |
+| attempt1 | ff_hot | 0.0000 | 0.6172 | 0.7465 | 0.7767 | 0.8145 | 0.8350 | 1.69 | 0.0000 | 0.8497 | 13.66 | 0.0005534 | 5 |
 | attempt2 | tt | 0.0000 | 0.9605 | 0.9611 | 0.9612 | 0.9612 | 0.9612 | -7.78e-05 | -0.0000 | 1.5000 | 7.053 | 0.01799 | 0 |
 | attempt2 | ss_cold | 0.0000 | 1.0667 | 1.0667 | 1.0667 | 1.0667 | 1.0667 | -5.2e-05 | 0.0000 | 1.5000 | 4.27 | 0.02516 | 0 |
 | attempt2 | ff_hot | 0.0000 | 0.8495 | 0.8504 | 0.8504 | 0.8504 | 0.8504 | 6.09e-05 | 0.0000 | 1.5000 | 14.99 | 0.0108 | 0 |
@@ -100,38 +100,42 @@ The bench figure is the largest magnitude of any sample. The mean is the largest
 | revised | ss_cold | 3.001e-05 | hold, VC at 0.3 V | 3.001e-05 | hold, VC at 0.3 V |
 | revised | ff_hot | 0.07355 | hold, erased (VC at VSS) | 0.07355 | erase (DECAY at VDD) |
 
-## Memristor rows
+## Figures beside the memristor rows
 
-A figure past its limit is marked MISS. A sine run that has not settled would make signoff's measurement stop with an error, so its sine and lobe rows are marked unsettled as well.
+Each figure of the bench beside the bound of its row in the specification, which signoff judges on the extracted cell. A sine run that has not settled would make the bench's measurement stop with an error, so its sine and lobe figures are marked unsettled.
 
 | cell | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| attempt1 | idle_current | at most 1 nA | 1349 MISS | 0.001304 | 8765 MISS |
-| attempt1 | pinch | at most 2 % | 98.49 MISS | 97.99 MISS | 98.8 MISS |
-| attempt1 | lobe_ratio | at most 30 % | 1000 MISS | 1000 MISS | 1000 MISS |
+| attempt1 | idle_current | at most 1 nA | 1349 | 0.001304 | 8765 |
+| attempt1 | pinch | at most 2 % | 98.49 | 97.99 | 98.8 |
+| attempt1 | pinch_corners | at most 2 % | 98.49 | 97.99 | 98.8 |
+| attempt1 | lobe_ratio | at most 30 % | 1000 | 1000 | 1000 |
 | attempt1 | peak_power | at most 1 uW | 3.059e-05 | 3.445e-05 | 2.78e-05 |
 | attempt1 | junction_bias | at most 0.3 V | 0.0006211 | 0.0004694 | 0.0006912 |
-| attempt2 | idle_current | at most 1 nA | 0.06467 | 0.001304 | 1.145 MISS |
-| attempt2 | pinch | at most 2 % | 7.054 MISS | 4.27 MISS | 14.98 MISS |
-| attempt2 | lobe_ratio | at most 30 % | 782.1 MISS | 771.3 MISS | 810.1 MISS |
+| attempt2 | idle_current | at most 1 nA | 0.06467 | 0.001304 | 1.145 |
+| attempt2 | pinch | at most 2 % | 7.054 | 4.27 | 14.98 |
+| attempt2 | pinch_corners | at most 2 % | 7.054 | 4.27 | 14.98 |
+| attempt2 | lobe_ratio | at most 30 % | 782.1 | 771.3 | 810.1 |
 | attempt2 | peak_power | at most 1 uW | 0.01799 | 0.02517 | 0.01079 |
 | attempt2 | junction_bias | at most 0.3 V | 0 | 0.06801 | 0 |
 | attempt3 | idle_current | at most 1 nA | 0.002535 | 4.001e-05 | 0.07355 |
-| attempt3 | pinch | at most 2 % | 6.471 MISS | 4.536 MISS | 10.1 MISS |
-| attempt3 | lobe_ratio | at most 30 % | 683.9 MISS | 659.1 MISS | 722.1 MISS |
+| attempt3 | pinch | at most 2 % | 6.471 | 4.536 | 10.1 |
+| attempt3 | pinch_corners | at most 2 % | 6.471 | 4.536 | 10.1 |
+| attempt3 | lobe_ratio | at most 30 % | 683.9 | 659.1 | 722.1 |
 | attempt3 | peak_power | at most 1 uW | 0.009886 | 0.01238 | 0.007177 |
 | attempt3 | junction_bias | at most 0.3 V | 0 | 0 | 0 |
 | revised | idle_current | at most 1 nA | 0.002535 | 3.001e-05 | 0.07355 |
 | revised | pinch | at most 2 % | 0.009669 | 0.002521 | 0.0258 |
-| revised | lobe_ratio | at most 30 % | 15.52 | 15.34 | 15.78 |
+| revised | pinch_corners | at most 2 % | 0.009669 | 0.002521 | 0.0258 |
+| revised | lobe_ratio | at most 30 % | 15.32 | 15.14 | 15.64 |
 | revised | peak_power | at most 1 uW | 0.2537 | 0.2489 | 0.2573 |
 | revised | junction_bias | at most 0.3 V | 0.003623 | 0.003197 | 0.004179 |
 
 ## Settle problems
 
-- attempt1, tt: 30 cycles from VC = 0, f_d: peak_current moved from 9.263e-10 to 9.149e-10 over the last cycle; 30 cycles from VC = 0, f_d: peak_power moved from 5.213e-10 to 5.157e-10 over the last cycle; 30 cycles from VC = 0, f_d: rise_share moved from 9.047 % to 9.162 % over the last cycle; 30 cycles from VC = 0, f_d: fall_share moved from 13.9 % to 14.04 % over the last cycle
-- attempt1, ss_cold: 30 cycles from VC = 0, f_d: peak_current moved from 9.187e-10 to 9.075e-10 over the last cycle; 30 cycles from VC = 0, f_d: peak_power moved from 5.135e-10 to 5.084e-10 over the last cycle; 30 cycles from VC = 0, f_d: rise_share moved from 10.28 % to 10.41 % over the last cycle; 30 cycles from VC = 0, f_d: fall_share moved from 14.17 % to 14.32 % over the last cycle
-- attempt1, ff_hot: 30 cycles from VC = 0, f_d: peak_current moved from 1.185e-09 to 9.842e-10 over the last cycle; 30 cycles from VC = 0, f_d: peak_power moved from 5.594e-10 to 5.534e-10 over the last cycle; 30 cycles from VC = 0, f_d: rise_share moved from 6.262 % to 7.546 % over the last cycle; 30 cycles from VC = 0, f_d: fall_share moved from 11.39 % to 13.66 % over the last cycle
+- attempt1, tt: 30 cycles from VC = 0, f_d: peak_current moved from 9.263e-10 to 9.149e-10 over the last cycle; 30 cycles from VC = 0, f_d: peak_power moved from 5.213e-10 to 5.157e-10 over the last cycle; 30 cycles from VC = 0, f_d: area is still drifting: about 5.92e-11 is left after 3.447e-10, taken as a geometric series; 30 cycles from VC = 0, f_d: rise_share (%) moved from 9.047 to 9.162 over the last cycle; 30 cycles from VC = 0, f_d: fall_share (%) moved from 13.9 to 14.04 over the last cycle
+- attempt1, ss_cold: 30 cycles from VC = 0, f_d: peak_current moved from 9.187e-10 to 9.075e-10 over the last cycle; 30 cycles from VC = 0, f_d: peak_power moved from 5.135e-10 to 5.084e-10 over the last cycle; 30 cycles from VC = 0, f_d: area is still drifting: about 7.01e-11 is left after 3.474e-10, taken as a geometric series; 30 cycles from VC = 0, f_d: rise_share (%) moved from 10.28 to 10.41 over the last cycle; 30 cycles from VC = 0, f_d: fall_share (%) moved from 14.17 to 14.32 over the last cycle
+- attempt1, ff_hot: 30 cycles from VC = 0, f_d: peak_current moved from 1.185e-09 to 9.842e-10 over the last cycle; 30 cycles from VC = 0, f_d: peak_power moved from 5.594e-10 to 5.534e-10 over the last cycle; 30 cycles from VC = 0, f_d: area is still drifting: about 1.06e-10 is left after 3.767e-10, taken as a geometric series; 30 cycles from VC = 0, f_d: rise_share (%) moved from 6.262 to 7.546 over the last cycle; 30 cycles from VC = 0, f_d: fall_share (%) moved from 11.39 to 13.66 over the last cycle
 - attempt2, tt: none
 - attempt2, ss_cold: none
 - attempt2, ff_hot: none
