@@ -531,9 +531,9 @@ def main(argv=None):
     netlist = NETLIST
     params = memristor.PARAMS
     try:
-        text = read_current_extraction(ROOT)
+        extracted = read_current_extraction(ROOT)
         for length in (None, *M4_LENGTHS):
-            cell_variant(text, length)
+            cell_variant(extracted, length)
     except ValueError as error:
         sys.exit(str(error))
 
@@ -559,8 +559,8 @@ def main(argv=None):
     jobs.update({("m4", corner["name"]): (run_m4, corner, params) for corner in found})
     jobs.update({("cell", (corner["name"], plus)): (run_cell, corner, netlist, plus, params)
                  for corner in found for plus in reads})
-    jobs.update({("balance", corner["name"]): (run_balance, corner, text, params) for corner in found})
-    jobs.update({("retention", (corner["name"], length)): (run_retention, corner, text, length, params)
+    jobs.update({("balance", corner["name"]): (run_balance, corner, extracted, params) for corner in found})
+    jobs.update({("retention", (corner["name"], length)): (run_retention, corner, extracted, length, params)
                  for corner in found for length in (None, *M4_LENGTHS)})
     found_results, failures = ngspice.run_jobs(jobs, WORKERS, (RuntimeError, MeasureError, ValueError))
     if failures:
