@@ -54,42 +54,60 @@ The cell of `build/extracted/memristor.spice` in hold (DECAY at VSS, MINUS at VR
 | ff_hot | 0.8 | 968.7 | 680.9 | 429 | 223.7 | 84.63 | 21.05 |
 | ff_hot | ratio | 0.729 | 0.678 | 0.599 | 0.483 | 0.334 | 0.203 |
 
+## Hold current out of VC at the middle level
+
+The extracted cell in hold (PLUS and MINUS at VREF = 0.9 V, DECAY at VSS, VNW at the corner's VDD) with VC held at 0.3 V by a source on the cell's VC, and the current that the source must supply, in fA. A positive figure leaves VC. The cell is whole, without M4, or M4 alone, and a longer M4 is a stack of segments each with M4's extracted diffusions, at M4's width.
+
+| corner | cell, M4 1/10 | cell without M4 | M4 1/10 alone | cell, M4 1/20 | M4 1/20 alone | cell, M4 1/40 | M4 1/40 alone |
+|---|---|---|---|---|---|---|---|
+| tt | 22.3 | -1.782 | 24.08 | 11.29 | 13.07 | 6.291 | 8.073 |
+| ss_cold | 0.0451 | -0.002168 | 0.04684 | 0.02342 | 0.02515 | 0.01128 | 0.01301 |
+| ff_hot | 639.9 | -3011 | 3651 | -126.2 | 2885 | -245.7 | 2766 |
+
+## Retention bench with a longer M4
+
+The project's retention bench (hold from VC = 0.3 V for 1 s between two reads) on the extracted cell, and on the same netlist with M4 redrawn as for the table above. The drift is the bench's `drift_pct`, and the change of VC is taken between the two reads.
+
+| M4 (um) | drift tt (%) | drift ss_cold (%) | drift ff_hot (%) | change of VC tt (mV) | change of VC ss_cold (mV) | change of VC ff_hot (mV) |
+|---|---|---|---|---|---|---|
+| 1/10 (extracted) | 13.25 | 0.0459 | 53.89 | -10.29 | -0.0205 | -98.82 |
+| 1/20 | 6.582 | 0.02553 | 24.64 | -5.214 | -0.0114 | 51.42 |
+| 1/40 | 3.635 | 0.0146 | 47.77 | -2.906 | -0.006521 | 106.3 |
+
 ## Lobe ratio, zero-crossing share and peak power against f and I_D
 
-The project's sine bench (`assmeris.benches.bench("sine", ...)`) with the design frequency set to f and I_D set as given, 6 cycles at f and 16 at 10 f, gmin 1e-18 S. The figures are those of `sine_figures` and `lobe_figures`. The cell is the extracted netlist `build/extracted/memristor.spice`, the schematic of `PARAMS` (M1 pfet_01v8_hvt 2/20 um), or that schematic with M1 in pfet_01v8 of the same size. The lobe ratio is the loop area at 10 f over that at f, and the other two figures are at f. A figure in parentheses is from a run that has not settled, and its problems are listed below the table.
+The project's sine bench (`assmeris.benches.bench("sine", ...)`) with the design frequency set to f and I_D set as given, 6 cycles at f and 40 at 10 f, gmin 1e-18 S. The figures are those of `sine_figures` and `lobe_figures`. The cell is the extracted netlist `build/extracted/memristor.spice`, the schematic of `PARAMS` (M1 pfet_01v8_hvt 2/20 um), or that schematic with M1 in pfet_01v8 of the same size. The lobe ratio is the loop area at 10 f over that at f, and the other two figures are at f. A figure in parentheses is from a run that has not settled, and its problems are listed below the table.
 
 | cell | I_D (nA) | f (kHz) | lobe ratio tt (%) | lobe ratio ss_cold (%) | lobe ratio ff_hot (%) | zero-crossing share tt (%) | zero-crossing share ss_cold (%) | zero-crossing share ff_hot (%) | peak power tt (uW) | peak power ss_cold (uW) | peak power ff_hot (uW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| extracted | 0.3 | 1 | 15.1 | 15.08 | 15.14 | 0.00761 | 0.00473 | 0.0154 | 0.2292 | 0.2238 | 0.2346 |
-| extracted | 0.3 | 1.5 | 21.84 | 21.77 | 21.93 | 0.0106 | 0.00656 | 0.0217 | 0.2324 | 0.2265 | 0.2384 |
-| extracted | 0.3 | 2 | (31.57) | (31.36) | (31.77) | 0.0135 | 0.00874 | 0.0276 | 0.2336 | 0.2276 | 0.2399 |
-| extracted | 0.5 | 1 | 13.2 | 13.11 | 13.34 | 0.0104 | 0.0049 | 0.0218 | 0.2466 | 0.2426 | 0.2493 |
-| extracted | 0.5 | 1.5 | 16.65 | 16.59 | 16.81 | 0.013 | 0.00667 | 0.0272 | 0.2546 | 0.2496 | 0.2583 |
-| extracted | 0.5 | 2 | 21.93 | 21.79 | 22.21 | 0.0156 | 0.00844 | 0.0327 | 0.2578 | 0.2523 | 0.2621 |
-| extracted | 0.8 | 1 | 12.81 | 12.44 | 13.36 | 0.0186 | 0.00698 | 0.0334 | 0.2566 | 0.2535 | 0.257 |
-| extracted | 0.8 | 1.5 | 14.42 | 14.26 | 14.56 | 0.0186 | 0.00764 | 0.0367 | 0.2715 | 0.2674 | 0.2724 |
-| extracted | 0.8 | 2 | 17.32 | 17.2 | 17.57 | 0.0202 | 0.00899 | 0.0409 | 0.2787 | 0.2738 | 0.2804 |
-| schematic | 0.3 | 1 | 14.18 | 14.05 | 14.33 | 0.00484 | 0.00156 | 0.0141 | 0.2285 | 0.2233 | 0.2338 |
-| schematic | 0.3 | 1.5 | 19.69 | 19.44 | 19.88 | 0.00645 | 0.00203 | 0.0193 | 0.232 | 0.2262 | 0.238 |
-| schematic | 0.3 | 2 | (27.75) | (27.26) | (28.11) | 0.00781 | 0.00274 | 0.0231 | 0.2334 | 0.2274 | 0.2397 |
-| schematic | 0.5 | 1 | 12.74 | 12.58 | 13.26 | 0.00835 | 0.00208 | 0.0212 | 0.2451 | 0.2414 | 0.2475 |
-| schematic | 0.5 | 1.5 | 15.52 | 15.34 | 15.78 | 0.00967 | 0.00252 | 0.0258 | 0.2537 | 0.2489 | 0.2573 |
-| schematic | 0.5 | 2 | 19.86 | 19.56 | 20.21 | 0.0106 | 0.003 | 0.0287 | 0.2572 | 0.2519 | 0.2615 |
-| schematic, M1 pfet_01v8 | 0.3 | 1 | 14.39 | 14.15 | 14.51 | 0.00346 | 0.00132 | 0.0103 | 0.1726 | 0.1689 | 0.1749 |
-| schematic, M1 pfet_01v8 | 0.3 | 1.5 | 20.23 | 19.59 | 20.49 | 0.00439 | 0.00188 | 0.0135 | 0.1752 | 0.1714 | 0.178 |
-| schematic, M1 pfet_01v8 | 0.3 | 2 | (28.69) | (27.53) | (29.19) | 0.0052 | 0.00244 | 0.0159 | 0.1762 | 0.1723 | 0.1792 |
-| schematic, M1 pfet_01v8 | 0.5 | 1 | 12.77 | 12.68 | 13.04 | 0.00589 | 0.0018 | 0.017 | 0.1893 | 0.1842 | 0.1906 |
-| schematic, M1 pfet_01v8 | 0.5 | 1.5 | 15.69 | 15.45 | 15.91 | 0.00667 | 0.00213 | 0.0199 | 0.1961 | 0.1906 | 0.1981 |
-| schematic, M1 pfet_01v8 | 0.5 | 2 | 20.2 | 19.7 | 20.54 | 0.00725 | 0.0024 | 0.022 | 0.1988 | 0.1932 | 0.2012 |
+| extracted | 0.3 | 1 | 14.78 | 14.74 | 14.89 | 0.0076 | 0.00472 | 0.0154 | 0.2292 | 0.2238 | 0.2346 |
+| extracted | 0.3 | 1.5 | 20.47 | 20.36 | 20.78 | 0.0106 | 0.00655 | 0.0216 | 0.2324 | 0.2265 | 0.2384 |
+| extracted | 0.3 | 2 | (28.49) | (28.25) | 29.11 | 0.0135 | 0.00873 | 0.0276 | 0.2336 | 0.2276 | 0.2399 |
+| extracted | 0.5 | 1 | 13.17 | 13.08 | 13.32 | 0.0104 | 0.0049 | 0.0218 | 0.2466 | 0.2426 | 0.2493 |
+| extracted | 0.5 | 1.5 | 16.4 | 16.34 | 16.61 | 0.013 | 0.00666 | 0.0272 | 0.2546 | 0.2496 | 0.2583 |
+| extracted | 0.5 | 2 | 21.13 | 21.01 | 21.55 | 0.0156 | 0.00843 | 0.0327 | 0.2578 | 0.2523 | 0.2621 |
+| extracted | 0.8 | 1 | 12.81 | 12.44 | 13.36 | 0.0186 | 0.00697 | 0.0334 | 0.2566 | 0.2535 | 0.257 |
+| extracted | 0.8 | 1.5 | 14.39 | 14.24 | 14.54 | 0.0186 | 0.00763 | 0.0367 | 0.2715 | 0.2674 | 0.2724 |
+| extracted | 0.8 | 2 | 17.18 | 17.07 | 17.47 | 0.0202 | 0.00898 | 0.0409 | 0.2787 | 0.2738 | 0.2804 |
+| schematic | 0.3 | 1 | 13.92 | 13.78 | 14.13 | 0.00484 | 0.00156 | 0.0141 | 0.2285 | 0.2233 | 0.2338 |
+| schematic | 0.3 | 1.5 | 18.53 | 18.22 | 18.93 | 0.00645 | 0.00203 | 0.0193 | 0.232 | 0.2262 | 0.238 |
+| schematic | 0.3 | 2 | (25.05) | (24.48) | 25.84 | 0.00781 | 0.00274 | 0.0231 | 0.2334 | 0.2274 | 0.2397 |
+| schematic | 0.5 | 1 | 12.72 | 12.56 | 13.25 | 0.00835 | 0.00208 | 0.0212 | 0.2451 | 0.2414 | 0.2475 |
+| schematic | 0.5 | 1.5 | 15.32 | 15.14 | 15.64 | 0.00967 | 0.00252 | 0.0258 | 0.2537 | 0.2489 | 0.2573 |
+| schematic | 0.5 | 2 | 19.2 | 18.9 | 19.68 | 0.0106 | 0.003 | 0.0287 | 0.2572 | 0.2519 | 0.2615 |
+| schematic, M1 pfet_01v8 | 0.3 | 1 | 14.04 | 13.89 | 14.19 | 0.00346 | 0.00132 | 0.0103 | 0.1726 | 0.1689 | 0.1749 |
+| schematic, M1 pfet_01v8 | 0.3 | 1.5 | 18.78 | 18.42 | 19.11 | 0.00439 | 0.00188 | 0.0135 | 0.1752 | 0.1714 | 0.178 |
+| schematic, M1 pfet_01v8 | 0.3 | 2 | (25.48) | (24.83) | (26.07) | 0.0052 | 0.00244 | 0.0159 | 0.1762 | 0.1723 | 0.1792 |
+| schematic, M1 pfet_01v8 | 0.5 | 1 | 12.74 | 12.66 | 13.02 | 0.00589 | 0.0018 | 0.017 | 0.1893 | 0.1842 | 0.1906 |
+| schematic, M1 pfet_01v8 | 0.5 | 1.5 | 15.45 | 15.28 | 15.67 | 0.00667 | 0.00213 | 0.0199 | 0.1961 | 0.1906 | 0.1981 |
+| schematic, M1 pfet_01v8 | 0.5 | 2 | 19.42 | 19.1 | 19.76 | 0.00725 | 0.0024 | 0.022 | 0.1988 | 0.1932 | 0.2012 |
 
 Runs that have not settled:
 
-- extracted, tt, 2000 Hz, I_D = 0.3 nA: 10 f_d: area moved from 5.38e-09 to 5.291e-09 over the last cycle
-- extracted, ss_cold, 2000 Hz, I_D = 0.3 nA: 10 f_d: area moved from 4.57e-09 to 4.494e-09 over the last cycle
-- extracted, ff_hot, 2000 Hz, I_D = 0.3 nA: 10 f_d: area moved from 6.128e-09 to 6.038e-09 over the last cycle
-- schematic, tt, 2000 Hz, I_D = 0.3 nA: 10 f_d: area moved from 4.988e-09 to 4.902e-09 over the last cycle
-- schematic, ss_cold, 2000 Hz, I_D = 0.3 nA: 10 f_d: area moved from 4.156e-09 to 4.083e-09 over the last cycle
-- schematic, ff_hot, 2000 Hz, I_D = 0.3 nA: 10 f_d: area moved from 5.768e-09 to 5.682e-09 over the last cycle
-- schematic, M1 pfet_01v8, tt, 2000 Hz, I_D = 0.3 nA: 10 f_d: area moved from 3.859e-09 to 3.786e-09 over the last cycle
-- schematic, M1 pfet_01v8, ss_cold, 2000 Hz, I_D = 0.3 nA: 10 f_d: area moved from 3.167e-09 to 3.113e-09 over the last cycle
-- schematic, M1 pfet_01v8, ff_hot, 2000 Hz, I_D = 0.3 nA: 10 f_d: area moved from 4.55e-09 to 4.467e-09 over the last cycle
+- extracted, tt, 2000 Hz, I_D = 0.3 nA: 10 f_d: peak_current is still drifting: about 5.41e-10 is left after 3.925e-07, taken as a geometric series; 10 f_d: peak_power is still drifting: about 3.24e-10 is left after 2.355e-07, taken as a geometric series
+- extracted, ss_cold, 2000 Hz, I_D = 0.3 nA: 10 f_d: peak_current is still drifting: about 6.04e-10 is left after 3.82e-07, taken as a geometric series; 10 f_d: peak_power is still drifting: about 3.62e-10 is left after 2.292e-07, taken as a geometric series
+- schematic, tt, 2000 Hz, I_D = 0.3 nA: 10 f_d: peak_current is still drifting: about 4.08e-10 is left after 3.923e-07, taken as a geometric series; 10 f_d: peak_power is still drifting: about 2.45e-10 is left after 2.353e-07, taken as a geometric series
+- schematic, ss_cold, 2000 Hz, I_D = 0.3 nA: 10 f_d: peak_current is still drifting: about 4.74e-10 is left after 3.818e-07, taken as a geometric series; 10 f_d: peak_power is still drifting: about 2.84e-10 is left after 2.29e-07, taken as a geometric series
+- schematic, M1 pfet_01v8, tt, 2000 Hz, I_D = 0.3 nA: 10 f_d: peak_current is still drifting: about 5.49e-10 is left after 2.963e-07, taken as a geometric series; 10 f_d: peak_power is still drifting: about 3.29e-10 is left after 1.778e-07, taken as a geometric series
+- schematic, M1 pfet_01v8, ss_cold, 2000 Hz, I_D = 0.3 nA: 10 f_d: peak_current is still drifting: about 3.66e-10 is left after 2.895e-07, taken as a geometric series; 10 f_d: peak_power is still drifting: about 2.19e-10 is left after 1.737e-07, taken as a geometric series
+- schematic, M1 pfet_01v8, ff_hot, 2000 Hz, I_D = 0.3 nA: 10 f_d: peak_current is still drifting: about 4.87e-10 is left after 3.015e-07, taken as a geometric series; 10 f_d: peak_power is still drifting: about 2.92e-10 is left after 1.809e-07, taken as a geometric series
