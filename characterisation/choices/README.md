@@ -99,7 +99,7 @@ A read below VREF gives 0.46 of G at tt and 0.12 at ss_cold at the highest level
 | 1/20 | 6.58 | 0.0255 | 24.64 | -5.21 | -0.0114 | +51.4 |
 | 1/40 | 3.64 | 0.0146 | 47.77 | -2.91 | -0.0065 | +106.3 |
 
-- The extracted cell repeats signoff's retention figures (13.25 %, 0.0456 % and 53.89 % in `signoff run signoff/synapse.toml`) within 0.7 % at ss_cold and to four digits at tt and ff_hot, so the bench and this runner's netlist agree.
+- The extracted cell repeats signoff's retention figures (13.25 %, 0.0459 % and 53.89 % in `signoff run signoff/synapse.toml` on commit d396392) to the digits shown, so this runner's netlist and deck agree with signoff's.
 - At tt the drift falls with M4's channel current, 3.6 times for the 1/40 um stack, and stays 3.6 times over the 1 % of the stretch row. At ff_hot VC rises instead, 106 mV over 1 s with the 1/40 um stack, because M1's drain junction now wins.
 
 ### Lobe ratio at the three corners (%)
