@@ -52,8 +52,8 @@ The second table holds the five cases raised in a second review of the plan, whi
    * - R6
      - The current of an lvt device at ff_hot is about 340 times that at ss_cold at Vsg = 0.5 V. Pinch at ss_cold limits f_d from above and the lobe edge at ff_hot limits it from below, and with every device in lvt no f_d is left between them.
      - high
-     - Taken in the cell. M4 with I_D sets the state's time constant, and VC settles one M1 threshold below the input peak, so M2 and M3 see 0.47 V to 0.67 V of overdrive at every corner and the peak current moves by 5 % over the corners. The lobe ratio stays under 20 % from about 230 Hz to 1.75 kHz at every corner, and f_d is 1.5 kHz.
-     - Run. ``make sweeps`` sweeps the sine bench from 102 Hz to 22 kHz at tt, ss_cold and ff_hot on the extracted cell, plotted in ``doc/sizing_frequency.png`` with f_d marked. At f_d the lobe ratio is 16.6 % to 16.8 % and the zero-crossing share at most 0.028 %.
+     - Taken in the cell. M4 with I_D sets the state's time constant, and VC settles one M1 threshold below the input peak, so M2 and M3 see 0.47 V to 0.67 V of overdrive at every corner and the current at the input crest moves by 5 % over the corners. The lobe ratio stays under 20 % from about 230 Hz to 1.79 kHz at every corner, and f_d is 1.5 kHz.
+     - Run. ``make sweeps`` sweeps the sine bench from 102 Hz to 22 kHz at tt, ss_cold and ff_hot on the extracted cell, plotted in ``doc/sizing_frequency.png`` with f_d marked. In the run on commit ea9866c the lobe ratio at f_d is 16.3 % to 16.6 % and the zero-crossing share at most 0.028 %.
    * - R7
      - The idle current flows out of PLUS when VC is above VREF, so a signed figure passes by being negative. The guard-ring count reads 0 and passes when the script finds no transistor at all.
      - medium

@@ -15,12 +15,12 @@ The cell is the three-PMOS emulator of *New Zero Power Memristor Emulator Model 
      - The highest threshold of the 1.8 V PMOS flavours, so that a read or an idle input leaks little into VC (R2, R8). W = 2 um leaks least of the single 20 um segments, because of the narrow-width effect, and 20 um is the longest segment that the models bin.
    * - M2, M3
      - ``pfet_01v8_lvt``, 0.84/8 um each
-     - The lowest threshold, so that their overdrive near abs(Vtp1) - abs(Vtp2) is 0.5 V to 0.7 V at every corner. W = 0.84 um leaves 0.42 um when the width fault halves it. L = 8 um gives 6.7 um2 of gate each for matching, about 60 fF against the 2 pF capacitor.
+     - The lowest threshold, so that their overdrive near abs(Vtp1) - abs(Vtp2) is 0.5 V to 0.7 V at every corner. W = 0.84 um leaves 0.42 um when the width fault halves it. L = 8 um gives 6.7 um2 of gate each for matching, about 55 fF (W L Cox at 8.2 fF/um2) against the 2 pF capacitor.
    * - M4
      - ``nfet_01v8``, 1/10 um
      - Carries I_D in weak inversion from a mirror of its own size. Its off current in hold sets the retention figure.
    * - C
-     - 4 units of ``cap_mim_m3_1`` 15.5 x 15.5 um, 1.97 pF at tt (1.72 pF to 2.23 pF over the corners)
+     - 4 units of ``cap_mim_m3_1`` 15.5 x 15.5 um, 1.959 pF at tt (1.723 pF to 2.211 pF over the corners, ``make sweeps`` on ea9866c)
      - The largest array that lies over the devices within the 1155 um2 stretch area.
    * - I_D
      - 0.5 nA
@@ -68,14 +68,14 @@ Device parameters
      -
      - 1.46 (1.26)
 
-The fitted Kp' is 0.70 to 0.74 of the hand value for the standard and hvt PMOS at tt, because the models divide by a bulk-charge factor near 1.3, and 1.9 times the hand value for lvt, whose bin carries a mobility that rises with field. The folder's README gives each cause and the ss_cold and ff_hot columns. Across the corners abs(Vt) of M1 runs from 0.89 V (ff_hot) to 1.16 V (ss_cold) and that of M2 from 0.16 V to 0.66 V, and nearly all of the spread is temperature. The difference abs(Vtp1) - abs(Vtp2) is 0.61 V at tt, 0.50 V at ss_cold and 0.73 V at ff_hot, so the two flavours do not shift by the same amount, but their difference stays within 0.12 V of its tt value.
+The fitted Kp' is 0.70 to 0.74 of the hand value for the standard and hvt PMOS at tt, because the models divide by a bulk-charge factor near 1.3, and 1.9 times the hand value for lvt, whose bin carries a mobility that rises with field. The folder's README gives each cause and the ss_cold and ff_hot columns. Across the corners abs(Vt) of M1 runs from 0.89 V (ff_hot) to 1.16 V (ss_cold) and that of M2 from 0.16 V to 0.66 V. For M2 about 40 % of that spread is process and the rest temperature: in the hand values of the same run the corner's delvto moves lvt by 0.096 V either way (0.19 V in all) and the temperature term kt1 by 0.29 V. For M1 in hvt delvto gives only 0.04 V of the 0.25 V. The difference abs(Vtp1) - abs(Vtp2) is 0.61 V at tt, 0.50 V at ss_cold and 0.73 V at ff_hot, so the two flavours do not shift by the same amount, but their difference stays within 0.12 V of its tt value.
 
 The published equations on SKY130
 ---------------------------------
 
 Equation (1) holds for M1 as drawn, with Vin the voltage of PLUS and Vc that of VC, and M1 charges the capacitor only while Vin - Vc is above abs(Vtp1). The paper's steps (2) to (8) drop Vin^2, 2 Vin abs(Vtp) and abs(Vtp)^2 as small and then set Vtp to zero. With abs(Vtp1) near 1 V and Vin up to 1.5 V those are the largest terms (2.25, 3.1 and 1.06 V2 at the input peak, against 0.9 V2 for 2 Vc abs(Vtp) at Vc = 0.45 V), so the flux-linear state of (8) does not arise here. What (1) gives instead is a charge pump: Vc rises at each input peak to about Vin,pk - abs(Vtp1) and stays there, because nothing in the published circuit lowers it. The three recorded attempts below show that on the benches.
 
-Equations (9) and (10) hold for M2 and M3 as one triode device of W/L = 1 / (L2/W2 + L3/W3) = 0.0525, so G = 2 Kp' (W/L) (Vsg2 - abs(Vt2)) for a small read voltage. With the fitted lvt values and the body effect at Vsb = VNW - PLUS, this gives 165 nS at VC = 0.3 V and 560 nS at VC = 0.1 V at tt, against 131 nS and 665 nS from ``make conductance``. For the input peak the stack is in saturation (0.6 V across it) and Kp' (W/L) (Vsg2 - abs(Vt2))^2 gives 316 nA, 362 nA and 286 nA at tt, ss_cold and ff_hot against 402 nA, 392 nA and 410 nA at the peak of the 1.5 kHz sine in the sine bench of the ``signoff run`` named under Margins. The hand value is low by up to 30 %, which we put down to the lvt mobility term above, and it would show a factor of 2.
+Equations (9) and (10) hold for M2 and M3 as one triode device of W/L = 1 / (L2/W2 + L3/W3) = 0.0525, so G = 2 Kp' (W/L) (Vsg2 - abs(Vt2)) for a small read voltage. With the fitted lvt values and the body effect at Vsb = VNW - PLUS, this gives 165 nS at VC = 0.3 V and 560 nS at VC = 0.1 V at tt, against 131 nS and 665 nS from ``make conductance``. For the input peak the stack is in saturation (0.6 V across it) and Kp' (W/L) (Vsg2 - abs(Vt2))^2 gives 316 nA, 362 nA and 286 nA at tt, ss_cold and ff_hot against 402 nA, 392 nA and 410 nA at the crest of the 1.5 kHz sine (the current at the crest in ``make sweeps`` on ea9866c). The largest current of the cycle is 437 nA, 427 nA and 444 nA in the same run. The hand value is low by up to 30 %, which we put down to the lvt mobility term above, and it would show a factor of 2.
 
 Equation (13) has the memductance swing fall as 1/f, because the flux that M1 integrates falls as 1/f. The same law holds in our cell, for a different reason, which the next section gives.
 
@@ -86,13 +86,13 @@ With M4 the state equation gains the constant term of the plan:
 
    C dVc/dt = Kp1 (Vin - Vc - abs(Vtp1))^2 - I_D   (while M1 conducts, and -I_D otherwise)
 
-**Settled VC.** In steady state M1 returns at each input peak the charge I_D / f that M4 removed over the cycle. M1 then conducts only near the peak, and its Vsg at the peak is close to its threshold with the body effect of the well on VNW (source at 1.5 V, Vsb = VDD - 1.5 V). From the fitted abs(Vt) and gamma, abs(Vtp1) at the peak is 1.107 V at tt, 1.189 V at ss_cold and 1.006 V at ff_hot, which puts VC at 0.39 V, 0.31 V and 0.49 V. The sine bench of the ``signoff run`` named under Margins has VC at 0.435 V, 0.345 V and 0.540 V at the peak, so M1 carries the charge about 40 mV to 50 mV below its threshold.
+**Settled VC.** In steady state M1 returns at each input peak the charge I_D / f that M4 removed over the cycle. M1 then conducts only near the peak, and its Vsg at the peak is close to its threshold with the body effect of the well on VNW (source at 1.5 V, Vsb = VDD - 1.5 V). From the fitted abs(Vt) and gamma, abs(Vtp1) at the peak is 1.107 V at tt, 1.189 V at ss_cold and 1.006 V at ff_hot, which puts VC at 0.39 V, 0.31 V and 0.49 V. The sine bench has VC at 0.435 V, 0.345 V and 0.540 V at the crest (``make sweeps`` on ea9866c), so M1 carries the charge about 40 mV to 50 mV below its threshold.
 
-**Ripple.** Between peaks M4 lowers VC by about I_D / (C f). With C at each corner (1.97 pF, 2.23 pF and 1.72 pF) that is 0.169 V, 0.149 V and 0.194 V at f_d, against 0.123 V, 0.108 V and 0.139 V simulated. The simulated ripple is 72 % of the hand value at every corner, because M1 refills VC over the part of the cycle around the peak, and M4 drains it over the rest only. At 10 f_d the hand value is 17 mV to 19 mV and the simulated ripple 19 mV to 28 mV, because PLUS now also couples into VC through the gate capacitance of M1 and M2 (about 1.2 V x 50 fF / 2 pF, 30 mV), which the hand value leaves out.
+**Ripple.** Between peaks M4 lowers VC by about I_D / (C f). With C at each corner (1.959 pF, 2.211 pF and 1.723 pF) that is 170 mV, 151 mV and 194 mV at f_d, against 123 mV, 108 mV and 139 mV simulated (``make sweeps`` on ea9866c). The simulated ripple is 72 % of the hand value at every corner, because M1 refills VC over the part of the cycle around the peak, and M4 drains it over the rest only. At 10 f_d (15 kHz) the hand value is 15.1 mV to 19.4 mV and the simulated ripple 18.6 mV to 28.2 mV in the runs of 24 cycles at f, because PLUS now also couples into VC through M2's gate-to-source capacitance (about 1.2 V x 28 fF to 37 fF / 2 pF, 17 mV to 22 mV), which the hand value leaves out.
 
-**The lobe above f_d.** The conductance swing follows the ripple, so the memristive lobe falls as 1/f. The input capacitance of PLUS (the gates of M1 and M2 and the junctions in the well) adds a capacitive loop of pi C_in w A^2, which grows as f. The lobe ratio is therefore about (m / 10 + 10 c) / (m + c), where m and c are the memristive and capacitive areas at f_d and c / m grows as f^2. It is 10 % while the capacitive loop is negligible, reaches 20 % when c / m is 0.010 at f_d and 30 % when it is 0.021. From the simulated 16.65 % at f_d and tt this form puts the 20 % and 30 % crossings at 1.84 kHz and 2.60 kHz, against 1.77 kHz and 2.56 kHz from the sweep below. The capacitive loop at 10 f is equivalent to 22 fF to 32 fF on PLUS over the corners, about the gate capacitance of M2 and M3.
+**The lobe above f_d.** The conductance swing follows the ripple, so the memristive lobe falls as 1/f. The input capacitance of PLUS (mostly M2's gate, and the junctions in the well) adds a capacitive loop of pi C_in w A^2, which grows as f. The lobe ratio is therefore about (m / 10 + 10 c) / (m + c), where m and c are the memristive and capacitive areas at f_d and c / m grows as f^2. It is 10 % while the capacitive loop is negligible, reaches 20 % when c / m is 0.010 at f_d and 30 % when it is 0.021. From the simulated 16.40 % at f_d and tt this form puts the 20 % and 30 % crossings at 1.88 kHz and 2.65 kHz, against 1.83 kHz and 2.61 kHz from the sweep below. The capacitive loop at 10 f is equivalent to 21 fF to 32 fF on PLUS over the corners (``make sweeps`` on ea9866c). M2's gate is about 55 fF (6.72 um2 at 8.2 fF/um2), and the share that couples PLUS to a VC that the capacitor holds still is its gate-to-source capacitance, about half of the gate in triode (28 fF) and two thirds in saturation (37 fF). M3's gate lies between VC and the nodes X and MINUS, so it does not load PLUS directly. No run separates these parts.
 
-**Triode overdrive.** At the input peak M2 sees Vsg2 = 1.5 V - VC, one M1 threshold, and its overdrive is abs(Vtp1) - abs(Vtp2) plus the difference of the two body effects. From the fitted values that is 0.56 V at tt, 0.47 V at ss_cold and 0.67 V at ff_hot. Because VC finds this level by itself at every corner, the peak current moves by only 5 % over the corners (392 nA to 410 nA) while Kp' of lvt moves by a factor of 2.6.
+**Triode overdrive.** At the input peak M2 sees Vsg2 = 1.5 V - VC, one M1 threshold, and its overdrive is abs(Vtp1) - abs(Vtp2) plus the difference of the two body effects. From the fitted values that is 0.56 V at tt, 0.47 V at ss_cold and 0.67 V at ff_hot. Because VC finds this level by itself at every corner, the current at the crest moves by only 5 % over the corners (392 nA to 410 nA, ``make sweeps`` on ea9866c) while Kp' of lvt moves by a factor of 2.6.
 
 **Idle current in each mode.** PLUS and MINUS are both at VREF with no input, so M2 and M3 carry nothing and the input current is M1's subthreshold current at Vsg1 = VREF - VC.
 
@@ -118,7 +118,7 @@ With M1 in ``pfet_01v8`` of the same size the erased level drew 0.50 nA at ff_ho
 The published circuit alone
 ---------------------------
 
-``make published`` (``characterisation/published``) runs the project's sine, lobe and idle benches at the three corners with gmin = 1e-18 S on three cells with the three PMOS and the capacitor and no M4, each with every n-well on VNW, and on the revised cell's schematic for reference. Figures are from the run on commit ae77a9d, ranges over the three corners.
+``make published`` (``characterisation/published``) runs the project's sine, lobe and idle benches at the three corners with gmin = 1e-18 S on three cells with the three PMOS and the capacitor and no M4, each with every n-well on VNW, and on the revised cell's schematic for reference. Figures are from the run on commit ba2bad8, ranges over the three corners.
 
 .. list-table:: Recorded attempts with the published circuit
    :header-rows: 1
@@ -129,7 +129,7 @@ The published circuit alone
      - Lobe ratio (%)
      - Peak power (uW)
      - Junction bias (V)
-     - Rows missed
+     - Figures outside their bounds
    * - Attempt 1: Table 1 sizes (M1 11/27, M2 60/4.5, M3 10.5/28 um, ``pfet_01v8``), M1 diode-connected as in Fig. 1
      - 98.0 to 98.8
      - 1000
@@ -150,7 +150,7 @@ The published circuit alone
      - pinch and lobe_ratio at every corner
    * - Revised cell with M4 (schematic)
      - 0.0025 to 0.026
-     - 15.3 to 15.8
+     - 15.1 to 15.6
      - 0.25 to 0.26
      - 0.004
      - none
@@ -160,7 +160,7 @@ In attempt 1 M1 can only raise VC, and the leakage of its drain comes from the w
 Choice of the operating point
 -----------------------------
 
-``make sweeps`` (``characterisation/sweeps``) runs the project's sine bench on the extracted cell at six frequencies a decade from 102 Hz to 22 kHz at each corner. Each run gives the figures at f and the lobe ratio at f (area at 10 f over area at f). The figures below are from the run on commit ae77a9d.
+``make sweeps`` (``characterisation/sweeps``) runs the project's sine bench on the extracted cell at six frequencies a decade from 102 Hz to 22 kHz at each corner. Each run gives the figures at f and the lobe ratio at f (area at 10 f over area at f). The figures below are from the run on commit ea9866c.
 
 .. figure:: sizing_frequency.png
    :width: 100%
@@ -177,38 +177,38 @@ Choice of the operating point
      - Above 20 % from
      - Above 30 % from
    * - tt
-     - 16.65
+     - 16.40
      - 167 Hz
      - 212 Hz
-     - 1.77 kHz
-     - 2.56 kHz
+     - 1.83 kHz
+     - 2.61 kHz
    * - ss_cold
-     - 16.59
+     - 16.34
      - 168 Hz
      - 226 Hz
-     - 1.78 kHz
-     - 2.58 kHz
+     - 1.84 kHz
+     - 2.63 kHz
    * - ff_hot
-     - 16.81
+     - 16.61
      - 171 Hz
      - 210 Hz
-     - 1.75 kHz
-     - 2.45 kHz
+     - 1.79 kHz
+     - 2.55 kHz
 
-The lobe ratio is the only memristor row that the frequency moves near its limit. Over the whole sweep the zero-crossing share stays at 0.0044 % to 0.25 %, peak power at 0.17 uW to 0.27 uW and the junction bias at 4.4 mV or less. Above f_d the ratio rises as the capacitive loop of PLUS catches up with the memristive lobe. Below about 300 Hz it rises again, because the ripple I_D / (C f) grows past the 0.35 V to 0.55 V between VC's settled top and VSS, so the cell forgets its state within each cycle and the lobe at f stops growing.
+The lobe ratio is the only memristor row that the frequency moves near its limit. Over the settled points of the sweep the zero-crossing share stays at 0.0044 % to 0.16 %, peak power at 0.17 uW to 0.27 uW and the junction bias at 4.4 mV or less. Above f_d the ratio rises as the capacitive loop of PLUS catches up with the memristive lobe. Below about 300 Hz it rises again, because the ripple I_D / (C f) grows past the 0.35 V to 0.55 V between VC's settled top and VSS, so the cell forgets its state within each cycle and the lobe at f stops growing.
 
-**f_d = 1.5 kHz** is the highest round frequency at which the lobe ratio stays under 20 % at every corner, a factor of 1.6 below the 30 % edge at ff_hot. The paper simulated 5 kHz. Since the memristive lobe scales with I_D / C and the capacitive loop with C_in, the upper edge moves as the square root of I_D / (C C_in), so 5 kHz at the same ratio would need about eleven times more I_D / C. That is more than the three ways to get it allow: I_D is kept below 1 nA, C is set by read disturb and retention, and C_in by the gate area of M2 and M3, which matching needs (R12). The sine bench also stops settling within its 6 and 16 cycles above about 3 kHz, because M1 tops VC up only a little at each peak.
+**f_d = 1.5 kHz** is the highest round frequency at which the lobe ratio stays under 20 % at every corner, a factor of 1.7 below the 30 % edge at ff_hot. The paper simulated 5 kHz. Since the memristive lobe scales with I_D / C and the capacitive loop with C_in, the upper edge moves as the square root of I_D / (C C_in), so 5 kHz at the same ratio would need about eleven times more I_D / C. That is more than the three ways to get it allow: I_D is kept below 1 nA, C is set by read disturb and retention, and C_in by the gate area of M2 and M3, which matching needs (R12). The sine bench also stops settling within its 6 and 40 cycles from about 3 kHz, because M1 tops VC up only a little at each peak.
 
-**I_D = 0.5 nA.** A larger I_D enlarges the lobe at f_d and raises the upper edge. With M1 in hvt the idle row does not bound it, because with no input M1 carries at most 0.12 nA whatever I_D is (see Idle current in each mode), but we keep it below 1 nA as the plan asks, so that the mirror and M4 stay in weak inversion with their 10 um2 of gate. ``make choices`` (``characterisation/choices``, run on commit 3330121) gives a lobe ratio of 21.8 %, 16.65 % and 14.4 % at 1.5 kHz and tt on the extracted cell for I_D = 0.3 nA, 0.5 nA and 0.8 nA, so the step from 0.3 nA to 0.5 nA is worth a factor of about 1.3 in f_d.
+**I_D = 0.5 nA.** A larger I_D enlarges the lobe at f_d and raises the upper edge. With M1 in hvt the idle row does not bound it, because with no input M1 carries at most 0.12 nA whatever I_D is (see Idle current in each mode), but we keep it below 1 nA as the plan asks, so that the mirror and M4 stay in weak inversion with their 10 um2 of gate. ``make choices`` (``characterisation/choices``, run on commit 02ae887) gives a lobe ratio of 20.5 %, 16.4 % and 14.4 % at 1.5 kHz and tt on the extracted cell for I_D = 0.3 nA, 0.5 nA and 0.8 nA, so the step from 0.3 nA to 0.5 nA is worth a factor of about 1.3 in f_d.
 
 **C = 2 pF.** The array of four 15.5 um units lies over the devices, and the cell's area, 1089.5 um2 from the ``signoff run`` named under Margins, is that of the array and the met3 island beside it that brings VC to the top plates. The stretch area row (1155 um2) is met with 6 % to spare, and a larger C would need a larger array. A smaller C would raise f_d as the square root, but read disturb and retention both scale as 1 / C.
 
-**W/L.** M1 leaks least at read bias as a single 2/20 um hvt segment. At the read bias of the highest level (Vsg1 = 0.9 V) and ff_hot, M1 alone in ``make choices`` carries 185 pA at 0.42/20 um, 139 pA at 1/20 um, 115 pA at 2/20 um and 157 pA at 4/20 um, so the narrow-width effect rules out a narrower M1. A two-segment 2/40 um stack carries 63 pA, half as much, for another 40 um2 of gate, but a 40 um device is longer than the capacitor array (about 32 um wide), so the cell would grow past the stretch area. M2 and M3 keep 0.84/8 um, the smallest width that the width fault may halve, and the shortest length that gives the matching below (R12). M4 keeps 1/10 um. Its off current sets retention (1.57 pA of channel current at ff_hot, 3.65 pA with its drain junction), and a 1/20 um M4 would halve the channel current, 0.44 pA for a 1/40 um stack, which does not bring the retention row within reach (see Retention).
+**W/L.** M1 leaks least at read bias as a single 2/20 um hvt segment. At the read bias of the highest level (Vsg1 = 0.9 V) and ff_hot, M1 alone in ``make choices`` carries 185 pA at 0.42/20 um, 139 pA at 1/20 um, 115 pA at 2/20 um and 157 pA at 4/20 um, so the narrow-width effect rules out a narrower M1. A two-segment 2/40 um stack carries 63 pA, half as much, for another 40 um2 of gate, but a 40 um device is longer than the capacitor array (about 32 um wide), so the cell would grow past the stretch area. M2 and M3 keep 0.84/8 um, the smallest width that the width fault may halve, and the shortest length that gives the matching below (R12). M4 keeps 1/10 um. Its off current sets retention (1.57 pA of channel current at ff_hot, 3.65 pA with its drain junction). A 1/20 um M4 halves the channel current and a 1/40 um stack cuts it 3.6 times, but neither brings the retention row within reach (see Retention).
 
 Margins
 -------
 
-From ``signoff run signoff/synapse.toml`` on commit a76751f, on the extracted netlist. The pinch row is judged on 40 mismatch samples at tt. The ss_cold and ff_hot pinch figures are those that the sine bench prints at those corners, which the pinch_corners row, added to the specification after this run, now judges (the same figures in ``signoff run signoff/synapse.toml`` on commit 9220d01).
+From ``signoff run signoff/synapse.toml`` on commit d396392, on the extracted netlist. This table is the project's one record of the signed-off figures of the memristor. The pinch row is judged on 40 mismatch samples at tt, and the pinch_corners row on the nominal cell at every corner.
 
 .. list-table:: Memristor rows against their limits
    :header-rows: 1
@@ -225,18 +225,18 @@ From ``signoff run signoff/synapse.toml`` on commit a76751f, on the extracted ne
      - 0.000027
      - 0.070
      - 7 %
-   * - pinch (%)
+   * - pinch and pinch_corners (%)
      - at most 2
-     - 0.0120 to 0.0139 over 40 samples (0.0130 nominal)
+     - 0.0123 to 0.0146 over 40 samples (0.0130 nominal)
      - 0.0067
      - 0.0272
      - 1.4 %
    * - lobe_ratio (%)
      - at most 30
-     - 16.65
-     - 16.59
-     - 16.81
-     - 56 %
+     - 16.40
+     - 16.34
+     - 16.61
+     - 55 %
    * - peak_power (uW)
      - at most 1
      - 0.255
@@ -249,11 +249,17 @@ From ``signoff run signoff/synapse.toml`` on commit a76751f, on the extracted ne
      - 0.0031
      - 0.0040
      - 1.3 %
+   * - guard_ring (devices)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     -
    * - retention (%, stretch)
      - at most 1
-     - 13.3
+     - 13.25
      - 0.046
-     - 53.9
+     - 53.89
      - missed
    * - area (um2, stretch)
      - at most 1155
@@ -262,7 +268,7 @@ From ``signoff run signoff/synapse.toml`` on commit a76751f, on the extracted ne
      -
      - 94 %
 
-Every row that gates keeps its figure under two thirds of its limit at every corner. The lobe ratio is the closest, at 56 %. The idle bench runs with ngspice's default absolute current tolerance of 1 pA, so its ss_cold figure and the stored levels at tt are below what the run resolves, though far inside the row.
+Every row that gates keeps its figure under two thirds of its limit at every corner. The lobe ratio is the closest, at 55 %. Its bench runs 40 cycles at 10 f_d and counts the run as settled only when the drift left after the last cycle, taken from the last three as a geometric series, is under 0.1 %. With the earlier 16 cycles the ratio printed was 16.65 % at tt, 1.5 % above its settled value. The idle bench runs with ngspice's default absolute current tolerance of 1 pA, so its ss_cold figure and the stored levels at tt are below what the run resolves, though far inside the row.
 
 Conductance: width sensitivity and spread
 -----------------------------------------
@@ -404,9 +410,42 @@ Every case holds the 1 nA row in every sample with at least 13 times margin. Mis
 Retention
 ---------
 
-The stretch row asks that G move by at most 1 % over 1 s of hold from the middle level. The retention bench gives 13.3 % at tt, 0.046 % at ss_cold and 53.9 % at ff_hot (Margins), so the row is missed at tt and ff_hot, as it was before the sizing study (8.7 % and 6.8 % with M1 in ``pfet_01v8``). In the same run VC falls 10.3 mV at tt and 98.8 mV at ff_hot over the hold, a net 20 fA and 0.17 pA out of VC on average. Most of it is M4, which takes 24 fA at tt and 3.65 pA at ff_hot out of VC at 0.3 V with its drawn diffusions (``make choices``), partly offset at ff_hot by M1's drain junction, which the well feeds with about 2.9 pA. At the middle level G moves 12.4 % per 10 mV of VC at tt and 5.0 % at ff_hot, so 1 % allows a net 1.6 fA at tt and 3.4 fA at ff_hot over 1 s on the state capacitance, 13 and 50 times less than the cell leaks.
+The stretch row asks that G move by at most 1 % over 1 s of hold from the middle level (VC = 0.3 V). The retention bench gives 13.25 % at tt, 0.046 % at ss_cold and 53.89 % at ff_hot (Margins), so the row is missed at tt and ff_hot. VC falls 10.3 mV at tt and 98.8 mV at ff_hot over the hold (``make choices`` on 02ae887, which repeats the bench on the same extraction to the digits given).
 
-With M1 in ``pfet_01v8`` its subthreshold current into VC offset more of M4's, which is why the earlier figures were lower. That offset is the same current that reads and idle inputs put into VC (R2, R8), so we gave it up for the hvt M1. A longer M4 cuts its channel current by at most 3.6 times (0.44 pA at ff_hot for a 1/40 um stack), leaves its drain junction as it is, and a larger C needs more area than the stretch area row allows, so neither brings the row within reach. It stays missed and listed in ``signoff/pending`` with these figures. The refresh interval that the crossbar needs follows from these figures and is for the datasheet, and this study does not measure it.
+The drift is the difference of two leakages of VC. With VC held at 0.3 V in hold, M4 takes 24 fA at tt and 3.65 pA at ff_hot out of VC through its channel and its n+ drain junction, while the rest of the cell feeds 1.8 fA and 3.0 pA into VC, most of it through M1's p+ drain junction from the well on VNW (``make choices`` on 02ae887, hold current table). At ff_hot the net 0.64 pA out at 0.3 V is therefore the small difference of two currents each more than five times larger. It shrinks as VC falls, to about 0.17 pA on average over the hold. At tt M1's junction is small, and M4's channel alone sets the drift.
+
+We argue the row from tt, where the balance does not hide it. At the middle level G moves 12.4 % per 10 mV of VC at tt (Conductance), so 1 % allows 0.8 mV over 1 s, a net 1.6 fA on the state capacitance, against 22 fA. With 1.8 fA coming in, M4 could take at most about 3.4 fA, of which 1.3 fA is its drain junction, so its channel would have to carry 11 times less than at 1/10 um. Its off current falls about as 1/L (22.8 fA, 11.8 fA and 6.3 fA at 1/10, 1/20 and 1/40 um in the M4 table), so M4 would need to be at least about 110 um long, six 20 um segments and more than three times the width of the capacitor array, which takes the cell past the stretch area row. A larger C needs more area for the same reason. A longer M4 also turns the drift round at ff_hot, because it cuts M4's channel and leaves both junctions as they are, so VC rises over the hold.
+
+.. list-table:: Recorded attempts at the retention row, drift over 1 s (%)
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run
+   * - M1 in ``pfet_01v8``, other sizes as now (the cell before this study)
+     - 8.73
+     - 0.034
+     - 6.75
+     - ``make gmin-check`` on 960760a
+   * - Sized cell, M4 1/10 um
+     - 13.25
+     - 0.046
+     - 53.89 (VC falls 98.8 mV)
+     - ``signoff run`` on d396392
+   * - M4 1/20 um
+     - 6.58
+     - 0.026
+     - 24.64 (VC rises 51 mV)
+     - ``make choices`` on 02ae887
+   * - M4 1/40 um, two segments
+     - 3.64
+     - 0.015
+     - 47.77 (VC rises 106 mV)
+     - ``make choices`` on 02ae887
+
+With M1 in ``pfet_01v8`` its subthreshold current into VC offset more of M4's, which is why the earlier figures were lower. That offset is the same current that reads and idle inputs put into VC (R2, R8), so we gave it up for the hvt M1. The longer M4 runs redraw only M4's netlist line in the extraction of the 1/10 um cell, with M4's extracted diffusions on each segment, because a 40 um M4 does not fit under the array. None of the four meets the row at tt and ff_hot together, and the balance that would hold at ff_hot depends on two junctions matching to within about 0.1 % of each, which no sizing keeps over the corners. The row stays missed and listed in ``signoff/pending`` with these figures. The refresh interval that the crossbar needs follows from them and belongs in the datasheet, and this study does not measure it.
 
 What was not run
 ----------------
@@ -414,3 +453,4 @@ What was not run
 - Mismatch samples for the lobe ratio, peak power and junction rows, which signoff judges at the three corners without mismatch. Only the pinch row has 40 samples.
 - The frequency sweeps, the width sensitivity and the conductance spread at other I_D, C or amplitudes, and the conductance spread at ss_cold and ff_hot.
 - The options compared in ``make choices`` were run without mismatch, and M1 in ``pfet_01v8`` on the schematic only.
+- A longer M4 drawn and extracted. Its retention runs change only M4's line in the extracted netlist.

@@ -95,3 +95,9 @@ def test_rule_that_writes_nothing_fails(tmp_path):
 def test_missing_project_folder_fails(tmp_path):
     with pytest.raises(ValueError, match="no project folder"):
         read_current_extraction(tmp_path / "absent")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: make -q takes a file with no rule as up to date")
+def test_extraction_without_a_rule_fails(tmp_path):
+    with pytest.raises(ValueError):
+        read_current_extraction(project(tmp_path, 1, makefile="all:\n\ttrue\n"))

@@ -46,30 +46,21 @@ Four benches measure the memristor's rows on the extracted netlist at tt, ss_col
 | bench | mode | stimulus | figures |
 |---|---|---|---|
 | idle | hold at every level and at the erased level (VC preset by `.ic`), emulate, erase (DECAY at VDD) | PLUS = MINUS = VREF for 1 ms, one cell per case | `current_na`, the largest magnitude of the input current over every case |
-| sine | emulate, from an erase | PLUS = VREF + 0.6 V sin(2 pi f t), 6 cycles at f_d and 16 at 10 f_d, last cycle measured | `zero_cross_pct`, `peak_power_uw` (at f_d), `junction_forward_v` (both runs) |
+| sine | emulate, from an erase | PLUS = VREF + 0.6 V sin(2 pi f t), 6 cycles at f_d and 40 at 10 f_d, last cycle measured | `zero_cross_pct`, `peak_power_uw` (at f_d), `junction_forward_v` (both runs) |
 | lobe | emulate, from an erase | the same deck without the inner probes | `ratio_pct`, the loop area at 10 f_d over that at f_d |
 | retention | hold, VC at the middle level | a 100 us read at VREF + 0.1 V, 1 s at VREF, a second read | `drift_pct`, the change of G between the two reads |
 
 The operating point is part of the cell's parameter set (`assmeris/cells/memristor.py`), chosen by the sizing study: f_d = 1.5 kHz, I_D = 0.5 nA and a read voltage of 0.1 V. The stored levels at VC = 0.1 V to 0.5 V in steps of 0.1 V stand in for the weight table. MINUS is at VREF = 0.9 V and VNW at the corner's VDD in every bench. In emulate mode DECAY comes from a diode-connected nfet_01v8 of M4's size carrying I_D from an ideal source. The sine and lobe decks start that source at 1 uA for 1 us, so the operating point puts VC at VSS, and need no `.ic` on VC, which a faulted layout may not have. Every deck sets gmin to 1e-18 S and Gear integration, because the trapezoidal rule rang on the read current after each edge of the retention bench by 0.8 %.
 
-The loop area is the sum of the absolute values of the integral of I dV over each half cycle, between zero crossings of V(PLUS, MINUS). The junction figure takes, over the whole run, the largest of each p+ node (PLUS, X, VC, MINUS) against VNW, VSS against VC's n+ drain and VSS against VNW, floored at zero. A sine run counts as settled when its last two cycles agree within 1 % in peak current, peak power and loop area (with a floor of 1e-4 of peak voltage times peak current on the area) and within 0.05 points in each zero-crossing share.
+The loop area is the sum of the absolute values of the integral of I dV over each half cycle, between zero crossings of V(PLUS, MINUS). The junction figure takes, over the whole run, the largest of each p+ node (PLUS, X, VC, MINUS) against VNW, VSS against VC's n+ drain and VSS against VNW, floored at zero. A sine run counts as settled when, in each of its runs, peak current, peak power and loop area move by less than 1 % over the last cycle and the drift left after it, taken from the last three cycles as a geometric series, is under 0.1 % (both with a floor of 1e-4 of peak voltage times peak current on the area), and each zero-crossing share moves by less than 0.05 points with under 0.005 points left. A change under 1e-5 of the figure counts as solver noise, and a drift that does not shrink from one cycle to the next is unsettled. At 10 f_d the loop area settles by about a quarter of what is left in each cycle, so that run has 40 cycles; with 16 it printed a lobe ratio 1.5 % above the settled one. The check assumes one geometric decay: a slow second decay under a faster one can pass it, which `tests/test_measure.py` holds as a listed miss.
 
 The measurements are tested in `tests/test_benches.py` on decks rendered from the same templates with the cell replaced by a known circuit from `tests/cases/benches/`, and a stand-in resistor for the mirror's nfet so that no models are loaded. An ideal capacitor gives a loop area of pi C w A^2 within 1 %, a resistor gives A^2/R peak power within 1 % with no loop, and a resistor with a capacitor across it gives the zero-crossing share w C / sqrt(1/R^2 + (w C)^2) within 2 %. Circuits just past each limit print 2.1 % share, 31 % lobe ratio, 0.31 V junction bias, 1.1 nA idle and 1.1 % drift. `tests/test_measure.py` holds the cases on hand-made waveforms.
 
-Results of `signoff run signoff/synapse.toml` on commit a76751f:
+The figures of `signoff run signoff/synapse.toml` on commit d396392 at every corner, with the margin of each row, are in the sizing notes (`doc/sizing.rst`, Margins), which hold the one table of them. Every row that gates is met at tt, ss_cold and ff_hot, and the closest is the lobe ratio at 16.61 % against 30 % at ff_hot. The pinch row is judged on the 40 mismatch samples at tt, and the pinch_corners row, which the specification added later, holds the same limit on the nominal cell at tt, ss_cold and ff_hot.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| idle_current (nA) | at most 1 | 0.0026 | 0.000027 | 0.070 |
-| pinch and pinch_corners (%) | at most 2 | 0.0120 to 0.0139 over 40 samples (0.0130 nominal) | 0.0067 | 0.0272 |
-| peak_power (uW) | at most 1 | 0.255 | 0.250 | 0.258 |
-| junction_bias (V) | at most 0.3 | 0.0035 | 0.0031 | 0.0040 |
-| lobe_ratio (%) | at most 30 | 16.65 | 16.59 | 16.81 |
-| retention (%, stretch) | at most 1 | 13.3 | 0.046 | 53.9 |
+The largest idle current is the erased level at ff_hot, where M1 sees Vsg = VREF, and erase mode gives the same 0.070 nA. M1 in hvt cannot carry I_D at Vsg = VREF at any corner, so in emulate mode with no input M4 takes VC down to VSS and the cell draws close to what the erased level does (0.0632 nA at ff_hot in `make disturb`, sizing notes, Idle current over mismatch). The junction figure, 3.1 mV to 4.0 mV, comes from the start of each run: when the erase current falls, DECAY falls and couples VC that far below VSS through M4's gate-drain capacitance. Later every junction is reversed. The closest is PLUS's p+ at the input peak of 1.5 V against VNW at the corner's VDD, reversed by 0.1 V at ss_cold, 0.3 V at tt and 0.45 V at ff_hot, and VC stays at least 0.25 V above VSS in the last cycle (lowest VC in `make sweeps` on ea9866c). The retention row is missed at tt and ff_hot. It is a stretch row, listed in `signoff/pending`, and the sizing notes show why: at ff_hot the drift is the difference of M4's leakage out of VC and M1's drain junction into it, and at tt the net 22 fA out of VC, nearly all M4's channel, is 14 times what the row allows. The sizing notes also hold the frequency sweeps, the read disturb and the recorded attempts with the published circuit.
 
-The pinch row is judged on the 40 samples at tt, and the pinch_corners row, which the specification added later, holds the same limit at every corner without mismatch. In `signoff run signoff/synapse.toml` on commit 9220d01 pinch_corners is met with 0.0067 % at ss_cold to 0.0272 % at ff_hot, the figures of the table. The largest idle current is the erased level at ff_hot, where M1 sees Vsg = VREF, and erase mode gives the same 0.070 nA. M1 in hvt cannot carry I_D at Vsg = VREF at any corner, so in emulate mode with no input M4 takes VC down to VSS and the cell draws close to what the erased level does (0.063 nA at ff_hot). The junction figure comes from the start of each run: when the erase current falls, DECAY falls and couples VC about 4 mV below VSS through M4's gate-drain capacitance. In the last two cycles every junction is reversed. The closest is PLUS's p+ at the input peak of 1.5 V against VNW, reversed by 0.1 V at ss_cold (VNW = 1.6 V), 0.3 V at tt and 0.45 V at ff_hot, and VC stays at least 0.25 V above VSS (sine waveforms of the same run). The retention row is missed at tt and ff_hot, because M4's off current lowers VC by 10.3 mV and 98.8 mV in the hold; it is a stretch row and is listed in `signoff/pending`, and the sizing study gives the analysis. The sizing notes hold the margins of every row, the frequency sweeps, the read disturb and the recorded attempts with the published circuit.
-
-The two state-node faults of the plan, VC shorted to MINUS and VC shorted to VSS, are patches in `tests/faults/` that change both the schematic and the layout. signoff's faults check plants each in a copy and runs the lobe row, which each fails with a ratio of 988 % to 1005 % at every corner (commit a76751f), because the cell keeps no state and only its capacitive loop, which grows with frequency, is left.
+The two state-node faults of the plan, VC shorted to MINUS and VC shorted to VSS, are patches in `tests/faults/` that change both the schematic and the layout. signoff's faults check plants each in a copy and runs the lobe row, which each fails with a ratio of 988 % to 1005 % at every corner (`signoff run` on commit d396392), because the cell keeps no state and only its capacitive loop, which grows with frequency, is left.
 
 `make gmin-check` repeats the sine, lobe and retention benches at every corner with gmin at 1e-18 S and 1e-17 S and writes `characterisation/gmin/results.md`. On commit a76751f the sine and lobe figures move by less than one part in a million, and the retention drift by at most 0.009 points (its README gives the detail).
 
@@ -105,7 +96,7 @@ In `signoff run signoff/synapse.toml` on commit 9220d01 (the clean-clone run of 
 | `make sweeps` | `characterisation/sweeps` | the sine bench from 102 Hz to 22 kHz at each corner, and `doc/sizing_frequency.png` |
 | `make disturb` | `characterisation/disturb` | read disturb at every level and corner, and the idle bench over 40 mismatch samples |
 | `make conductance` | `characterisation/conductance` | G against the width of M2 and M3, and the untrimmed spread of G over 40 samples at tt |
-| `make choices` | `characterisation/choices` | the options compared for M1, M4, the read voltage and I_D |
+| `make choices` | `characterisation/choices` | the options compared for M1, M4, the read voltage and I_D, the hold current out of VC by part, and the retention bench with a longer M4 |
 | `make sizing` | all of the above | |
 
 ## Use
@@ -123,6 +114,15 @@ In `signoff run signoff/synapse.toml` on commit 9220d01 (the clean-clone run of 
 The project needs `signoff`, the sign-off command installed on this machine, together with Magic, Netgen, ngspice, KLayout, a Python with the klayout module in `$PYTHON_EXE` (`.ci/run` takes `/opt/eda/bin/python3` when it is unset) and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/synapse.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
 `signoff/synapse.limits.toml` is an exact copy of the team's locked specification, made once with `rsync -rl --exclude pending ../shared/lock/ .`; signoff compares it with the lock itself.
+
+## Listed misses
+
+A test case that fails stays in the suite, marked as a strict expected failure, so that it does not fail CI and an unexpected pass does.
+
+| test | what it shows |
+|---|---|
+| `tests/test_measure.py::test_slow_second_decay_under_a_fast_one_is_unsettled` | the settle check sees only the faster of two decays in its last three cycles, so a slow second decay with 0.2 % still to go passes it |
+| `tests/test_netlist.py::test_extraction_without_a_rule_fails` | `make -q` takes a file that the Makefile has no rule for as up to date, so the sizing runners would read such an extraction |
 
 ## CI
 

@@ -6,7 +6,7 @@ The memristor benches run with gmin = 1e-18 S. The default 1e-12 S across each j
 make gmin-check
 ```
 
-The runner renders the decks from the same templates and the same cell parameters as the signoff benches, loads the kit's models at each corner with the corner's temperature and VDD, and runs the extracted netlist that `signoff extract signoff/synapse.toml memristor` writes. It copies the kit's ngspice init into each run folder as `.spiceinit`, because signoff's runs use the kit's HSPICE compatibility mode and the figures differ without it (6.43 % against 6.68 % retention drift at ff_hot with the trapezoidal rule). The lobe figure comes from the sine run, because the lobe bench runs the same deck without the inner probes. Each run has its own folder under `build/characterisation/gmin/` and one ngspice thread, and two runs go at once. The runner stops with an error and writes no table when ngspice reports an error, a figure cannot be measured, or a sine run has not settled.
+The runner renders the decks from the same templates and the same cell parameters as the signoff benches, loads the kit's models at each corner with the corner's temperature and VDD, and runs the extracted netlist that `signoff extract signoff/synapse.toml memristor` writes. It copies the kit's ngspice init into each run folder as `.spiceinit`, because signoff's runs use the kit's HSPICE compatibility mode, which the kit's models need. No run without it is recorded. The lobe figure comes from the sine run, because the lobe bench runs the same deck without the inner probes. Each run has its own folder under `build/characterisation/gmin/` and one ngspice thread, and two runs go at once. The runner stops with an error and writes no table when ngspice reports an error, a figure cannot be measured, or a sine run has not settled.
 
 ## Results
 
