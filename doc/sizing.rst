@@ -68,7 +68,7 @@ Device parameters
      -
      - 1.46 (1.26)
 
-The fitted Kp' is 0.70 to 0.74 of the hand value for the standard and hvt PMOS at tt, because the models divide by a bulk-charge factor near 1.3, and 1.9 times the hand value for lvt, whose bin carries a mobility that rises with field. The folder's README gives each cause and the ss_cold and ff_hot columns. Across the corners abs(Vt) of M1 runs from 0.89 V (ff_hot) to 1.16 V (ss_cold) and that of M2 from 0.16 V to 0.66 V. For M2 about 40 % of that spread is process and the rest temperature: in the hand values of the same run the corner's delvto moves lvt by 0.096 V either way (0.19 V in all) and the temperature term kt1 by 0.29 V. For M1 in hvt delvto gives only 0.04 V of the 0.25 V. The difference abs(Vtp1) - abs(Vtp2) is 0.61 V at tt, 0.50 V at ss_cold and 0.73 V at ff_hot, so the two flavours do not shift by the same amount, but their difference stays within 0.12 V of its tt value.
+The fitted Kp' is 0.70 to 0.74 of the hand value for the standard and hvt PMOS at tt, because the models divide by a bulk-charge factor near 1.3, and 1.9 times the hand value for lvt, whose bin carries a mobility that rises with field. The folder's README gives each cause and the ss_cold and ff_hot columns. Across the corners abs(Vt) of M1 runs from 0.89 V (ff_hot) to 1.16 V (ss_cold) and that of M2 from 0.16 V to 0.66 V. For M2 about 40 % of that spread is process and the rest temperature: in the hand values of ``make devices`` on ae77a9d the corner's delvto moves lvt by 0.096 V either way (0.19 V in all) and the temperature term kt1 by 0.29 V. For M1 in hvt delvto gives only 0.04 V of the 0.25 V. The difference abs(Vtp1) - abs(Vtp2) is 0.61 V at tt, 0.50 V at ss_cold and 0.73 V at ff_hot, so the two flavours do not shift by the same amount, but their difference stays within 0.12 V of its tt value.
 
 The published equations on SKY130
 ---------------------------------

@@ -44,7 +44,7 @@ The tables are in `results.md`. At tt:
 
 Across the corners \|Vt\| of M1 in hvt runs from 0.89 V (ff_hot) to 1.16 V (ss_cold) and that of M2 in lvt from 0.16 V to 0.66 V. Their difference, which sets the overdrive of M2 and M3 when VC sits one M1 threshold below the input peak, is 0.61 V at tt, 0.50 V at ss_cold and 0.73 V at ff_hot. The flavours do not shift together by the same amount.
 
-Nearly all of the corner spread comes from temperature and not from the process files. The corner's delvto is only 0.011 V for pfet_01v8, 0.021 V for hvt, 0.096 V for lvt and 0.018 V for the nfet. The continuous models also apply no mobility or oxide corner: `mulu0` and `deltox` are commented out in `models_fet.spice`, although `parameters_fet_*.spice` list sw_u0 and sw_tox for each corner. Kp' therefore changes between corners only through temperature and the threshold, and the hand value of Kp' is the same at every corner apart from the few nm of sw_activecd in Weff.
+Most of the corner spread comes from temperature, but not all of it. The corner's delvto is 0.011 V for pfet_01v8, 0.021 V for hvt, 0.096 V for lvt and 0.018 V for the nfet, either way from tt. For lvt that is 0.19 V of the 0.48 V spread of the hand value with its kt1 term (about 40 %), and for hvt 0.04 V of 0.25 V. The continuous models also apply no mobility or oxide corner: `mulu0` and `deltox` are commented out in `models_fet.spice`, although `parameters_fet_*.spice` list sw_u0 and sw_tox for each corner. Kp' therefore changes between corners only through temperature and the threshold, and the hand value of Kp' is the same at every corner apart from the few nm of sw_activecd in Weff.
 
 ## Where the hand values are more than 20 % off
 
