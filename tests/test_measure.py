@@ -208,6 +208,12 @@ def test_noise_floor_of_each_crossing(field, share, factor, settled):
     assert (not any(share in problem for problem in measures.settle_problems(run))) is settled
 
 
+@pytest.mark.parametrize("field", ["area", "rise_current"])
+def test_figure_that_is_not_finite_is_unsettled(field):
+    run = three(field, [1e-9, 1e-9, float("nan")])
+    assert any("not a finite number" in problem for problem in measures.settle_problems(run))
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss: the last three cycles see only the faster of two decays")
 def test_slow_second_decay_under_a_fast_one_is_unsettled():
     # Each cycle halves a fast term and keeps 99 % of a slow one, so 0.2 % of the area is still to go.

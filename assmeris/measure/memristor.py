@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -120,6 +121,8 @@ def analyse_sine(path, label, frequency, cycles, stop, junctions=True):
 
 def drift_problem(values, change, remaining, noise):
     """Why a figure over the last three cycles (earliest first) has not settled, or None."""
+    if not all(math.isfinite(value) for value in values):
+        return f"is not a finite number in each cycle ({', '.join(f'{value:g}' for value in values)})"
     first, middle, last = values
     before, latest = middle - first, last - middle
     if abs(latest) > change:
