@@ -166,12 +166,17 @@ def diffusions(mos, drawn):
     return [f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"]
 
 
+def instance(row, extra):
+    """A netlist line of one segment as Mos.devices lists it, with its diffusions."""
+    return (f"X{row['name']} {row['d']} {row['g']} {row['s']} {row['b']} {row['model']} w={row['w']:g} "
+            f"l={row['l']:g} {extra}")
+
+
 def lone_device(case, drain, gate, source, body):
     """A lone device of the case as Mos lists its segments; the inner nodes of a stack are named after its tag."""
     mos = Mos(case.tag, case.flavour, case.w, case.l)
     rows = mos.devices(drain=drain, gate=gate, source=source, body=body)
-    return [f"X{row['name']} {row['d']} {row['g']} {row['s']} {row['b']} {row['model']} w={row['w']:g} "
-            f"l={row['l']:g} {extra}" for row, extra in zip(rows, diffusions(mos, case.drawn))]
+    return [instance(row, extra) for row, extra in zip(rows, diffusions(mos, case.drawn))]
 
 
 def m1_cases(params):
@@ -262,8 +267,7 @@ def cell_variant(text, m4_length=None, keep_m4=True, keep_rest=True):
     replaced = [lines[m4[0]]]
     if m4_length is not None:
         rows = Mos("M4", "nfet_01v8", width, m4_length).devices(drain=drain, gate=gate, source=source, body=body)
-        replaced = [f"X{row['name']} {row['d']} {row['g']} {row['s']} {row['b']} {row['model']} w={row['w']:g} "
-                    f"l={row['l']:g} {junctions}" for row in rows]
+        replaced = [instance(row, junctions) for row in rows]
     out = []
     for index, line in enumerate(lines):
         if index == m4[0]:
@@ -304,6 +308,24 @@ def renamed(text, tag):
     """The netlist with its subcircuit renamed, so that several variants can share a deck."""
     return text.replace(".subckt memristor ", f".subckt memristor_{tag} ", 1).replace(
         ".ends memristor", f".ends memristor_{tag}", 1)
+
+
+def retention_label(length):
+    return "extracted" if length is None else f"m4_{length:g}".replace(".", "p")
+
+
+def write_variants(extracted, params):
+    """Netlists of the hold table, by tag, and of the retention runs, by M4 length, written once for every corner."""
+    folder = RUNS / "netlists"
+    folder.mkdir(parents=True, exist_ok=True)
+    balance, retention = {}, {}
+    for tag, _, length, keep_m4, keep_rest in balance_variants(params):
+        balance[tag] = folder / f"balance_{tag}.spice"
+        balance[tag].write_text(renamed(cell_variant(extracted, length, keep_m4, keep_rest), tag))
+    for length in (None, *M4_LENGTHS):
+        retention[length] = folder / f"retention_{retention_label(length)}.spice"
+        retention[length].write_text(cell_variant(extracted, length))
+    return balance, retention
 
 
 def vc_change(settings, folder):
@@ -352,28 +374,18 @@ def run_cell(corner, netlist, plus, params):
             for vc in vc_points(params)}
 
 
-def run_balance(corner, text, params):
+def run_balance(corner, netlists, params):
     folder = RUNS / "balance" / corner["name"]
     middle = params.levels[len(params.levels) // 2]
-    netlists = {}
-    for tag, _, length, keep_m4, keep_rest in balance_variants(params):
-        path = RUNS / "netlists" / f"balance_{tag}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(renamed(cell_variant(text, length, keep_m4, keep_rest), tag))
-        netlists[tag] = path
     deck, printed = balance_deck(corners.header(corner), netlists, middle)
     values = read_printed(simulate(folder, deck), printed)
     # The holding source takes in what flows into VC, so the current out of VC is its current reversed.
     return {tag: -values[name] for tag, name in zip(netlists, printed)}
 
 
-def run_retention(corner, text, length, params):
-    label = "extracted" if length is None else f"m4_{length:g}".replace(".", "p")
-    path = RUNS / "netlists" / f"retention_{label}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(cell_variant(text, length))
+def run_retention(corner, path, length, params):
     deck, settings = benches.bench("retention", params, preamble=corners.header(corner) + [f".include {path}"])
-    folder = RUNS / "retention" / label / corner["name"]
+    folder = RUNS / "retention" / retention_label(length) / corner["name"]
     simulate(folder, deck)
     figures, _ = measures.retention_figures(settings, folder)
     return {"drift_pct": figures["drift_pct"], "vc_change": vc_change(settings, folder)}
@@ -531,9 +543,7 @@ def main(argv=None):
     netlist = NETLIST
     params = memristor.PARAMS
     try:
-        extracted = read_current_extraction(ROOT)
-        for length in (None, *M4_LENGTHS):
-            cell_variant(extracted, length)
+        balance, retention = write_variants(read_current_extraction(ROOT), params)
     except ValueError as error:
         sys.exit(str(error))
 
@@ -559,9 +569,9 @@ def main(argv=None):
     jobs.update({("m4", corner["name"]): (run_m4, corner, params) for corner in found})
     jobs.update({("cell", (corner["name"], plus)): (run_cell, corner, netlist, plus, params)
                  for corner in found for plus in reads})
-    jobs.update({("balance", corner["name"]): (run_balance, corner, extracted, params) for corner in found})
-    jobs.update({("retention", (corner["name"], length)): (run_retention, corner, extracted, length, params)
-                 for corner in found for length in (None, *M4_LENGTHS)})
+    jobs.update({("balance", corner["name"]): (run_balance, corner, balance, params) for corner in found})
+    jobs.update({("retention", (corner["name"], length)): (run_retention, corner, path, length, params)
+                 for corner in found for length, path in retention.items()})
     found_results, failures = ngspice.run_jobs(jobs, WORKERS, (RuntimeError, MeasureError, ValueError))
     if failures:
         for (group, key), error in failures.items():
