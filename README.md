@@ -126,4 +126,4 @@ A test case that fails stays in the suite, marked as a strict expected failure, 
 
 ## CI
 
-The last whole run of `.ci/run` on a clean clone of commit 1bff5f9 with an empty HOME took 44 s on 8 cores (build, 527 tests and the 2 listed misses, and signoff with the memristor benches, the guard bench and the five planted faults) and ended with SIGNOFF OPEN, exit status 0. A run of commit 9220d01 held to 2 cores with `taskset` took 63 s. The sizing runners of `make sizing` are not part of CI.
+The last whole run of `.ci/run` on a clean clone of commit c07af74 with an empty HOME took 45 s on 8 cores (build, 527 tests and the 2 listed misses, and signoff with the memristor benches, the guard bench and the five planted faults) and ended with SIGNOFF OPEN, exit status 0. A run of commit 9220d01 held to 2 cores with `taskset` took 63 s. The sizing runners of `make sizing` are not part of CI.
