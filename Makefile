@@ -3,14 +3,15 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS = memristor
-BENCHES = idle sine lobe retention
+CELLS = memristor readout
+DRAWN = memristor
+BENCHES = idle sine lobe retention psrr loop
 SOURCES = $(wildcard assmeris/*.py assmeris/*/*.py templates/*.j2 templates/*/*.j2)
 SCHEMATICS = $(CELLS:%=build/spice/%.spice)
-LAYOUTS = $(CELLS:%=build/gds/%.gds)
+LAYOUTS = $(DRAWN:%=build/gds/%.gds)
 DECKS = $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all views signoff test guard clean review-cases gmin-check sizing devices published sweeps disturb conductance choices
+.PHONY: all views signoff test guard clean review-cases gmin-check sizing devices published sweeps disturb conductance choices loop-step
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -20,6 +21,10 @@ views: $(SCHEMATICS) $(LAYOUTS) $(DECKS)
 
 build/spice/%.spice build/tcl/%.tcl: $(SOURCES)
 	$(PYTHON) -m assmeris build $*
+
+# The read-out has no layout yet, so its build writes the schematic alone.
+build/spice/readout.spice: $(SOURCES)
+	$(PYTHON) -m assmeris build readout
 
 build/benches/%.sp build/benches/%.json: $(SOURCES)
 	$(PYTHON) -m assmeris benches $*
@@ -35,7 +40,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 guard: $(SCHEMATICS) $(LAYOUTS)
-	$(PYTHON_EXE) -m assmeris.measure.guard $(CELLS)
+	$(PYTHON_EXE) -m assmeris.measure.guard $(DRAWN)
 
 clean:
 	rm -rf build
@@ -74,3 +79,7 @@ conductance: build/extracted/memristor.spice
 
 choices: build/extracted/memristor.spice
 	$(PYTHON) characterisation/choices/run.py
+
+# READ-OUT
+loop-step: build/extracted/memristor.spice
+	$(PYTHON) characterisation/loop_step/run.py

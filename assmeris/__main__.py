@@ -2,9 +2,9 @@ import argparse
 from pathlib import Path
 
 from . import benches, kit
-from .cells import memristor
+from .cells import memristor, readout
 
-CELLS = {"memristor": memristor}
+CELLS = {"memristor": memristor, "readout": readout}
 
 
 def main():
@@ -30,6 +30,8 @@ def main():
         for folder in ("spice", "tcl", "mag", "gds"):
             (args.build / folder).mkdir(parents=True, exist_ok=True)
         (args.build / "spice" / f"{name}.spice").write_text(module.schematic())
+        if not hasattr(module, "layout"):
+            continue
         cell = module.layout()
         tcl = cell.tcl(mag_dir="mag", gds_path=f"gds/{name}.gds")
         (args.build / "tcl" / f"{name}.tcl").write_text(tcl)

@@ -5,7 +5,7 @@ from .cells import memristor
 from .layout.primitives import Mos
 from .templates import render
 
-BENCHES = ["idle", "sine", "lobe", "retention"]
+BENCHES = ["idle", "sine", "lobe", "retention", "psrr", "loop"]
 
 VREF = 0.9
 AMPLITUDE = 0.6
@@ -101,7 +101,7 @@ def retention(params, preamble=(), gmin=GMIN):
 def bench(name, params=memristor.PARAMS, **options):
     if name in ("sine", "lobe"):
         return sine(params, bench=name, **options)
-    return {"idle": idle, "retention": retention}[name](params, **options)
+    return {"idle": idle, "retention": retention, "psrr": psrr, "loop": loop, "step": step}[name](params, **options)
 
 
 def write(folder, name, params=memristor.PARAMS, **options):
@@ -111,3 +111,86 @@ def write(folder, name, params=memristor.PARAMS, **options):
     (folder / f"{name}.sp").write_text(deck)
     (folder / f"{name}.json").write_text(json.dumps(settings, indent=1) + "\n")
     return folder / f"{name}.sp"
+
+
+# READ-OUT BENCHES
+# Three cells on the column, each row at the read voltage, and a fourth cell as the meter that finds the levels.
+
+ROWS = ["row1", "row2", "row3"]
+HOLD_INDUCTANCE = 1e9           # H, about 6e13 Ohm at 10 kHz
+LOAD = 1e-12                    # F on OUT
+PSRR_FREQUENCY = 1e4
+SEARCH_STEPS = 36
+SEARCH_LOW = -0.2               # V of VC; below VSS is past the erased level
+SEARCH_HIGH = 1.2               # V of VC; above the lowest level at every corner
+AC_POINTS = 20                  # per decade
+LOOP_START = 1.0
+LOOP_STOP = 1e9
+
+
+def _level_current(params, conductance_ns):
+    return conductance_ns * 1e-9 * params.read_voltage
+
+
+def _readout_common(params, preamble, gmin):
+    return {"preamble": list(preamble), "gmin": gmin, "vref": VREF, "read": params.read_voltage, "rows": ROWS,
+            "inductance": HOLD_INDUCTANCE, "load": LOAD, "search_low": SEARCH_LOW, "search_steps": SEARCH_STEPS,
+            "points": AC_POINTS}
+
+
+def psrr(params, preamble=(), gmin=GMIN):
+    highest = max(params.weight_levels_ns)
+    current = _level_current(params, highest)
+    deck = render("benches/psrr.sp.j2", current=current, search_high=SEARCH_HIGH, dc_file="psrr_dc.txt",
+                  ac_file="psrr_ac.txt", start=PSRR_FREQUENCY / 10, stop=PSRR_FREQUENCY * 10,
+                  **_readout_common(params, preamble, gmin))
+    settings = {"bench": "psrr", "rows": ROWS, "frequency": PSRR_FREQUENCY, "dc_file": "psrr_dc.txt",
+                "ac_file": "psrr_ac.txt", "level_ns": highest, "read_voltage": params.read_voltage}
+    return deck, settings
+
+
+def _loop_cases(params, bench):
+    """The levels to search and the three cases of the loop: read at the lowest and the highest level, and program
+    mode at the highest."""
+    highest, lowest = max(params.weight_levels_ns), min(params.weight_levels_ns)
+    levels = [{"name": "vc_high", "current": _level_current(params, highest)},
+              {"name": "vc_low", "current": _level_current(params, lowest)}]
+    cases = []
+    for name, label, level, conductance, program in (
+            ("lowest", "read, cells at the lowest level", "vc_low", lowest, False),
+            ("highest", "read, cells at the highest level", "vc_high", highest, False),
+            ("program", "program mode, PROG at VDD, cells at the highest level", "vc_high", highest, True)):
+        cases.append({"name": name, "label": label, "level": level, "level_ns": conductance, "program": program,
+                      "dc_file": f"{bench}_{name}_dc.txt", "voltage_file": f"{bench}_{name}_v.txt",
+                      "current_file": f"{bench}_{name}_i.txt", "file": f"{bench}_{name}.txt"})
+    return levels, cases
+
+
+def loop(params, preamble=(), gmin=GMIN):
+    levels, cases = _loop_cases(params, "loop")
+    deck = render("benches/loop.sp.j2", levels=levels, cases=cases, search_high=SEARCH_HIGH, start=LOOP_START,
+                  stop=LOOP_STOP, **_readout_common(params, preamble, gmin))
+    settings = {"bench": "loop", "rows": ROWS, "read_voltage": params.read_voltage,
+                "cases": [{key: case[key] for key in ("name", "label", "level_ns", "dc_file", "voltage_file",
+                                                      "current_file")} for case in cases]}
+    return deck, settings
+
+
+# CLOSED-LOOP STEP
+# Not a signoff bench: the characterisation compares its overshoot with the loop bench's loop gain.
+
+STEP = 1e-3                     # V on VREF
+STEP_DELAY = 1e-6
+STEP_EDGE = 1e-9
+STEP_STOP = 11e-6
+STEP_TIME = 1e-9
+
+
+def step(params, preamble=(), gmin=GMIN):
+    levels, cases = _loop_cases(params, "step")
+    deck = render("benches/step.sp.j2", levels=levels, cases=cases, search_high=SEARCH_HIGH, step=STEP,
+                  delay=STEP_DELAY, edge=STEP_EDGE, stop=STEP_STOP, tran_step=STEP_TIME,
+                  **_readout_common(params, preamble, gmin))
+    settings = {"bench": "step", "step": STEP, "delay": STEP_DELAY, "edge": STEP_EDGE, "stop": STEP_STOP,
+                "cases": [{key: case[key] for key in ("name", "label", "file")} for case in cases]}
+    return deck, settings

@@ -1,8 +1,19 @@
 import os
+import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 from . import kit
+
+
+# Log lines that void a run of one of our decks: an error, a failed measure or analysis, a step or a matrix that
+# the solver gave up on, a node or vector that does not exist.
+VOID = re.compile(r"error|failed|timestep too small|singular matrix|non-existent|no such vector|unknown",
+                  re.IGNORECASE)
+
+
+def void_lines(log):
+    return [line for line in log.splitlines() if VOID.search(line)]
 
 
 def run(folder, name, deck, kit_init=True):

@@ -35,7 +35,10 @@ class Params:
     design_frequency: float = 1500.0      # Hz
     decay_current: float = 0.5e-9         # A, I_D
     read_voltage: float = 0.1             # V above VREF
-    # VC of each stored level (V), until the weight table; erased is VC at VSS
+    # weight levels, conductance targets at the read voltage, the same at every corner (nS)
+    weight_levels_ns: tuple = (400.0, 150.0, 55.0, 20.0)
+    # VC of each stored level (V), stand-ins for the memristor benches until the crossbar's weight table; erased
+    # is VC at VSS
     levels: tuple = (0.1, 0.2, 0.3, 0.4, 0.5)
 
 

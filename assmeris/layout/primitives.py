@@ -6,7 +6,7 @@ from .rules import GRID_NM, MAX_SEGMENT_UM, nm, rule_nm
 
 # Gate layer and diffusion polarity of each device flavour
 FLAVOURS = {"pfet_01v8": ("pmos", "p"), "pfet_01v8_lvt": ("pmoslvt", "p"), "pfet_01v8_hvt": ("pmoshvt", "p"),
-            "nfet_01v8": ("nmos", "n")}
+            "nfet_01v8": ("nmos", "n"), "nfet_01v8_lvt": ("nmoslvt", "n")}
 DIFFUSIONS = {"p": ("pdiff", "pdc"), "n": ("ndiff", "ndc")}
 METALS = ["locali", "metal1", "metal2", "metal3", "metal4"]
 CUTS = {("locali", "metal1"): "mcon", ("metal1", "metal2"): "via1",

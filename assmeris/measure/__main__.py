@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from ..benches import BENCHES
-from . import memristor
+from . import memristor, readout
 from .waves import MeasureError
 
 
@@ -17,6 +17,10 @@ def measure(bench, settings, folder):
         runs = memristor.sine_runs(settings, folder)
         figures = memristor.sine_figures(runs) if bench == "sine" else memristor.lobe_figures(runs)
         return figures, memristor.describe_sine(runs)
+    if bench == "psrr":
+        return readout.psrr_figures(settings, folder), []
+    if bench == "loop":
+        return readout.loop_figures(settings, folder)
     if bench == "idle":
         return memristor.idle_figures(settings, folder)
     return memristor.retention_figures(settings, folder)

@@ -22,3 +22,60 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 {% endmacro %}
+
+{% macro cells(rows, vref, read, inductance) %}
+* CELLS ON THE COLUMN
+* Each state node is held at its level through a large inductor, a short at DC and an open circuit at the
+* frequencies of the bench, because M1 and the leakage on VC would move it in .op through any resistor.
+vnw vnw 0 {vdd}
+{% for row in rows %}
+x{{ row }} {{ row }} col 0 vnw 0 memristor
+v{{ row }} {{ row }} 0 {{ (vref + read) | number }}
+l{{ row }} x{{ row }}.vc hold_{{ row }} {{ inductance | number }}
+vhold_{{ row }} hold_{{ row }} 0 0
+{% endfor %}
+{% endmacro %}
+
+{% macro meter(vref, read) %}
+* METER
+* One more cell alone, with its state node forced by a source, finds the VC of each level at the read voltage.
+xmeter meter_plus meter_minus 0 vnw 0 memristor
+vmeter_plus meter_plus 0 {{ (vref + read) | number }}
+vmeter_minus meter_minus 0 {{ vref | number }}
+vmeter_vc xmeter.vc 0 0
+{% endmacro %}
+
+{% macro search(name, current, low, high, steps) %}
+* SEARCH FOR THE VC OF {{ name | upper }}
+* G falls as VC rises, so bisection on the meter's current. Vectors live in the const plot, because every op
+* makes a new plot.
+setplot const
+let {{ name }} = 0
+let search_low = {{ low | number }}
+let search_high = {{ high | number }}
+let search_step = 0
+while search_step < {{ steps }}
+  let const.{{ name }} = (search_low + search_high) / 2
+  alter vmeter_vc dc = const.{{ name }}
+  op
+  let meter_current = -i(vmeter_plus)
+  if meter_current > {{ current | number }}
+    let const.search_low = const.{{ name }}
+  else
+    let const.search_high = const.{{ name }}
+  end
+  destroy all
+  let const.search_step = const.search_step + 1
+end
+{% endmacro %}
+
+{% macro hold(rows, level) %}
+alter vmeter_vc dc = const.{{ level }}
+{% for row in rows %}
+alter vhold_{{ row }} dc = const.{{ level }}
+{% endfor %}
+{% endmacro %}
+
+{% macro print_dc(file, rows) %}
+print v(col) v(vref) v(out) i(vmeter_plus){% for row in rows %} v(x{{ row }}.vc) v(hold_{{ row }}) i(v{{ row }}){% endfor %} > {{ file }}
+{% endmacro %}
