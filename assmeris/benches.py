@@ -177,9 +177,11 @@ def loop(params, preamble=(), gmin=GMIN):
 
 
 # CLOSED-LOOP STEP
-# Not a signoff bench: the characterisation compares its overshoot with the loop bench's loop gain.
+# Not a signoff bench: the characterisation compares its overshoots with the loop bench's loop gain.
 
-STEP = 1e-3                     # V on VREF
+STEP = 1e-3                     # V, in vinj and on VREF
+CURRENT_STEP = 2e-9             # A, in iinj; OUT takes it through Rf, about 8 mV
+STEP_RELTOL = 1e-5              # the steps move COL by microvolts and its current by picoamperes
 STEP_DELAY = 1e-6
 STEP_EDGE = 1e-9
 STEP_STOP = 11e-6
@@ -188,9 +190,11 @@ STEP_TIME = 1e-9
 
 def step(params, preamble=(), gmin=GMIN):
     levels, cases = _loop_cases(params, "step")
-    deck = render("benches/step.sp.j2", levels=levels, cases=cases, search_high=SEARCH_HIGH, step=STEP,
-                  delay=STEP_DELAY, edge=STEP_EDGE, stop=STEP_STOP, tran_step=STEP_TIME,
-                  **_readout_common(params, preamble, gmin))
-    settings = {"bench": "step", "step": STEP, "delay": STEP_DELAY, "edge": STEP_EDGE, "stop": STEP_STOP,
-                "cases": [{key: case[key] for key in ("name", "label", "file")} for case in cases]}
+    deck = render("benches/step.sp.j2", levels=levels, cases=cases, search_high=SEARCH_HIGH, voltage_step=STEP,
+                  current_step=CURRENT_STEP, reltol=STEP_RELTOL, delay=STEP_DELAY, edge=STEP_EDGE, stop=STEP_STOP,
+                  tran_step=STEP_TIME, **_readout_common(params, preamble, gmin))
+    settings = {"bench": "step", "voltage_step": STEP, "current_step": CURRENT_STEP, "delay": STEP_DELAY,
+                "edge": STEP_EDGE, "stop": STEP_STOP,
+                "cases": [{key: case[key] for key in ("name", "label", "file", "voltage_file", "current_file")}
+                          for case in cases]}
     return deck, settings

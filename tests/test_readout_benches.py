@@ -166,5 +166,7 @@ def test_step_overshoot_gives_the_loop_margin(tmp_path, second):
     assert 44 < lowest < 61
     for case in ("lowest", "highest", "program"):
         margin = margins[f"{case}_phase_margin_deg"]
-        from_step = measures.margin_from_damping(measures.damping_from_overshoot(overshoots[f"{case}_overshoot_pct"]))
-        assert from_step == pytest.approx(margin, abs=1)
+        for kind in ("break", "vref"):
+            overshoot = overshoots[f"{case}_{kind}_overshoot_pct"]
+            from_step = measures.margin_from_damping(measures.damping_from_overshoot(overshoot))
+            assert from_step == pytest.approx(margin, abs=1)

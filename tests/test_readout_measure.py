@@ -255,7 +255,7 @@ def test_step_not_settled_at_the_end_fails():
         measures.overshoot_pct(times, values, 1e-6, 11e-6)
 
 
-def test_step_that_does_not_move_out_fails():
+def test_step_that_does_not_move_the_response_fails():
     times = [index * 1e-7 for index in range(111)]
     with pytest.raises(MeasureError, match="does not move"):
         measures.overshoot_pct(times, [0.4] * len(times), 1e-6, 11e-6)
@@ -293,3 +293,24 @@ def test_step_beyond_the_sweep_fails():
     frequency = [10 ** (k / 20) for k in range(0, 161)]
     with pytest.raises(MeasureError, match="ends at"):
         measures.predicted_overshoot_pct(frequency, two_pole(1e4, 100, 1e6, frequency), 40e-6, 1e9)
+
+
+def test_break_step_without_its_current_run_fails(tmp_path):
+    times = [index * 1e-9 for index in range(11001)]
+    (tmp_path / "v.txt").write_text("time v(col)\n" + "".join(f"{t:.12e} 0.9\n" for t in times))
+    settings = {"delay": 1e-6, "edge": 1e-9, "stop": 11e-6, "voltage_step": 1e-3, "current_step": 2e-9}
+    case = {"name": "program", "voltage_file": "v.txt", "current_file": "i.txt", "file": "vref.txt"}
+    with pytest.raises(MeasureError, match="no waveform file"):
+        measures.break_step(settings, tmp_path, case)
+
+
+def test_break_step_of_an_ideal_follower_is_the_applied_step(tmp_path):
+    # T infinite: COL does not move and no current enters the COL side, so the response is the step itself
+    times = [index * 1e-9 for index in range(11001)]
+    (tmp_path / "v.txt").write_text("time v(col)\n" + "".join(f"{t:.12e} 0.9\n" for t in times))
+    (tmp_path / "i.txt").write_text("time i(vsense)\n" + "".join(f"{t:.12e} -1.2e-07\n" for t in times))
+    settings = {"delay": 1e-6, "edge": 1e-9, "stop": 11e-6, "voltage_step": 1e-3, "current_step": 2e-9}
+    case = {"name": "program", "voltage_file": "v.txt", "current_file": "i.txt", "file": "vref.txt"}
+    found, response = measures.break_step(settings, tmp_path, case)
+    assert response[0] == pytest.approx(0, abs=1e-9) and response[-1] == pytest.approx(1)
+    assert measures.overshoot_pct(found, response, 1e-6, 11e-6) == pytest.approx(0, abs=1e-9)

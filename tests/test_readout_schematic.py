@@ -1,5 +1,6 @@
 import pytest
 
+from assmeris import corners, ngspice
 from assmeris.cells import memristor, readout
 from assmeris.netlist import parse_subckts
 
@@ -87,3 +88,21 @@ def test_program_switch_closes_out_to_fb_on_prog(cell):
 def test_weight_levels_are_conductance_targets():
     assert memristor.PARAMS.weight_levels_ns == (400.0, 150.0, 55.0, 20.0)
     assert memristor.PARAMS.read_voltage == 0.1
+
+
+def test_ngspice_holds_the_xhigh_body_at_one_value_over_temperature(tmp_path):
+    # Stands in for signoff's simulation, which carries Rf at its 25 C value at ss_cold and ff_hot (a 'tool:' row
+    # on signoff/pending). When this fails, ngspice has started to apply the coefficient and the row can go.
+    corner = corners.corners()[0]
+    resistance = {}
+    for temperature in (-40, 27, 100):
+        deck = "\n".join([f"* xhigh poly segment at {temperature} C"] + corners.header({**corner, "temp": temperature})
+                         + [f"xr a 0 0 {readout.RESISTOR} w={readout.RESISTOR_W} l={readout.PARAMS.rf_l}",
+                            "va a 0 0.1", ".control", "op", "print -0.1 / i(va)", ".endc", ".end"])
+        log, status = ngspice.run(tmp_path / str(temperature), "r.sp", deck)
+        assert status == 0 and ngspice.void_lines(log) == [], log[-1000:]
+        (line,) = [line for line in log.splitlines() if line.startswith("-0.1 / i(va) =")]
+        resistance[temperature] = float(line.split("=")[1])
+    assert 515e3 < resistance[27] < 530e3
+    assert resistance[-40] == pytest.approx(resistance[27], rel=1e-3)
+    assert resistance[100] == pytest.approx(resistance[27], rel=1e-3)

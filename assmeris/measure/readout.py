@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from .waves import MeasureError, read_wrdata, require_end
+from .waves import MeasureError, interpolate, read_wrdata, require_end
 
 # A held level counts as held when each V(VC) and the column current are within this share of the level, and the
 # meter's search as found when its current is within METER_TOLERANCE of the level's.
@@ -223,24 +223,26 @@ def loop_figures(settings, folder):
 # CLOSED-LOOP STEP
 # Overshoot and phase margin of a loop of one integrator and one pole, whose closed loop is second order.
 SETTLED_SHARE = 0.1             # of the run, before the step and at its end, over which the levels are taken
-SETTLED_TOLERANCE = 0.01        # of the step: largest spread of OUT over the level's span
+SETTLED_TOLERANCE = 0.01        # of the step: largest spread of the response over the level's span
+STILL = 1e-9                    # a change below this share of the level is rounding, not a response
 
 
 def overshoot_pct(times, values, delay, stop):
     """Overshoot of a step response in per cent of its final change, taken between delay and stop."""
     span = SETTLED_SHARE * (stop - delay)
-    before = [value for time, value in zip(times, values) if delay - span <= time < delay]
+    # the first instants of a transient carry the solver's start, so the level before the step is taken late
+    before = [value for time, value in zip(times, values) if delay - min(span, delay / 2) <= time < delay]
     after = [value for time, value in zip(times, values) if time > delay]
     final = [value for time, value in zip(times, values) if time >= stop - span]
     if len(before) < 2 or len(final) < 2 or not after:
         raise MeasureError("the step response has too few points before the step or at its end")
     start, end = sum(before) / len(before), sum(final) / len(final)
     change = end - start
-    if change == 0:
-        raise MeasureError("OUT does not move with the step")
+    if abs(change) <= STILL * max(abs(start), abs(end)):
+        raise MeasureError("the response does not move with the step")
     for level, name in ((before, "before the step"), (final, "at the end")):
         if (max(level) - min(level)) > SETTLED_TOLERANCE * abs(change):
-            raise MeasureError(f"OUT is not settled {name}: it moves by {max(level) - min(level):.3g} V against a "
+            raise MeasureError(f"the response is not settled {name}: it moves by {max(level) - min(level):.3g} V against a "
                                f"step of {abs(change):.3g} V")
     peak = max(after) if change > 0 else min(after)
     return max(0.0, 100 * (peak - end) / change)
@@ -305,12 +307,46 @@ def predicted_overshoot_pct(frequency, gains, window, top):
     return max(0.0, 100 * (numpy.max(half) - final) / final)
 
 
-def step_figures(settings, folder, probe="v(col)"):
+def _change(wave, name, delay, path):
+    """A waveform less its mean over the tenth of the run before the step."""
+    times, values = wave["time"], wave[name]
+    before = [value for time, value in zip(times, values) if delay * (1 - SETTLED_SHARE) <= time < delay]
+    if len(before) < 2:
+        raise MeasureError(f"{path}: too few points before the step")
+    level = sum(before) / len(before)
+    return [value - level for value in values]
+
+
+def break_step(settings, folder, case):
+    """Step response of T / (1 + T) from the steps of vinj and iinj at the loop's break: 1 less the COL side's
+    share of each, which are the steps of 1 / (1 + Tv) and 1 / (1 + Ti)."""
+    folder = Path(folder)
+    delay, edge, stop = settings["delay"], settings["edge"], settings["stop"]
+    runs = {}
+    for key, name in (("voltage_file", "v(col)"), ("current_file", "i(vsense)")):
+        path = folder / case[key]
+        wave = read_wrdata(path, [name])
+        require_end(wave["time"], stop, path)
+        runs[key] = (wave["time"], _change(wave, name, delay, path))
+    times, voltage = runs["voltage_file"]
+    current_times, current = runs["current_file"]
+    response = []
+    for time, column in zip(times, voltage):
+        applied = min(1.0, max(0.0, (time - delay) / edge))
+        into_col = interpolate(current_times, current, time)
+        response.append(applied - column / settings["voltage_step"] - into_col / settings["current_step"])
+    return times, response
+
+
+def step_figures(settings, folder):
     figures = {}
     for case in settings["cases"]:
+        times, response = break_step(settings, folder, case)
+        figures[f"{case['name']}_break_overshoot_pct"] = overshoot_pct(times, response, settings["delay"],
+                                                                       settings["stop"])
         path = Path(folder) / case["file"]
-        wave = read_wrdata(path, [probe])
+        wave = read_wrdata(path, ["v(col)"])
         require_end(wave["time"], settings["stop"], path)
-        figures[f"{case['name']}_overshoot_pct"] = overshoot_pct(wave["time"], wave[probe], settings["delay"],
-                                                                 settings["stop"])
+        figures[f"{case['name']}_vref_overshoot_pct"] = overshoot_pct(wave["time"], wave["v(col)"],
+                                                                      settings["delay"], settings["stop"])
     return figures

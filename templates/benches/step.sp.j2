@@ -1,12 +1,18 @@
 {% import "benches/common.j2" as common %}
-* step: read-out closed on three memristor cells, a small step on VREF; COL follows it through T / (1 + T)
+* step: read-out closed on three memristor cells, steps at the loop's break between FB and COL and on VREF
 {{ common.preamble(preamble, gmin) }}
-* READ-OUT, COL AND FB JOINED
-xdut col col out vref prog vdd 0 readout
+.option reltol={{ reltol }}
+* READ-OUT, LOOP CLOSED THROUGH THE INJECTION SOURCES
+* A voltage step in vinj and a current step in iinj give the steps of 1 / (1 + Tv) and 1 / (1 + Ti), whose sum is
+* the step of 1 / (1 + T). vsense carries the current into the COL side.
+xdut col fb out vref prog vdd 0 readout
 vdd vdd 0 {vdd}
-vref vref 0 pulse({{ vref | number }} {{ (vref + step) | number }} {{ delay | number }} {{ edge | number }} {{ edge | number }} 1 2)
+vref vref 0 pulse({{ vref | number }} {{ vref | number }} {{ delay | number }} {{ edge | number }} {{ edge | number }} 1 2)
 vprog prog 0 0
 cload out 0 {{ load | number }}
+vinj inj fb pulse(0 0 {{ delay | number }} {{ edge | number }} {{ edge | number }} 1 2)
+vsense inj col 0
+iinj 0 inj pulse(0 0 {{ delay | number }} {{ edge | number }} {{ edge | number }} 1 2)
 
 {{ common.cells(rows, vref, read, inductance) }}
 {{ common.meter(vref, read) }}
@@ -25,9 +31,21 @@ destroy all
 * {{ case.label | upper }}
 {{ common.hold(rows, case.level) }}
 alter vprog dc = {{ "const.supply" if case.program else "0" }}
+alter @vinj[pulse] = [ 0 {{ voltage_step | number }} {{ delay | number }} {{ edge | number }} {{ edge | number }} 1 2 ]
 tran {{ tran_step | number }} {{ stop | number }} 0 {{ tran_step | number }}
-wrdata {{ case.file }} v(col) v(out) v(vref)
+wrdata {{ case.voltage_file }} v(col)
 destroy all
+alter @vinj[pulse] = [ 0 0 {{ delay | number }} {{ edge | number }} {{ edge | number }} 1 2 ]
+alter @iinj[pulse] = [ 0 {{ current_step | number }} {{ delay | number }} {{ edge | number }} {{ edge | number }} 1 2 ]
+tran {{ tran_step | number }} {{ stop | number }} 0 {{ tran_step | number }}
+wrdata {{ case.current_file }} i(vsense)
+destroy all
+alter @iinj[pulse] = [ 0 0 {{ delay | number }} {{ edge | number }} {{ edge | number }} 1 2 ]
+alter @vref[pulse] = [ {{ vref | number }} {{ (vref + voltage_step) | number }} {{ delay | number }} {{ edge | number }} {{ edge | number }} 1 2 ]
+tran {{ tran_step | number }} {{ stop | number }} 0 {{ tran_step | number }}
+wrdata {{ case.file }} v(col)
+destroy all
+alter @vref[pulse] = [ {{ vref | number }} {{ vref | number }} {{ delay | number }} {{ edge | number }} {{ edge | number }} 1 2 ]
 {% endfor %}
 .endc
 .end
