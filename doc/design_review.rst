@@ -3,7 +3,7 @@ Design review
 
 We keep this table for the findings R1 to R9 of the design review of the plan (Memristive synapse on SKY130). Each row gives the failing case, the severity that the review gave it, the fix that is taken or planned, and the test or run that covers it. Most of these tests are not built yet, and for those the row names the step of the plan's order of work that will supply them. The memristor cell through layout and sign-off in CI (step 1) and its revision with the discharge NMOS M4 (step 2) show the points given under R1 and R2. The memristor benches (step 3) run R1 and R8, take the idle half of R7, and run case 5 of the second review. The sizing study (step 4, ``doc/sizing.rst``) takes R2, R5, R6, R8 and R12 as far as the cell alone can. The guard-ring check (step 5) takes the other half of R7, and R13. The figures come from ``signoff run signoff/synapse.toml`` on commit a76751f, from ``make gmin-check`` (``characterisation/gmin/results.md``) and from the sizing study's runners in ``characterisation/``.
 
-The second table holds the five cases raised in a second review of the plan, which was made by reading the plan and the specification. Cases 1, 2 and 5 were first run once at tt on the cell of Table 1 (Section III) of *New Zero Power Memristor Emulator Model and Its Application in Memristive Neural Computation*, with its wells on VDD and no M4, in the review-case run committed with f8c59cb. They were run again on the revised cell by ``python3 characterisation/review_cases/run.py``, whose figures are in ``characterisation/review_cases/results.md``. The third table holds the findings R10 to R14 of the review of the revised plan.
+The second table holds the five cases raised in a second review of the plan, which was made by reading the plan and the specification. Cases 1, 2 and 5 were first run once at tt on the cell of Table 1 (Section III) of *New Zero Power Memristor Emulator Model and Its Application in Memristive Neural Computation*, with its wells on VDD and no M4, in the review-case run committed with f8c59cb. They were run again on the revised cell by ``python3 characterisation/review_cases/run.py``, whose figures are in ``characterisation/review_cases/results.md``. The third table holds the findings R10 to R14 of the review of the revised plan, and the fourth the findings R15 to R19 of the review of the read-out and write plan. The read-out's schematic with its psrr and loop benches (step 6) takes R3, R4, R9, R17 and R18 as far as the schematic can, with three extracted cells on its column.
 
 .. list-table:: Design review findings
    :header-rows: 1
@@ -33,15 +33,19 @@ The second table holds the five cases raised in a second review of the plan, whi
    * - R3
      - A PMOS lvt input pair leaves its tail about 0.02 V at ss_cold with VDD at 1.6 V. At ff_hot, levels held as fixed VC and a feedback resistor some 30 % low would push OUT about 1.7 V below VREF, which clips and lets COL leave VREF.
      - high
-     - Planned. The read-out uses an NMOS lvt input pair, with the tail headroom checked at ss_cold. The weight levels are conductance targets, the same at every corner, and the weight table holds the VC of each level per corner. The feedback resistor is sized with res low for the largest column current at any corner.
+     - Taken in the read-out's schematic. The input pair is nfet_01v8_lvt, 30/1 um in two fingers. The weight levels are conductance targets at the 0.1 V read (400, 150, 55 and 20 nS), fields of the memristor's operating point, and the psrr and loop benches find the VC of the highest and the lowest level at each corner on a cell alone. The weight table of the crossbar replaces that search (step 7).
      - The mac bench at ss_cold and ff_hot with every cell at its highest level, printing the smallest V(OUT) and the largest \|V(COL) - VREF\|, crossbar mac bench (step 7).
 
-       An operating-point report of the tail's vds against vdsat at ss_cold, read-out psrr and loop benches (step 6).
+       Run on the read-out's schematic. The psrr bench holds three extracted cells at 400 nS, found at each corner by the bench's own search on a fourth cell (VC of 0.183 V at tt, 0.045 V at ss_cold and 0.328 V at ff_hot). In ``signoff run signoff/synapse.toml`` on commit 961bb53 it prints V(OUT) of 0.400 V, 0.325 V and 0.476 V, COL 0.27 mV, 0.20 mV and 0.44 mV above VREF, and a column current of 119.8 nA, 119.9 nA and 119.6 nA against 120 nA. The input pair is nfet_01v8_lvt.
+
+       An operating-point report of the tail's vds against vdsat at ss_cold, read-out study at every corner (step 6). Not built yet.
    * - R4
      - The 2 to 3 pF that the cells put on COL and the MOhm feedback resistor leave the loop with a phase margin of a few degrees at the lowest levels. An .ac run still prints a finite PSRR for such a loop.
      - medium
-     - Planned. A MiM capacitor across the feedback resistor, sized at ss_cold with res and cap high and the cells at their lowest level. A new row, stability, holds the phase margin at 60 degrees or more.
-     - The loop bench (compared once with the two-pole hand value) and a row-step transient that prints the overshoot, read-out psrr and loop benches (step 6).
+     - Taken in the read-out's schematic. Cf of about 0.1 pF in MiM lies across Rf. COL carries far less than the review's 2 to 3 pF, because each state capacitor is in series with the small capacitance of its VC (Memristive synapse on SKY130, Read-out amplifier). The row stability holds the phase margin at 60 degrees or more.
+     - Run. The loop bench measures T by double injection between FB and COL with the cells at the lowest and at the highest level and in program mode. In ``signoff run signoff/synapse.toml`` on commit 961bb53 the least margin is the program mode at every corner, 73.4 degrees at tt, 76.8 at ss_cold and 65.0 at ff_hot, against at least 78.8 degrees in read mode.
+
+       Run. On loops of two known poles built from ideal elements (``tests/test_readout_benches.py``) the bench gives the hand margin within 1 degree, and the overshoot of a closed-loop step gives it back within 1 degree near 45 and near 60 degrees. On the read-out, ``make loop-step`` (``characterisation/loop_step/results.md``, commit 552695e) steps the two injection sources in a transient, which gives the step of T / (1 + T), and finds its overshoot within 0.74 points of the one computed from the bench's T, in every case at every corner, while 15 degrees less phase in T moves the computed one by 6.0 to 24.9 points wherever the margin is below 75 degrees.
    * - R5
      - M2 and M3 are in series, so halving the width of M2 at the paper's sizes moves G by only about 2.7 %. That is inside the 5 % MAC row, and with the cell mismatch the fault would be caught only by chance.
      - medium
@@ -73,8 +77,8 @@ The second table holds the five cases raised in a second review of the plan, whi
    * - R9
      - The cells' conductance raises the read-out's noise gain to 1 + Rf g_col. With fixed-VC levels that gain is about 4 at tt and 25 at ff_hot, and PSRR at 10 kHz falls to about 28 dB and 12 dB against the 40 dB row.
      - high
-     - Planned. Conductance-target levels (R3) bound the column current at every corner. The psrr bench loads COL with three cells at their highest level, and the loop bench runs at the lowest and the highest levels. The amplifier's own supply rejection at 10 kHz is set to 40 dB plus 20 log10 of the largest noise gain.
-     - The psrr bench at every corner with the highest levels, read-out psrr and loop benches (step 6).
+     - Taken. Conductance-target levels (R3) bound the column current at every corner. The psrr bench loads COL with three cells at their highest level, and the loop bench runs at the lowest and the highest levels. The amplifier's gain-bandwidth sets its own rejection at 10 kHz, because the ripple reaches OUT mainly through Cc, so the tail carries eight and the second stage forty times the bias reference's current.
+     - Run on the read-out's schematic. The psrr bench holds three extracted cells at 400 nS with every row at the 0.1 V read and 1 V of ripple on the read-out's VDD alone. In ``signoff run signoff/synapse.toml`` on commit 961bb53 it gives 49.97 dB at tt, 46.04 dB at ss_cold and 51.95 dB at ff_hot. The noise gain is about 6 there. ngspice drops the temperature coefficient of the xhigh poly body, so Rf is at its 25 C value at ss_cold and ff_hot, and the benches repeated with Rf scaled by it come with the read-out study (listed).
 
        The mac bench at ff_hot with the full-scale input vector, printing the smallest V(OUT), crossbar mac bench (step 7).
 
@@ -161,3 +165,44 @@ The second table holds the five cases raised in a second review of the plan, whi
      - medium
      - Planned. Each phase of a read averages over a window that holds the noise of one read below 0.5 % of the lowest level, and the lowest level is chosen with that in view.
      - Transient-noise runs of the verify at the lowest level once per corner, outside CI, printing the scatter of the written conductance against the kT/C hand value, crossbar mac bench (step 7). Not built yet (listed).
+
+.. list-table:: Review of the read-out and write plan
+   :header-rows: 1
+   :widths: 5 28 8 31 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R15
+     - signoff runs a row with samples at the typical corner only, so the 40 mac samples never run at ss_cold or ff_hot. In the samples every cell is written, and with M3 halved the erased cell at tt is still about 680 nS, so the verify trims every faulted cell back to its target and the row passes.
+     - high
+     - Taken in the specification. pinch_corners and mac_corners hold the same limits at every corner without mismatch.
+
+       Planned. Each mac sample reports the worse of the written run and a preset full-scale vector with every cell at the top level, where the halved width gives about -34 %.
+     - Run. pinch_corners is printed at the three corners, 0.0130 %, 0.0067 % and 0.0272 % in ``signoff run signoff/synapse.toml`` on commit d396392.
+
+       The width fault failing mac in signoff's faults check, and mac_corners at the three corners, crossbar mac bench (step 7). Not built yet (listed).
+   * - R16
+     - With M1 in hvt 2/20 um on 2 pF and 1 us pulses, repeated pulses at one amplitude still raise VC by about 19 mV to 9 mV at tt, so one pulse moves the lowest level's G by 29 % and finer amplitude steps do not help.
+     - high
+     - Planned. The final approach uses short pulses, whose step in VC scales with their width, sized so that one pulse moves G by at most 1 % at every level and corner.
+     - The weight-table generator printing the largest change of G per final pulse for every level and corner, and the pattern and written mac runs, crossbar mac bench (step 7). Not built yet (listed).
+   * - R17
+     - A program pulse drives 0.3 uA to 1 uA into COL, several times the read-out's linear range, so COL rises and couples into VC through the state capacitor, and the amplitude that a level needs depends on the neighbours.
+     - high
+     - Taken in the read-out's schematic. PROG closes a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt, 10/0.5 um each, from OUT to FB, so the amplifier becomes a follower that holds COL at VREF. Its devices are lvt, because with the signal at 0.9 V and VDD at 1.6 V a gate of nfet_01v8 and pfet_01v8 is barely on at ss_cold.
+     - Run. The loop bench's program case, PROG at VDD with the cells at the highest level, has a margin of 73.4, 76.8 and 65.0 degrees at tt, ss_cold and ff_hot, and OUT sits within 0.6 mV of VREF with 120 nA through the gate (``signoff run signoff/synapse.toml`` on commit 961bb53).
+
+       COL's largest excursion during a pulse in the write procedure at ss_cold, crossbar pattern bench (step 7). Not built yet (listed).
+   * - R18
+     - M1's read current and the leakage on VC are picoamperes, so a 1 TOhm tie moves VC in .op and .ac, and the psrr bench ran at half of full-scale conductance, about 3 dB flattering.
+     - high
+     - Taken in the psrr and loop benches. Each VC is held through 1e9 H, and the measurement prints each V(VC) and the column current and fails with no figure when either is more than 1 % off its level.
+     - Run. ``tests/test_readout_benches.py`` replaces the inductors by 1 TOhm on a stand-in cell whose VC leaks, and the bench fails; ``tests/test_readout_measure.py`` holds each check just inside and just past 1 %. The column current at the highest level is 119.8 nA, 119.9 nA and 119.6 nA against 3 x 400 nS x 0.1 V (``signoff run signoff/synapse.toml`` on commit 961bb53).
+   * - R19
+     - signoff's faults check reruns a faulted row alone with one job, so 40 written mac samples of the width fault would take about 40 minutes on top of the clean run.
+     - high
+     - Planned. Each mac sample runs the preset vector first and skips the written run when the preset already fails the row, and says so.
+     - CI time on 2 cores with the width fault, recorded in the README, crossbar mac bench (step 7). Not built yet (listed).

@@ -24,3 +24,14 @@ def test_expected_error_is_kept_by_key():
 def test_unexpected_error_propagates():
     with pytest.raises(ZeroDivisionError):
         ngspice.run_jobs({"bad": (divmod, 1, 0)}, 1, (RuntimeError,))
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector v(x1.vc)", "doAnalyses: TRAN:  Timestep too small; time = 1e-06",
+                                  "Warning: singular matrix:  check node col", "meas ac ugf when vdb(out)=0 failed!",
+                                  "Warning: IC on non-existent node xdut.vc", "unknown subckt: readout"])
+def test_void_lines_are_found(line):
+    assert ngspice.void_lines(f"Circuit: * psrr\n{line}\nNo. of Data Rows : 61\n") == [line]
+
+
+def test_clean_log_has_no_void_line():
+    assert ngspice.void_lines("Circuit: * psrr\nDoing analysis at TEMP = 27.000000\nNo. of Data Rows : 61\n") == []

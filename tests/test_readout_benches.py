@@ -98,6 +98,16 @@ def test_loop_with_two_crossings_fails(tmp_path):
         measures.loop_figures(settings, tmp_path)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: a dip below unity narrower than one step of the 20-point-a-decade "
+                                        "sweep and off its points is not seen, so the loop counts one crossing")
+def test_loop_with_a_notch_between_sweep_points_fails(tmp_path):
+    values = {"a0": 1e4, **{key + "1": value for key, value in pole(100).items()}, "rf": 1e4,
+              "lnotch": 1, "cnotch": 1 / ((2 * math.pi * 1.06e5) ** 2)}
+    settings = simulate(tmp_path, "loop", "notch", values)
+    with pytest.raises(MeasureError, match="crosses unity"):
+        measures.loop_figures(settings, tmp_path)
+
+
 def test_failed_loop_prints_no_figure(tmp_path, capsys):
     simulate(tmp_path, "loop", "two_pole", two_pole(1e4, 1e12, 1e12))
     status = main(["loop", "--run", str(tmp_path), "--settings", str(tmp_path / "loop.json")])

@@ -9,7 +9,7 @@ Every layout is drawn by our own Python layout-primitive library (`assmeris/layo
 | cell | schematic | layout | DRC | LVS | guard rings | benches |
 |---|---|---|---|---|---|---|
 | memristor | yes | yes | clean | matches | 4 of 4 transistors ringed | idle, sine, lobe, retention |
-| readout | no | no | | | | |
+| readout | yes | no | | | | psrr, loop (on the schematic) |
 | crossbar3x1 | no | no | | | | |
 
 The memristor is sized by the sizing study (`doc/sizing.rst`): M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, and a 2 x 2 array of 15.5 um MiM units (about 2 pF). Every open item is listed in `signoff/pending`.
@@ -85,6 +85,65 @@ In `signoff run signoff/synapse.toml` on commit 9220d01 (the clean-clone run of 
 
 `tests/test_guard.py` draws its cases as small GDS files in each test's own temporary folder, because GDS is never committed, with their schematics in `tests/cases/guard/`. Among them are a PMOS in its ring, rings with a one-grid gap, a ring whose sides touch only at corners, a ring with no contact, a PMOS whose ring lies in another well, a well with no p-tap ring, an NMOS with and without its own ring inside an outer ring that encloses a well, two devices of which one is ringed in both orders of drawing and of place, a unit placed twice, and every refused input.
 
+## Read-out amplifier
+
+The read-out is a transimpedance amplifier that holds the crossbar's column at VREF. A two-stage Miller amplifier has its inverting input on COL and its non-inverting input on VREF, and Rf with Cf across it runs from OUT to FB, which the crossbar joins to COL. The input pair is nfet_01v8_lvt, and the load mirror and the second stage are pfet_01v8_lvt. The bias comes from a long nfet_01v8 with its gate on VREF, mirrored by PMOS into an nfet_01v8 diode that sets the tail and the second stage's sink, so the block has no bias port and needs no start-up circuit. In program mode PROG closes a transmission gate from OUT to FB, and the amplifier becomes a follower that holds COL at VREF while a row pulse drives up to 1 uA into the column. The schematic comes from `assmeris/cells/readout.py` and `templates/readout.spice.j2`. Its layout is not drawn yet.
+
+| port | role |
+|---|---|
+| COL | inverting input, the column |
+| FB | end of Rf and Cf, joined to COL in the crossbar; the loop bench breaks the loop here |
+| OUT | output, VREF less the column current times the transresistance |
+| VREF | non-inverting input and bias, 0.9 V, quiet |
+| PROG | logic input, VDD in program mode |
+| VDD | supply, and every n-well |
+| VSS | ground and substrate |
+
+| device | model | size (um) | role |
+|---|---|---|---|
+| MREF | nfet_01v8 | 1/24, two segments | bias reference, gate on VREF |
+| MPD, MPM | pfet_01v8_lvt | 2/2 | diode and mirror of the reference |
+| MND, MTAIL, MSINK | nfet_01v8 | 1/2 each, 1, 8 and 40 units | diode, tail and second-stage sink |
+| MINN, MINP | nfet_01v8_lvt | 30/1, two fingers | input pair on COL and on VREF |
+| MLD, MLM | pfet_01v8_lvt | 8/1 | load mirror |
+| MDRV | pfet_01v8_lvt | 8/1 each, 10 units | second stage |
+| CC, RZ | cap_mim_m3_1, res_xhigh_po_0p35 | 17 x 17 (about 0.59 pF); 0.35/2.74 (about 20 kOhm) | Miller capacitor and its zero resistor |
+| RF | res_xhigh_po_0p35 | 0.35/70.8 each, 8 in series (about 4.17 MOhm) | feedback resistor |
+| CF | cap_mim_m3_1 | 7 x 7 (about 0.1 pF) | feedback capacitor |
+| MSWN, MSWP | nfet_01v8_lvt, pfet_01v8_lvt | 10/0.5 | program switch from OUT to FB |
+| MINVN, MINVP | nfet_01v8, pfet_01v8 | 0.42/0.5, 0.84/0.5 | inverter for the switch's PMOS gate |
+
+The sizes started from the plan's scratch table and were changed where the benches asked for it. With the plan's 4 tail and 8 sink units and Cc of about 0.4 pF, program mode has 29.7 to 40.7 degrees of margin (`make loop-step` on commit 552695e), and with the second stage at 40 units and Cc at 0.59 pF it has 65 degrees or more. The switch is lvt, because with the signal at 0.9 V and VDD at 1.6 V a gate of nfet_01v8 and pfet_01v8 is barely on at ss_cold. The inverter and the switch are 0.5 um long, because the layout primitive's gate strap needs a gate of at least 0.37 um.
+
+The weight levels are conductance targets at the 0.1 V read, 400, 150, 55 and 20 nS, fields of the memristor's operating point beside the stand-in levels of the memristor benches. Until the crossbar's weight table exists, the read-out's benches find the VC of a level themselves. A fourth cell, alone with its rows on ideal sources, has its VC forced by a source, and the control script bisects that VC until the cell carries the level's conductance times 0.1 V. The three cells on the column are then held at that VC through 1e9 H inductors, a short at DC and about 6e13 Ohm at 10 kHz.
+
+| bench | circuit | stimulus | figures |
+|---|---|---|---|
+| psrr | COL and FB joined, three extracted cells at 400 nS with their rows at VREF + 0.1 V, DECAY at VSS, VNW and VREF quiet, 1 pF on OUT | 1 V AC on the read-out's VDD alone | `psrr_db` at 10 kHz; V(OUT), COL - VREF, the column current and each V(VC) |
+| loop | as psrr with the loop broken between FB and COL by a voltage source and a current source, VDD quiet | one AC run from each source, 1 Hz to 1 GHz, in each of three cases: read with the cells at 20 nS, read at 400 nS, program mode (PROG at VDD) at 400 nS | `phase_margin_deg`, the least of the cases; each case's margin, crossover and DC figures |
+
+Both are Jinja2 templates in `templates/benches/`, and `assmeris/measure/readout.py` reads what they write. The loop gain is Middlebrook's double injection, T = (Tv Ti - 1) / (Tv + Ti + 2). A case fails with no figure when its loop gain is below one at 1 Hz, is not negative feedback there, or crosses unity other than once. Either bench fails with no figure when the meter's search ends more than 0.1 % off the level, or when a held VC or the column current is more than 1 % off its level.
+
+The figures of `signoff run signoff/synapse.toml` on commit 961bb53, on the read-out's schematic with three extracted cells:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| psrr at 10 kHz (dB, at least 40) | 49.97 | 46.04 | 51.95 |
+| phase margin, read at 20 nS (degrees, crossover) | 84.8, 2.52 MHz | 89.7, 2.35 MHz | 78.8, 2.52 MHz |
+| phase margin, read at 400 nS | 93.2, 2.29 MHz | 98.8, 2.14 MHz | 87.2, 2.27 MHz |
+| phase margin, program mode (at least 60) | 73.4, 17.1 MHz | 76.8, 17.5 MHz | 65.0, 15.2 MHz |
+| V(OUT) at full scale (V) | 0.400 | 0.325 | 0.476 |
+| COL - VREF at full scale (mV) | 0.27 | 0.20 | 0.44 |
+| column current at full scale (nA, 120 by the levels) | 119.8 | 119.9 | 119.6 |
+| VC of 400 nS (V) | 0.183 | 0.045 | 0.328 |
+| VC of 20 nS (V) | 0.422 | 0.232 | 0.622 |
+
+Both rows are met on the schematic at every corner (the items psrr/schematic and stability/schematic). The program case of the loop bench holds the rows at the read voltage, so it does not show the loop while a pulse drives up to 1 uA through the switch into OUT. The crossbar's write runs cover that (step 7). The rows themselves stay on `signoff/pending` until the layout is drawn. ngspice drops the temperature coefficient of the xhigh poly body, so Rf is at its 25 C value at ss_cold and ff_hot in these runs, and `signoff/pending` keeps a 'tool:' row for it.
+
+`tests/test_readout_benches.py` runs both benches on known circuits from `tests/cases/readout/`: a linear stand-in cell, G = 1 uS exp(-VC / 0.1 V), and stand-in read-outs built from ideal elements. A loop of two known poles gives the hand margin within 1 degree, and one just below 60 degrees prints 59.5. A loop with no unity crossing and one with a notch that crosses three times fail. A capacitive share of VDD on the reference input gives the hand PSRR within 0.1 dB, and a case at 39.9 dB prints under 40. With the hold inductors replaced by 1 TOhm the bench fails with no figure. `tests/test_readout_measure.py` holds the measurement on written files: each 1 % bound just inside and just past, the least margin in either order of the cases, and garbled and missing files.
+
+The phase margin is checked once against a second simulation by `make loop-step` (`characterisation/loop_step`). A transient steps the voltage source and then the current source at the loop's break, and the two responses give the step of T / (1 + T) in the time domain, which is set beside the same step computed from the loop bench's T. In its run on commit 552695e the two overshoots agree within 0.74 points in every case at every corner for the design and two variants of lower margin, while taking 15 degrees of phase from T moves the computed overshoot by 6.0 to 24.9 points wherever the margin is below 75 degrees. On the two-pole loops of the tests the overshoot gives the margin back within 1 degree near 45 and near 60 degrees.
+
 ## Sizing study
 
 `doc/sizing.rst` holds the sizing notes of the memristor: the published equations redone for the kit's devices, the discharge term, three recorded attempts with the published circuit alone, the choice of f_d, C, I_D and each W/L, the margins of every row, read disturb, the conductance spread and retention. Its figures come from runners under `characterisation/`, each with a README and a generated `results.md`. These runs are outside CI.
@@ -109,6 +168,7 @@ In `signoff run signoff/synapse.toml` on commit 9220d01 (the clean-clone run of 
 | `make guard` | runs the guard-ring check on the built layouts |
 | `make review-cases` | reruns the short review-case simulations of `characterisation/review_cases` |
 | `make gmin-check` | extracts the memristor and reruns the gmin check of `characterisation/gmin` |
+| `make loop-step` | compares the read-out's loop gain with a closed-loop step (`characterisation/loop_step`) |
 | `bash .ci/run` | what CI runs: installs, builds, tests, signs off and prints `signoff/pending` |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with Magic, Netgen, ngspice, KLayout, a Python with the klayout module in `$PYTHON_EXE` (`.ci/run` takes `/opt/eda/bin/python3` when it is unset) and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/synapse.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
@@ -123,6 +183,7 @@ A test case that fails stays in the suite, marked as a strict expected failure, 
 |---|---|
 | `tests/test_measure.py::test_slow_second_decay_under_a_fast_one_is_unsettled` | the settle check sees only the faster of two decays in its last three cycles, so a slow second decay with 0.2 % still to go passes it |
 | `tests/test_netlist.py::test_extraction_without_a_rule_fails` | `make -q` takes a file that the Makefile has no rule for as up to date, so the sizing runners would read such an extraction |
+| `tests/test_readout_benches.py::test_loop_with_a_notch_between_sweep_points_fails` | the loop bench sweeps at 20 points a decade, so a dip of the loop gain below unity that is narrower than one step and lies between points is not seen, and the loop counts one crossing |
 
 ## CI
 

@@ -10,14 +10,22 @@ This extracts the memristor if its netlist is out of date and runs `python3 char
 
 ## Method
 
-Each corner runs the project's loop bench (`assmeris.benches.bench("loop", ...)`) and a step deck rendered from `templates/benches/step.sp.j2` on the read-out's schematic and three cells of `build/extracted/memristor.spice`, with the kit's models at the corner. The step deck has the loop bench's circuit with FB and COL joined, the same level search and hold, and the same three cases: read with the cells at the lowest and at the highest level, and program mode with the cells at the highest level. VREF steps by 1 mV at 1 us with a 1 ns edge, and V(COL) is recorded for 10 us after it at a 1 ns step.
+Each corner runs the project's loop bench (`assmeris.benches.bench("loop", ...)`) and a step deck rendered from `templates/benches/step.sp.j2` on the read-out's schematic and three cells of `build/extracted/memristor.spice`, with the kit's models at the corner. The step deck has the loop bench's circuit, the same level search and hold, and the same three cases: read with the cells at the lowest and at the highest level, and program mode with the cells at the highest level. Each case runs three transients of 10 us after a step at 1 us with a 1 ns edge, at a 1 ns step and reltol = 1e-5:
 
-COL follows VREF through T / (1 + T), so its overshoot can be computed from the loop bench's T alone. `assmeris.measure.readout.closed_loop_step` takes T / (1 + T) at the swept points, interpolates magnitude and phase on log f onto a grid of 25 kHz up to 500 MHz, and takes the running sum of its inverse FFT as the step response. The overshoot of that response is set beside the overshoot of V(COL) in the transient. A phase margin that is wrong by 15 degrees would move the computed overshoot by far more than the two differ, so the last column repeats the computation with T turned by 15 degrees of phase at every frequency. The two-pole column gives the overshoot of an integrator and one pole with the loop bench's margin, for reference only, because the read-out's loop is not of that form.
+- a 1 mV step in the voltage source at the loop's break, recording V(COL),
+- a 2 nA step in the current source there, recording the current into the COL side through a 0 V source,
+- a 1 mV step on VREF with both sources at zero, recording V(COL).
 
-Two designs run: the read-out as it is, and one with Rz drawn at 4.3 um instead of 2.74 um (about 31 kOhm), which leaves about 45 degrees in program mode at tt. On known loops of two poles built from ideal elements, `tests/test_readout_benches.py` holds the margin from the step's overshoot through the two-pole relation within 1 degree of the loop bench's, near 45 and near 60 degrees. The runner stops with an error and writes nothing when ngspice reports an error, a measurement fails or the extracted netlist is stale. Every run has its own folder under `build/characterisation/loop_step/`, one ngspice thread and gmin = 1e-18 S, and three runs go at once. The whole run takes about a minute on this machine.
+The first two give the step responses of 1 / (1 + Tv) and 1 / (1 + Ti) of Middlebrook's method, and their sum is the step response of 1 / (1 + T), so the applied step less that sum is the step response of T / (1 + T) in the time domain (`assmeris.measure.readout.break_step`). The same response is computed from the loop bench's T by `closed_loop_step`, which interpolates magnitude and phase of T / (1 + T) on log f onto a grid of 25 kHz up to 500 MHz and takes the running sum of its inverse FFT. The table sets the two overshoots side by side. A phase margin that is wrong by 15 degrees would move the computed overshoot by far more than the two differ, so the last column repeats the computation with T turned by 15 degrees of phase at every frequency.
+
+The VREF step is the one a user sees. It also passes through the amplifier's non-inverting side, whose path differs from the COL side's, so its response has the loop's poles but other zeros than T / (1 + T), and its overshoot is listed for reference.
+
+Three designs run: the read-out as it is, one with Rz drawn at 4.3 um instead of 2.74 um (about 31 kOhm), which leaves about 45 degrees in program mode at tt, and one with the currents and Cc of the plan's scratch table (4 tail and 8 sink units, a second stage of 4 units, Cc of 14 x 14 um, about 0.4 pF) and the design's other devices. On known loops of two poles built from ideal elements, `tests/test_readout_benches.py` holds the margin from either step's overshoot through the two-pole relation within 1 degree of the loop bench's, near 45 and near 60 degrees. The runner stops with an error and writes nothing when ngspice reports an error, a measurement fails or the extracted netlist is stale. Every run has its own folder under `build/characterisation/loop_step/`, one ngspice thread and gmin = 1e-18 S, and three runs go at once. The whole run takes about four minutes on this machine.
 
 ## Results
 
-From `python3 characterisation/loop_step/run.py` (what `make loop-step` runs) on commit COMMIT. The table is in `results.md`.
+From `python3 characterisation/loop_step/run.py` (what `make loop-step` runs) on commit 552695e. The table is in `results.md`.
 
-In every case the overshoot computed from the loop bench's T lies within 2.0 points of the simulated one, and it is the larger of the two by 0.0 to 2.0 points. Turning T by 15 degrees moves the computed overshoot by 3 to 17 points wherever the margin is below 90 degrees. In program mode the design shows 0.00 % to 1.15 % at margins of 65.0 to 76.8 degrees, and the variant with the longer Rz shows 9.2 % to 17.5 % at 55.5 to 33.6 degrees. The read cases at the lowest level overshoot by 4.3 % to 7.8 % with margins above 78 degrees, because T / (1 + T) there has a zero from Cf and the column below crossover, and the computation from T shows the same.
+In every case the overshoot of the transient at the break lies within 0.74 points of the one computed from the loop bench's T (3.58 % against 3.13 % in program mode at ff_hot, 10.87 % against 10.13 % for the longer Rz there). Wherever the margin is below 75 degrees, turning T by 15 degrees moves the computed overshoot by 6.0 to 24.9 points. Above about 85 degrees neither the steps nor the turn show much, because those loops hardly overshoot.
+
+The design's least margin is in program mode, 65.0 to 76.8 degrees, with 0.05 % to 3.58 % of overshoot at the break. The longer Rz leaves 33.6 to 55.5 degrees and 10.9 % to 19.6 %, and the plan's currents and Cc 29.7 to 40.7 degrees and 28.2 % to 42.7 %. For a VREF step the overshoot of COL is up to 13.6 points lower than at the break in the plan's variant, because the non-inverting side adds its own zeros, and within 2.5 points of it in the design and the longer Rz. The read cases at the lowest level overshoot by 5 % to 9 % with margins of 79 to 90 degrees in the design, and the computation from T shows the same, so that overshoot comes from the closed loop's zeros and not from a lack of margin.
