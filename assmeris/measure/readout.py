@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from .waves import MeasureError, interpolate, read_wrdata, require_end
+from .waves import MeasureError, data_rows, interpolate, read_wrdata, require_end, require_rising
 
 # A held level counts as held when each V(VC) and the column current are within this share of the level, and the
 # meter's search as found when its current is within METER_TOLERANCE of the level's.
@@ -55,23 +55,11 @@ def read_complex(path, names):
     if header != expected:
         raise MeasureError(f"{path}: header {' '.join(header)!r}, expected {' '.join(expected)!r}")
     frequency, vectors = [], {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(header)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unreadable line {line!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: value that is not finite in {line!r}")
+    for values in data_rows(path, lines, len(header)):
         frequency.append(values[0])
         for index, name in enumerate(names):
             vectors[name].append(complex(values[1 + 2 * index], values[2 + 2 * index]))
-    if len(frequency) < 2:
-        raise MeasureError(f"{path}: fewer than two frequencies")
-    if any(b <= a for a, b in zip(frequency, frequency[1:])):
-        raise MeasureError(f"{path}: frequency does not rise at every point")
+    require_rising(path, frequency, "frequency")
     return frequency, vectors
 
 

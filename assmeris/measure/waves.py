@@ -27,27 +27,35 @@ def read_wrdata(path, names, scale="time"):
         raise MeasureError(f"{path}: no column for {', '.join(missing)}")
 
     columns = {name: [] for name in header}
+    for values in data_rows(path, lines, len(header)):
+        for name, value in zip(header, values):
+            columns[name].append(value)
+    require_rising(path, columns[scale], scale)
+    return {name: columns[name] for name in [scale, *names]}
+
+
+def data_rows(path, lines, width):
+    """The values of each line after the header, which must hold width finite numbers; blank lines are skipped."""
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
         if not words:
             continue
-        if len(words) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(header)} columns")
+        if len(words) != width:
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {width} columns")
         try:
             values = [float(word) for word in words]
         except ValueError:
             raise MeasureError(f"{path}:{number}: unreadable line {line!r}") from None
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}:{number}: value that is not finite in {line!r}")
-        for name, value in zip(header, values):
-            columns[name].append(value)
+        yield values
 
-    points = columns[scale]
+
+def require_rising(path, points, scale):
     if len(points) < 2:
         raise MeasureError(f"{path}: fewer than two {scale} points")
     if any(b <= a for a, b in zip(points, points[1:])):
         raise MeasureError(f"{path}: {scale} does not rise at every point")
-    return {name: columns[name] for name in [scale, *names]}
 
 
 def interpolate(times, values, at):
