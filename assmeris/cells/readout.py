@@ -51,15 +51,11 @@ class Params:
 PARAMS = Params()
 
 
-def _mos(name, flavour, w, l, fingers=1):
-    return Mos(name, flavour, w, l, fingers=fingers)
-
-
 def _units(name, flavour, w, l, count, drain, gate, source, body):
     """count devices of one size in parallel, listed one by one so that LVS merges them."""
     rows = []
     for index in range(count):
-        rows += _mos(f"{name}{index}", flavour, w, l).devices(drain=drain, gate=gate, source=source, body=body)
+        rows += Mos(f"{name}{index}", flavour, w, l).devices(drain=drain, gate=gate, source=source, body=body)
     return rows
 
 
@@ -68,24 +64,24 @@ def schematic(params=PARAMS):
     transistors = []
 
     # BIAS
-    transistors += _mos("MREF", "nfet_01v8", p.bias_w, p.bias_l).devices(
+    transistors += Mos("MREF", "nfet_01v8", p.bias_w, p.bias_l).devices(
         drain="PBIAS", gate="VREF", source="VSS", body="VSS")
-    transistors += _mos("MPD", "pfet_01v8_lvt", p.bias_p_w, p.bias_p_l).devices(
+    transistors += Mos("MPD", "pfet_01v8_lvt", p.bias_p_w, p.bias_p_l).devices(
         drain="PBIAS", gate="PBIAS", source="VDD", body="VDD")
-    transistors += _mos("MPM", "pfet_01v8_lvt", p.bias_p_w, p.bias_p_l).devices(
+    transistors += Mos("MPM", "pfet_01v8_lvt", p.bias_p_w, p.bias_p_l).devices(
         drain="NBIAS", gate="PBIAS", source="VDD", body="VDD")
     transistors += _units("MND", "nfet_01v8", p.sink_w, p.sink_l, 1, "NBIAS", "NBIAS", "VSS", "VSS")
     transistors += _units("MTAIL", "nfet_01v8", p.sink_w, p.sink_l, p.tail_units, "TAIL", "NBIAS", "VSS", "VSS")
 
     # FIRST STAGE
     # The inverting input is COL, so the output of the first stage sits on the side of the VREF input.
-    transistors += _mos("MINN", "nfet_01v8_lvt", p.pair_w, p.pair_l, p.pair_fingers).devices(
+    transistors += Mos("MINN", "nfet_01v8_lvt", p.pair_w, p.pair_l, fingers=p.pair_fingers).devices(
         drain="MIRROR", gate="COL", source="TAIL", body="VSS")
-    transistors += _mos("MINP", "nfet_01v8_lvt", p.pair_w, p.pair_l, p.pair_fingers).devices(
+    transistors += Mos("MINP", "nfet_01v8_lvt", p.pair_w, p.pair_l, fingers=p.pair_fingers).devices(
         drain="STAGE1", gate="VREF", source="TAIL", body="VSS")
-    transistors += _mos("MLD", "pfet_01v8_lvt", p.load_w, p.load_l).devices(
+    transistors += Mos("MLD", "pfet_01v8_lvt", p.load_w, p.load_l).devices(
         drain="MIRROR", gate="MIRROR", source="VDD", body="VDD")
-    transistors += _mos("MLM", "pfet_01v8_lvt", p.load_w, p.load_l).devices(
+    transistors += Mos("MLM", "pfet_01v8_lvt", p.load_w, p.load_l).devices(
         drain="STAGE1", gate="MIRROR", source="VDD", body="VDD")
 
     # SECOND STAGE
@@ -93,13 +89,13 @@ def schematic(params=PARAMS):
     transistors += _units("MSINK", "nfet_01v8", p.sink_w, p.sink_l, p.stage2_units, "OUT", "NBIAS", "VSS", "VSS")
 
     # PROGRAM SWITCH
-    transistors += _mos("MINVN", "nfet_01v8", p.inverter_n_w, p.inverter_l).devices(
+    transistors += Mos("MINVN", "nfet_01v8", p.inverter_n_w, p.inverter_l).devices(
         drain="PROGB", gate="PROG", source="VSS", body="VSS")
-    transistors += _mos("MINVP", "pfet_01v8", p.inverter_p_w, p.inverter_l).devices(
+    transistors += Mos("MINVP", "pfet_01v8", p.inverter_p_w, p.inverter_l).devices(
         drain="PROGB", gate="PROG", source="VDD", body="VDD")
-    transistors += _mos("MSWN", "nfet_01v8_lvt", p.switch_w, p.switch_l).devices(
+    transistors += Mos("MSWN", "nfet_01v8_lvt", p.switch_w, p.switch_l).devices(
         drain="FB", gate="PROG", source="OUT", body="VSS")
-    transistors += _mos("MSWP", "pfet_01v8_lvt", p.switch_w, p.switch_l).devices(
+    transistors += Mos("MSWP", "pfet_01v8_lvt", p.switch_w, p.switch_l).devices(
         drain="FB", gate="PROGB", source="OUT", body="VDD")
 
     resistors = [{"name": "RZ", "a": "STAGE1", "b": "ZERO", "body": "VSS", "l": p.rz_l}]

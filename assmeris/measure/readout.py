@@ -215,11 +215,20 @@ SETTLED_TOLERANCE = 0.01        # of the step: largest spread of the response ov
 STILL = 1e-9                    # a change below this share of the level is rounding, not a response
 
 
+def before_step(times, values, delay, stop):
+    """Values over the span before the step from which its level is taken.
+
+    The first instants of a transient carry the solver's start, so the span ends at the step and is at most half
+    the delay.
+    """
+    span = min(SETTLED_SHARE * (stop - delay), delay / 2)
+    return [value for time, value in zip(times, values) if delay - span <= time < delay]
+
+
 def overshoot_pct(times, values, delay, stop):
     """Overshoot of a step response in per cent of its final change, taken between delay and stop."""
     span = SETTLED_SHARE * (stop - delay)
-    # the first instants of a transient carry the solver's start, so the level before the step is taken late
-    before = [value for time, value in zip(times, values) if delay - min(span, delay / 2) <= time < delay]
+    before = before_step(times, values, delay, stop)
     after = [value for time, value in zip(times, values) if time > delay]
     final = [value for time, value in zip(times, values) if time >= stop - span]
     if len(before) < 2 or len(final) < 2 or not after:
@@ -230,8 +239,8 @@ def overshoot_pct(times, values, delay, stop):
         raise MeasureError("the response does not move with the step")
     for level, name in ((before, "before the step"), (final, "at the end")):
         if (max(level) - min(level)) > SETTLED_TOLERANCE * abs(change):
-            raise MeasureError(f"the response is not settled {name}: it moves by {max(level) - min(level):.3g} V against a "
-                               f"step of {abs(change):.3g} V")
+            raise MeasureError(f"the response is not settled {name}: it moves by {max(level) - min(level):.3g} "
+                               f"against a step of {abs(change):.3g}")
     peak = max(after) if change > 0 else min(after)
     return max(0.0, 100 * (peak - end) / change)
 
@@ -295,10 +304,10 @@ def predicted_overshoot_pct(frequency, gains, window, top):
     return max(0.0, 100 * (numpy.max(half) - final) / final)
 
 
-def _change(wave, name, delay, path):
-    """A waveform less its mean over the tenth of the run before the step."""
+def _change(wave, name, delay, stop, path):
+    """A waveform less its level before the step."""
     times, values = wave["time"], wave[name]
-    before = [value for time, value in zip(times, values) if delay * (1 - SETTLED_SHARE) <= time < delay]
+    before = before_step(times, values, delay, stop)
     if len(before) < 2:
         raise MeasureError(f"{path}: too few points before the step")
     level = sum(before) / len(before)
@@ -315,7 +324,7 @@ def break_step(settings, folder, case):
         path = folder / case[key]
         wave = read_wrdata(path, [name])
         require_end(wave["time"], stop, path)
-        runs[key] = (wave["time"], _change(wave, name, delay, path))
+        runs[key] = (wave["time"], _change(wave, name, delay, stop, path))
     times, voltage = runs["voltage_file"]
     current_times, current = runs["current_file"]
     response = []

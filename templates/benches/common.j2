@@ -79,3 +79,21 @@ alter vhold_{{ row }} dc = const.{{ level }}
 {% macro print_dc(file, rows) %}
 print v(col) v(vref) v(out) i(vmeter_plus){% for row in rows %} v(x{{ row }}.vc) v(hold_{{ row }}) i(v{{ row }}){% endfor %} > {{ file }}
 {% endmacro %}
+
+{% macro searches(levels, low, high, steps) %}
+{% for level in levels %}
+{{ search(level.name, level.current, low, high, steps) }}
+{% endfor %}
+* VDD of the corner, for PROG in program mode
+setplot const
+let supply = 0
+op
+let const.supply = v(vdd)
+destroy all
+{% endmacro %}
+
+{% macro case_start(case, rows) %}
+* {{ case.label | upper }}
+{{ hold(rows, case.level) }}
+alter vprog dc = {{ "const.supply" if case.program else "0" }}
+{% endmacro %}

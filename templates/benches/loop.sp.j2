@@ -15,19 +15,10 @@ iinj 0 col dc 0 ac 0
 {{ common.meter(vref, read) }}
 {{ common.control_start() }}
 set numdgt=12
-{% for level in levels %}
-{{ common.search(level.name, level.current, search_low, search_high, search_steps) }}
-{% endfor %}
-setplot const
-let supply = 0
-op
-let const.supply = v(vdd)
-destroy all
+{{ common.searches(levels, search_low, search_high, search_steps) }}
 {% for case in cases %}
 
-* {{ case.label | upper }}
-{{ common.hold(rows, case.level) }}
-alter vprog dc = {{ "const.supply" if case.program else "0" }}
+{{ common.case_start(case, rows) }}
 op
 {{ common.print_dc(case.dc_file, rows) }}
 alter @vinj[acmag] = 1
