@@ -138,7 +138,7 @@ The figures of `signoff run signoff/synapse.toml` on commit 961bb53, on the read
 | VC of 400 nS (V) | 0.183 | 0.045 | 0.328 |
 | VC of 20 nS (V) | 0.422 | 0.232 | 0.622 |
 
-Both rows are met on the schematic at every corner (the items psrr/schematic and stability/schematic). A planted fault in `tests/faults/cf_deleted.patch` leaves Cf out of the schematic, and signoff's faults check catches it by stability/schematic with 1.5 to 3.4 degrees of margin (the clean-clone run of `.ci/run` on commit 872b317; the run of 4399bf0 recorded below gives the same). The program case of the loop bench holds the rows at the read voltage, so it does not show the loop while a pulse drives up to 1 uA through the switch into OUT. The crossbar's write runs cover that (step 7). The rows themselves stay on `signoff/pending` until the layout is drawn. ngspice drops the temperature coefficient of the xhigh poly body, so Rf is at its 25 C value at ss_cold and ff_hot in these runs, and `signoff/pending` keeps a 'tool:' row for it.
+Both rows are met on the schematic at every corner (the items psrr/schematic and stability/schematic). A planted fault in `tests/faults/cf_deleted.patch` leaves Cf out of the schematic, and signoff's faults check catches it by stability/schematic with 1.5 to 3.4 degrees of margin (the clean-clone run of `.ci/run` on commit 872b317; the run of da37ed2 recorded below gives the same). The program case of the loop bench holds the rows at the read voltage, so it does not show the loop while a pulse drives up to 1 uA through the switch into OUT. The crossbar's write runs cover that (step 7). The rows themselves stay on `signoff/pending` until the layout is drawn. ngspice drops the temperature coefficient of the xhigh poly body, so Rf is at its 25 C value at ss_cold and ff_hot in these runs, and `signoff/pending` keeps a 'tool:' row for it.
 
 `tests/test_readout_benches.py` runs both benches on known circuits from `tests/cases/readout/`: a linear stand-in cell, G = 1 uS exp(-VC / 0.1 V), and stand-in read-outs built from ideal elements. A loop of two known poles gives the hand margin within 1 degree, and one just below 60 degrees prints 59.5. A loop with no unity crossing and one with a notch that crosses three times fail. A capacitive share of VDD on the reference input gives the hand PSRR within 0.1 dB, and a case at 39.9 dB prints under 40. With the hold inductors replaced by 1 TOhm the bench fails with no figure. `tests/test_readout_measure.py` holds the measurement on written files: each 1 % bound just inside and just past, the least margin in either order of the cases, and garbled and missing files.
 
@@ -187,4 +187,4 @@ A test case that fails stays in the suite, marked as a strict expected failure, 
 
 ## CI
 
-The last whole run of `.ci/run` on a clean clone of commit 4399bf0 with an empty HOME took 73 s on 8 cores (build, 609 tests and the 3 listed misses, and signoff with the memristor benches, the read-out's psrr and loop benches on its schematic, the guard bench and the six planted faults) and ended with SIGNOFF OPEN, exit status 0. A run of commit 9220d01 held to 2 cores with `taskset` took 63 s. The sizing runners of `make sizing` are not part of CI.
+The last whole run of `.ci/run` on a clean clone of commit da37ed2 with an empty HOME took 76 s on 8 cores (build, 609 tests and the 3 listed misses, and signoff with the memristor benches, the read-out's psrr and loop benches on its schematic, the guard bench and the six planted faults) and ended with SIGNOFF OPEN, exit status 0. A run of commit 9220d01 held to 2 cores with `taskset` took 63 s. The sizing runners of `make sizing` are not part of CI.
