@@ -6,12 +6,14 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS = memristor readout
 DRAWN = memristor
 BENCHES = idle sine lobe retention psrr loop
-SOURCES = $(wildcard assmeris/*.py assmeris/*/*.py templates/*.j2 templates/*/*.j2)
+SOURCES = $(filter-out templates/characterisation/%,$(wildcard assmeris/*.py assmeris/*/*.py templates/*.j2 \
+	templates/*/*.j2))
 SCHEMATICS = $(CELLS:%=build/spice/%.spice)
 LAYOUTS = $(DRAWN:%=build/gds/%.gds)
 DECKS = $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all views signoff test guard clean review-cases gmin-check sizing devices published sweeps disturb conductance choices loop-step
+.PHONY: all views signoff test guard clean review-cases gmin-check sizing devices published sweeps conductance disturb \
+	idle-mismatch leakage hold decay loop-step
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -45,8 +47,6 @@ guard: $(SCHEMATICS) $(LAYOUTS)
 clean:
 	rm -rf build
 
-review-cases: build/spice/memristor.spice
-	$(PYTHON) characterisation/review_cases/run.py
 
 # The characterisation runners take this netlist only while `make -q` finds it up to date, so it names the cell's
 # own sources besides the views built from them.
@@ -55,12 +55,16 @@ EXTRACTION_SOURCES = assmeris/cells/memristor.py templates/memristor.spice.j2 $(
 build/extracted/memristor.spice: build/spice/memristor.spice build/gds/memristor.gds $(EXTRACTION_SOURCES)
 	signoff extract signoff/synapse.toml memristor
 
+# CHARACTERISATION
+# Each runner writes the results.md of its folder; doc/sizing.rst draws on all of them. The disturb runner reads G
+# and its slope from the conductance table, which must come from the same extraction.
+sizing: devices published sweeps conductance disturb idle-mismatch leakage hold decay review-cases gmin-check loop-step
+
+review-cases: build/spice/memristor.spice
+	$(PYTHON) characterisation/review_cases/run.py
+
 gmin-check: build/extracted/memristor.spice
 	$(PYTHON) characterisation/gmin/run.py
-
-# SIZING STUDY
-# Each runner writes the results.md of its folder; doc/sizing.rst draws on all of them.
-sizing: devices published sweeps disturb conductance choices
 
 devices:
 	$(PYTHON) characterisation/devices/run.py
@@ -71,14 +75,23 @@ published: $(SCHEMATICS)
 sweeps: build/extracted/memristor.spice
 	$(PYTHON) characterisation/sweeps/run.py
 
-disturb: build/extracted/memristor.spice
-	$(PYTHON) characterisation/disturb/run.py
-
 conductance: build/extracted/memristor.spice
 	$(PYTHON) characterisation/conductance/run.py
 
-choices: build/extracted/memristor.spice
-	$(PYTHON) characterisation/choices/run.py
+disturb: build/extracted/memristor.spice conductance
+	$(PYTHON) characterisation/disturb/run.py
+
+idle-mismatch: build/extracted/memristor.spice
+	$(PYTHON) characterisation/idle_mismatch/run.py
+
+leakage:
+	$(PYTHON) characterisation/leakage/run.py
+
+hold: build/extracted/memristor.spice
+	$(PYTHON) characterisation/hold/run.py
+
+decay: build/extracted/memristor.spice $(SCHEMATICS)
+	$(PYTHON) characterisation/decay/run.py
 
 # READ-OUT
 loop-step: build/extracted/memristor.spice

@@ -24,7 +24,7 @@ def simulate(folder, bench, circuit):
     preamble = [f".include {CASES / 'mirror_stub.spice'}", f".include {CASES / circuit}.spice", ".param vdd=1.8"]
     deck, settings = benches.bench(bench, PARAMS, preamble=preamble)
     (folder / f"{bench}.json").write_text(json.dumps(settings))
-    ngspice.run(folder, f"{bench}.sp", deck, kit_init=False)
+    ngspice.simulate(folder, deck, name=f"{bench}.sp", kit_init=False)
     return settings
 
 
@@ -141,7 +141,8 @@ def test_small_negative_idle_current_prints_a_small_positive_figure(tmp_path):
 # RUNS THAT MUST NOT PRINT A FIGURE
 
 def test_deck_that_ngspice_cannot_run_prints_nothing(tmp_path, capsys):
-    simulate(tmp_path, "sine", "broken")
+    with pytest.raises(ngspice.SimulationError, match="unknown subckt"):
+        simulate(tmp_path, "sine", "broken")
     status, lines, err = printed(tmp_path, "sine", capsys)
     assert (status, lines) == (1, [])
     assert "no waveform file" in err

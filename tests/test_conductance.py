@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from assmeris import benches, ngspice, study
 from assmeris.cells import memristor
 from assmeris.measure.waves import MeasureError, read_wrdata
 
@@ -88,11 +89,21 @@ def test_conductance_takes_the_source_current_as_negative():
     assert conductance.conductances([-1e-8], 0.1) == pytest.approx([1e-7])
 
 
+def test_conductance_for_a_read_below_vref():
+    assert conductance.conductances([1e-8], 0.8 - 0.9) == pytest.approx([1e-7])
+
+
 def test_conductance_that_is_not_positive_fails():
     with pytest.raises(MeasureError, match="not positive"):
         conductance.conductances([1e-12], 0.1)
     with pytest.raises(MeasureError, match="not positive"):
         conductance.conductances([0.0], 0.1)
+
+
+@pytest.mark.parametrize("current, read", [(1e-8, 0.1), (-1e-8, -0.1), (0.0, -0.1)])
+def test_current_against_the_read_fails(current, read):
+    with pytest.raises(MeasureError, match="not positive"):
+        conductance.conductances([current], read)
 
 
 def test_zero_read_voltage_fails():
@@ -118,6 +129,24 @@ def test_level_outside_the_sweep_fails():
 def test_level_of_a_value_that_is_not_positive_fails():
     with pytest.raises(MeasureError, match="not positive"):
         conductance.at_level([0.1, 0.2], [1.0, 0.0], 0.15)
+
+
+def test_sweep_point_is_picked():
+    sweep = [-0.004 + k * 0.0005 for k in range(1017)]
+    values = [10 * v for v in sweep]
+    assert conductance.sweep_point(sweep, values, 0.0) == pytest.approx(0.0, abs=1e-12)
+    assert conductance.sweep_point(sweep, values, 0.3) == pytest.approx(3.0)
+
+
+def test_sweep_that_stops_short_fails():
+    sweep = [k * 0.005 for k in range(81)]
+    with pytest.raises(MeasureError, match="0 sweep points within .* of 0.5 V"):
+        conductance.sweep_point(sweep, sweep, 0.5)
+
+
+def test_point_between_sweep_points_fails():
+    with pytest.raises(MeasureError):
+        conductance.sweep_point([0.0, 0.01, 0.02], [1, 2, 3], 0.015)
 
 
 def test_slope_of_an_exponential():
@@ -284,20 +313,22 @@ def test_missing_or_garbled_kit_coefficient_fails():
         conductance.pelgrom("+ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.0x89e-02\n", "pfet_01v8_lvt")
 
 
-def test_printed_values_are_read():
+def test_printed_thresholds_are_read():
     log = "@m.xm2[delvto] = -3.79210e-03\nNote: done\n@m.xm3[delvto] = 2.0e-03\n"
-    assert conductance.read_printed(log, ["@m.xm2[delvto]", "@m.xm3[delvto]"]) == {
+    assert study.read_printed(log, ["@m.xm2[delvto]", "@m.xm3[delvto]"]) == {
         "@m.xm2[delvto]": -3.7921e-03, "@m.xm3[delvto]": 2e-3}
 
 
-def test_missing_or_garbled_printed_value_fails():
+def test_missing_or_garbled_printed_threshold_fails():
     with pytest.raises(MeasureError, match="not printed: @m.xm3"):
-        conductance.read_printed("@m.xm2[delvto] = 1e-3\n@m.xm3[delvto] = nan\n", ["@m.xm2[delvto]", "@m.xm3[delvto]"])
+        study.read_printed("@m.xm2[delvto] = 1e-3\n", ["@m.xm2[delvto]", "@m.xm3[delvto]"])
+    with pytest.raises(MeasureError, match="unreadable value"):
+        study.read_printed("@m.xm2[delvto] = 1e-3\n@m.xm3[delvto] = nan\n", ["@m.xm2[delvto]", "@m.xm3[delvto]"])
 
 
-def test_value_printed_twice_fails():
+def test_threshold_printed_twice_fails():
     with pytest.raises(MeasureError, match="twice"):
-        conductance.read_printed("a = 1\na = 2\n", ["a"])
+        study.read_printed("a = 1\na = 2\n", ["a"])
 
 
 # NETLISTS
@@ -327,27 +358,93 @@ def test_stack_without_m3_fails():
 
 # DECKS
 
-def test_simulator_error_fails():
-    assert conductance.log_problems("Error: no such vector vc\n", 0) != []
-    assert conductance.log_problems("Note: done\n", 1) == ["ngspice exited with 1"]
-    assert conductance.log_problems("Note: done\n", 0) == []
+PARAMS = memristor.PARAMS
 
 
-def test_cell_deck_measures_a_known_conductance(tmp_path):
+def test_read_sweep_holds_zero_and_every_level_on_its_grid():
+    start, stop = conductance.read_sweep(PARAMS)
+    assert (start, stop) == pytest.approx((-2 * conductance.STEP, max(PARAMS.levels) + 2 * conductance.STEP))
+    for vc in (0.0, *PARAMS.levels):
+        steps = (vc - start) / conductance.GRID
+        assert steps == pytest.approx(round(steps), abs=1e-6)
+    deck = conductance.cell_deck("read", [".param vdd=1.8"], "cell.spice", 0.8, (start, stop))
+    assert "dc vstate -0.004 0.504 0.0005\n" in deck
+    assert "vplus plus 0 0.8\n" in deck and "vminus minus 0 0.9\n" in deck
+    assert ".include cell.spice\n" in deck
+
+
+def test_cell_deck_prints_each_threshold_once():
+    names = ["@m.xcell.x4.msky130_fd_pr__pfet_01v8_lvt[delvto]", "@m.xcell.x2.msky130_fd_pr__pfet_01v8_lvt[delvto]"]
+    deck = conductance.cell_deck("t", [], "cell.spice", 1.0, conductance.state_sweep(PARAMS), names)
+    assert "dc vstate 0.096 0.504 0.0005\n" in deck
+    assert all(deck.count(f"print {name}\n") == 1 for name in names)
+
+
+def test_stack_deck_raises_one_device_in_each_weighed_stack():
+    deck = conductance.stack_deck("t", [], PARAMS, {"both": None, "m2": "M2", "m3": "M3"})
+    assert "XM2_both_0_0 x_both gate plus_both vnw sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8\n" in deck
+    assert "XM3_both_0_0 minus gate x_both vnw sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8\n" in deck
+    m2 = "@m.xm2_m2_0_0.msky130_fd_pr__pfet_01v8_lvt[delvto]"
+    m3 = "@m.xm3_m3_0_0.msky130_fd_pr__pfet_01v8_lvt[delvto]"
+    assert f"let base_m2_0 = {m2}\nalter {m2} = base_m2_0 + 0.001\n" in deck
+    assert f"let base_m3_0 = {m3}\nalter {m3} = base_m3_0 + 0.001\n" in deck
+    assert deck.count("alter ") == 2
+    assert "dc vgate 0.05 0.55 0.0005\nwrdata stack.txt i(vplus_both) i(vplus_m2) i(vplus_m3)\n" in deck
+    assert [line for line in deck.splitlines() if line.startswith("print ")] == [
+        f"print {name}" for group in conductance.stack_probes(PARAMS).values() for name in group]
+
+
+@pytest.mark.parametrize("plus", [1.0, 0.8])
+def test_cell_deck_measures_a_known_conductance(tmp_path, plus):
     netlist = tmp_path / "stand_in.spice"
     netlist.write_text(STAND_IN)
-    params = memristor.PARAMS
-    deck = conductance.cell_deck("stand-in", [".param vdd=1.8"], netlist, params)
-    conductance.simulate(tmp_path / "run", deck, kit_init=False)
+    deck = conductance.cell_deck("stand-in", [".param vdd=1.8"], netlist, plus, conductance.read_sweep(PARAMS))
+    ngspice.simulate(tmp_path / "run", deck, kit_init=False)
     sweep = read_wrdata(tmp_path / "run" / "cell.txt", ["i(vplus)"], scale="v-sweep")
-    g = conductance.conductances(sweep["i(vplus)"], params.read_voltage)
+    g = conductance.conductances(sweep["i(vplus)"], plus - benches.VREF)
     # ngspice reports the stand-in's current linearised from the previous sweep point, 5e-5 low at 0.5 mV steps.
-    for level in params.levels:
+    for level in (0.0, *PARAMS.levels):
+        assert conductance.sweep_point(sweep["v-sweep"], g, level) == pytest.approx(1e-6 * math.exp(-20 * level),
+                                                                                    rel=1e-4)
         assert conductance.at_level(sweep["v-sweep"], g, level) == pytest.approx(1e-6 * math.exp(-20 * level), rel=1e-4)
         assert conductance.slope(sweep["v-sweep"], g, level) == pytest.approx(-20, rel=1e-4)
 
 
 def test_deck_that_ngspice_cannot_run_fails(tmp_path):
-    deck = conductance.cell_deck("missing netlist", [".param vdd=1.8"], tmp_path / "none.spice", memristor.PARAMS)
-    with pytest.raises(RuntimeError):
-        conductance.simulate(tmp_path / "run", deck, kit_init=False)
+    deck = conductance.cell_deck("missing netlist", [".param vdd=1.8"], tmp_path / "none.spice", 1.0,
+                                 conductance.state_sweep(PARAMS))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.simulate(tmp_path / "run", deck, kit_init=False)
+
+
+# CONDUCTANCE TABLE
+
+def fake_reads(names):
+    """Results of the read runs with G = 1 uS exp(-10 VC) above VREF and half of it below."""
+    found = {}
+    for name in names:
+        for plus in conductance.reads(PARAMS):
+            scale = 1.0 if plus > benches.VREF else 0.5
+            found[("read", (name, plus))] = {vc: (scale * 1e-6 * math.exp(-10 * vc), -10.0)
+                                             for vc in (0.0, *PARAMS.levels)}
+    return found
+
+
+def test_table_rows_are_found_by_the_disturb_runners_key(tmp_path):
+    names = ["tt", "ss_cold"]
+    rows = conductance.read_rows(fake_reads(names), names, PARAMS)
+    assert len(rows) == len(names) * 2 * (1 + len(PARAMS.levels))
+    study.write_conductance(tmp_path / "g.json", rows, "netlist", "command")
+    table = study.read_conductance("netlist", tmp_path / "g.json")
+    g, slope = study.conductance_at(table, "ss_cold", benches.VREF + PARAMS.read_voltage, PARAMS.levels[0])
+    assert (g, slope) == (pytest.approx(1e-6 * math.exp(-10 * PARAMS.levels[0])), -10.0)
+    below = study.conductance_at(table, "tt", benches.VREF - PARAMS.read_voltage, 0.0)
+    assert below == (pytest.approx(0.5e-6), -10.0)
+
+
+def test_read_table_has_a_ratio_row_for_each_corner():
+    names = ["tt", "ff_hot"]
+    lines = conductance.read_table(fake_reads(names), names, "cell.spice", PARAMS)
+    assert "| corner | PLUS (V) | VC = 0 V | VC = 0.1 V | VC = 0.2 V | VC = 0.3 V | VC = 0.4 V | VC = 0.5 V |" in lines
+    assert "| tt | 1 | 1000 | 367.9 | 135.3 | 49.79 | 18.32 | 6.738 |" in lines
+    assert "| ff_hot | ratio | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |" in lines

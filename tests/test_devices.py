@@ -309,7 +309,6 @@ def rows_at_tt(tmp_path_factory):
     scratch = tmp_path_factory.mktemp("devices")
     (corner,) = [corner for corner in corners.corners() if corner["name"] == "tt"]
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(devices, "ROOT", scratch)
         patch.setattr(devices, "RUNS", scratch / "runs")
         results = {(flavour, "tt"): devices.characterise(flavour, cell, corner) for flavour, cell in devices.DEVICES}
     return devices.figure_rows(results, ["tt"])
@@ -480,9 +479,11 @@ def test_pfet_deck_has_a_copy_for_every_bias():
     text = devices.deck("pfet_01v8_hvt", segments, corner)
     count = len(devices.VSB_STEPS)
     assert text.count("sky130_fd_pr__pfet_01v8_hvt w=2 l=15") == 2 * count
-    assert "x0s0 n0_1 g0 a0 body" in text and "x0s1 d0 g0 n0_1 body" in text
+    assert "X0s0 n0_1 g0 a0 body" in text and "X0s1 d0 g0 n0_1 body" in text
     assert "eg0 g0 s0 0 sweep 1" in text and "vd0 d0 s0 -1.2" in text and "vbody body 0 {vdd}" in text
     assert f"vs{count - 1} s{count - 1} 0 {{vdd-{devices.VSB_STEPS[-1]:g}}}" in text
+    assert "show m.x0s0.msky130_fd_pr__pfet_01v8_hvt : model leff weff" in text
+    assert "wrdata sweep.txt " + " ".join(f"i(vm{index})" for index in range(count)) + "\n" in text
 
 
 def test_nfet_deck_has_one_copy_with_the_body_on_ground():

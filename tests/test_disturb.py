@@ -3,9 +3,8 @@ import math
 
 import pytest
 
-from assmeris import ngspice
+from assmeris import ngspice, study
 from assmeris.cells import memristor
-from assmeris.netlist import kit_devices
 from assmeris.measure.waves import MeasureError
 
 import runners
@@ -82,35 +81,7 @@ def test_no_drift_extrapolates_to_no_limit():
     assert disturb.extrapolated_reads(0.0, 100, 1.0) == math.inf
 
 
-# LARGEST OVER SAMPLES
-
-@pytest.mark.parametrize("found, seed", [({1: 2e-10, 2: 3e-10}, 2), ({1: 3e-10, 2: 2e-10}, 1)])
-def test_largest_is_picked_in_either_order(found, seed):
-    assert disturb.largest(found) == (seed, found[seed])
-
-
-def test_largest_of_nothing_fails():
-    with pytest.raises(MeasureError, match="no samples"):
-        disturb.largest({})
-
-
-@pytest.mark.parametrize("first, second, seed", [(0.2e-9, 0.3e-9, 2), (0.3e-9, 0.2e-9, 1)])
-def test_idle_summary_names_the_largest_sample(first, second, seed):
-    nominal = {"erased": 0.25e-9, "emulate": 0.1e-9}
-    samples = {1: {"erased": first, "emulate": second}, 2: {"erased": second, "emulate": first}}
-    rows = disturb.summarise_idle(nominal, samples)
-    assert rows[0] == {"case": "erased", "nominal": 0.25e-9, "mean": pytest.approx(0.25e-9),
-                       "largest": 0.3e-9, "seed": seed}
-    assert rows[1]["seed"] == 3 - seed
-
-
 # SLOPES
-
-def test_log_slope_of_an_exponential():
-    volts = [k * 1e-3 for k in range(101)]
-    values = [math.exp(-5 * v) for v in volts]
-    assert disturb.log_slope(volts, values, 0.05, 1e-3) == pytest.approx(-5, rel=1e-6)
-
 
 def test_steepest_slope_skips_currents_under_the_floor():
     volts = [k * 1e-2 for k in range(101)]
@@ -169,6 +140,13 @@ def test_bias_sweep_without_a_column_fails(tmp_path):
         disturb.read_bias(tmp_path / "bias.txt", 1.0)
 
 
+def test_bias_sweep_gives_the_currents_into_vc(tmp_path):
+    wrdata.write(tmp_path / "bias.txt", {"time": [0, 1.0], "i(vhold)": [1e-12, 2e-12], "i(vm1)": [3e-12, 4e-12],
+                                         "i(vm4)": [-5e-12, -6e-12], "i(vstack)": [-7e-12, -8e-12]})
+    assert disturb.read_bias(tmp_path / "bias.txt", 1.0) == {
+        "vc": [0, 1.0], "net": [1e-12, 2e-12], "m1": [3e-12, 4e-12], "m4": [5e-12, 6e-12], "stack": [7e-12, 8e-12]}
+
+
 def test_capacitance_from_the_ramp(tmp_path):
     wrdata.write(tmp_path / "cap.txt", {"time": [0, disturb.CAP_RAMP], "i(vcap)": [-2e-6, -2e-6]})
     assert disturb.read_capacitance(tmp_path / "cap.txt", disturb.CAP_RAMP) == pytest.approx(2e-12)
@@ -180,51 +158,26 @@ def test_negative_capacitance_fails(tmp_path):
         disturb.read_capacitance(tmp_path / "cap.txt", disturb.CAP_RAMP)
 
 
-def idle_settings():
-    return {"bench": "idle", "file": "idle.txt", "stop": 1e-3,
-            "sources": {"vplus_erased": "erased", "vplus_emulate": "emulate"}}
-
-
-@pytest.mark.parametrize("erased, emulate", [(-0.3e-9, 0.2e-9), (0.2e-9, -0.3e-9)])
-def test_idle_cases_take_magnitudes(tmp_path, erased, emulate):
-    wrdata.write(tmp_path / "idle.txt", {"time": [0, 1e-3], "i(vplus_erased)": [0, erased],
-                                       "i(vplus_emulate)": [0, emulate]})
-    assert disturb.idle_cases(idle_settings(), tmp_path) == {"erased": abs(erased), "emulate": abs(emulate)}
-
-
-def test_missing_idle_waveform_fails(tmp_path):
-    with pytest.raises(MeasureError, match="no waveform file"):
-        disturb.idle_cases(idle_settings(), tmp_path)
-
-
-def test_garbled_idle_waveform_fails(tmp_path):
-    (tmp_path / "idle.txt").write_text("time i(vplus_erased) i(vplus_emulate)\n0 0 0\n1e-3 1e-10 x\n")
-    with pytest.raises(MeasureError, match="unreadable"):
-        disturb.idle_cases(idle_settings(), tmp_path)
-
-
-def test_simulator_trouble_is_reported():
-    assert disturb.log_problems("Note: fine\nError: no such vector\n", 0) == ["Error: no such vector"]
-    assert disturb.log_problems("", 1) == ["ngspice exited with 1"]
-    assert disturb.log_problems("Note: fine\n", 0) == []
-
-
 # DECKS
-
-def extracted_text(params):
-    """An extracted netlist in Magic's form for params, with diffusion sizes and a wiring capacitor."""
-    lines = [".subckt memristor PLUS MINUS DECAY VNW VSS"]
-    for index, (model, w, l, _) in enumerate(kit_devices(memristor.schematic(params))):
-        lines.append(f"X{index} a b c d {model} ad=0.33 pd=2.66 as=0.33 ps=2.66 w={w:g} l={l:g}")
-    return "\n".join(lines + ["Cw0 DECAY MINUS 1.3e-15", ".ends memristor"]) + "\n"
-
 
 def test_lone_device_keeps_its_segments_apart():
     params = dataclasses.replace(memristor.PARAMS, m1_l=30.0)
-    lines = disturb.device_lines("M1", "d", "d", "s", "vnw", params)
+    deck, _ = disturb.bias_deck([".param vdd=1.8"], "cell.spice", params)
+    lines = [line for line in deck.splitlines() if line.startswith("Xalone_M1_")]
     assert len(lines) == 2
     assert all("alone_M1_0_1" in line for line in lines)
-    assert lines[0].split()[3] == "s"
+    assert lines[0].split()[3] == "m1_source"
+
+
+def test_bias_deck_holds_vc_and_writes_the_currents_into_it():
+    deck, read = disturb.bias_deck([".param vdd=1.8"], "cell.spice", memristor.PARAMS)
+    assert read == pytest.approx(1.0)
+    assert ".include cell.spice\n" in deck and "vplus plus 0 1\n" in deck
+    assert "vhold xprobe.vc 0 0\n" in deck and "dc vhold 0 1 0.001\n" in deck
+    assert "wrdata bias.txt i(vhold) i(vm1) i(vm4) i(vstack)\n" in deck
+    assert deck.count("sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5") == 4
+    assert ["Xalone_M4_0_0 m4_drain 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10"] == [
+        line for line in deck.splitlines() if line.startswith("Xalone_M4")]
 
 
 # A cell whose G falls 0.4 % per read window: 4 pA into 1 pF moves VC by 80 uV per window, and G goes as
@@ -238,12 +191,28 @@ cstate vc MINUS 1p
 
 
 def test_read_deck_on_a_known_cell(tmp_path):
-    deck, stop = disturb.read_deck([".param vdd=1.8", FAKE_CELL], memristor.PARAMS, 0.1)
-    log, status = ngspice.run(tmp_path, "deck.sp", deck, kit_init=False)
-    assert disturb.log_problems(log, status) == []
-    figures = disturb.disturb_figures(*disturb.read_disturb(tmp_path / "disturb.txt", stop, 0.1))
+    (tmp_path / "cell.spice").write_text(FAKE_CELL)
+    deck, stop = disturb.read_deck([".param vdd=1.8"], tmp_path / "cell.spice", memristor.PARAMS, 0.1)
+    assert ".option reltol=1e-06 abstol=1e-16 vntol=1e-09\n" in deck
+    ngspice.simulate(tmp_path / "run", deck, kit_init=False)
+    figures = disturb.disturb_figures(*disturb.read_disturb(tmp_path / "run" / "disturb.txt", stop, 0.1))
     assert figures["g_start"] == pytest.approx(1e-7 * math.exp(-0.1 / 0.02), rel=1e-6)
     assert figures["drift"][1] == pytest.approx(100 * (math.exp(-0.004) - 1), rel=1e-3)
     assert figures["crossing"] == pytest.approx(math.log(1 / 0.99) / 0.004 * WINDOW, rel=1e-3)
     assert figures["reads"] == 2
     assert figures["vc_run"] == pytest.approx(100 * 80e-6, rel=1e-6)
+
+
+# CONDUCTANCE TABLE
+
+def test_slope_comes_from_the_conductance_table_at_the_read_above_vref(tmp_path):
+    read = 0.9 + memristor.PARAMS.read_voltage
+    rows = [{"corner": "tt", "plus_v": read, "vc_v": 0.1, "g_s": 6.65e-7, "slope_per_v": -5.19},
+            {"corner": "tt", "plus_v": 0.8, "vc_v": 0.1, "g_s": 3.09e-7, "slope_per_v": -9.0}]
+    study.write_conductance(tmp_path / "g.json", rows, "netlist", disturb.COMMAND)
+    table = study.read_conductance("netlist", tmp_path / "g.json")
+    assert study.conductance_at(table, "tt", read, 0.1) == (6.65e-7, -5.19)
+    with pytest.raises(MeasureError, match="no row for ff_hot"):
+        study.conductance_at(table, "ff_hot", read, 0.1)
+    with pytest.raises(MeasureError, match="another extraction"):
+        study.read_conductance("another netlist", tmp_path / "g.json")

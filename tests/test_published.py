@@ -183,33 +183,6 @@ def test_garbled_limits_fail(tmp_path):
         published.printed_rows(tmp_path / "limits.toml")
 
 
-# NGSPICE LOG
-
-def test_singular_point_resolved_by_gmin_stepping_is_listed():
-    log = "Warning: singular matrix:  check node xemulate.vc\nNote: Dynamic gmin stepping completed\n"
-    problems, resolved = published.log_problems(log, 0)
-    assert problems == [] and resolved == ["Warning: singular matrix:  check node xemulate.vc"]
-
-
-def test_singular_point_without_gmin_stepping_fails():
-    problems, _ = published.log_problems("Warning: singular matrix:  check node xemulate.vc\n", 0)
-    assert problems
-
-
-def test_two_singular_points_and_one_stepping_fail():
-    log = ("Warning: singular matrix:  check node a\nWarning: singular matrix:  check node b\n"
-           "Note: Dynamic gmin stepping completed\n")
-    problems, resolved = published.log_problems(log, 0)
-    assert len(problems) == 2 and resolved == []
-
-
-@pytest.mark.parametrize("log, status", [("Error: no such vector v(xdut.vc)\n", 0),
-                                         ("doAnalyses: TRAN:  Timestep too small\n", 0), ("", 1)])
-def test_errors_and_exit_status_fail(log, status):
-    problems, _ = published.log_problems(log, status)
-    assert problems
-
-
 # STUDY NETLISTS
 
 def test_table_1_cell_has_three_pmos_in_segments_and_no_m4():
@@ -226,6 +199,7 @@ def test_table_1_cell_has_three_pmos_in_segments_and_no_m4():
     assert "DECAY" not in text.split(".subckt memristor PLUS MINUS DECAY VNW VSS")[1]
     assert sum(line.startswith("XC") for line in text.splitlines()) == 4
     assert [line[:5] for line in devices if line[0].startswith("XM1")][0][2] == "VC"
+    assert "VWRITE" not in text
 
 
 def test_fixed_gate_cells_hold_m1_on_the_write_level():

@@ -27,8 +27,7 @@ def simulate(folder, bench, readout, values, edit=None):
     if edit:
         deck = edit(deck)
     (folder / f"{bench}.json").write_text(json.dumps(settings))
-    log, status = ngspice.run(folder, f"{bench}.sp", deck, kit_init=False)
-    assert status == 0 and ngspice.void_lines(log) == [], log[-2000:]
+    ngspice.simulate(folder, deck, name=f"{bench}.sp", kit_init=False)
     return settings
 
 

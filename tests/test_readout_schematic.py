@@ -99,8 +99,7 @@ def test_ngspice_holds_the_xhigh_body_at_one_value_over_temperature(tmp_path):
         deck = "\n".join([f"* xhigh poly segment at {temperature} C"] + corners.header({**corner, "temp": temperature})
                          + [f"xr a 0 0 {readout.RESISTOR} w={readout.RESISTOR_W} l={readout.PARAMS.rf_l}",
                             "va a 0 0.1", ".control", "op", "print -0.1 / i(va)", ".endc", ".end"])
-        log, status = ngspice.run(tmp_path / str(temperature), "r.sp", deck)
-        assert status == 0 and ngspice.void_lines(log) == [], log[-1000:]
+        log = ngspice.simulate(tmp_path / str(temperature), deck, name="r.sp")
         (line,) = [line for line in log.splitlines() if line.startswith("-0.1 / i(va) =")]
         resistance[temperature] = float(line.split("=")[1])
     assert 515e3 < resistance[27] < 530e3

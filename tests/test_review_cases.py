@@ -1,33 +1,34 @@
-import importlib.util
-from pathlib import Path
+import re
 
-spec = importlib.util.spec_from_file_location(
-    "review_cases", Path(__file__).resolve().parent.parent / "characterisation" / "review_cases" / "run.py")
-review_cases = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(review_cases)
+import pytest
 
+from assmeris import study
+from assmeris.measure.waves import MeasureError
+from assmeris.templates import render
+
+import runners
+
+review_cases = runners.load("review_cases")
+
+
+# FIGURES
 
 def test_figures_are_read():
-    found, problems = review_cases.read_figures("g_180_ns = 1.231e+02\ndg_pct = -15.6\n", ["g_180_ns", "dg_pct"])
+    found = study.read_printed("g_180_ns = 1.231e+02\ndg_pct = -15.6\n", ["g_180_ns", "dg_pct"])
     assert found == {"g_180_ns": 123.1, "dg_pct": -15.6}
-    assert problems == []
 
 
 def test_missing_figure_fails():
-    found, problems = review_cases.read_figures("g_180_ns = 123.1\n", ["g_180_ns", "dg_pct"])
-    assert problems == ["missing figures: dg_pct"]
+    with pytest.raises(MeasureError, match="not printed: dg_pct"):
+        study.read_printed("g_180_ns = 123.1\n", ["g_180_ns", "dg_pct"])
 
 
-def test_garbled_figure_is_missing():
-    _, problems = review_cases.read_figures("dg_pct = nan\n", ["dg_pct"])
-    assert problems == ["missing figures: dg_pct"]
+def test_garbled_figure_fails():
+    with pytest.raises(MeasureError, match="unreadable value .dg_pct = nan."):
+        study.read_printed("dg_pct = nan\n", ["dg_pct"])
 
 
-def test_simulator_error_fails():
-    log = "Error: no such vector vc\ndg_pct = 1\n"
-    _, problems = review_cases.read_figures(log, ["dg_pct"])
-    assert problems == ["Error: no such vector vc"]
-
+# READ CURRENT
 
 def test_read_current_inside_the_range_passes():
     assert review_cases.read_current_problems(1.0) == []
@@ -41,3 +42,15 @@ def test_read_current_just_outside_the_range_fails():
 
 def test_no_read_current_fails():
     assert review_cases.read_current_problems(None) == ["case1_supply: no read current"]
+
+
+# TEMPLATES
+
+@pytest.mark.parametrize("case", review_cases.CASES, ids=lambda case: case["runs"][0][0])
+def test_every_figure_is_printed_once_by_its_deck(case):
+    cell = {"pdk_root": "/pdk", "netlist": "/build/memristor.spice", "m1_model": "sky130_fd_pr__pfet_01v8_hvt",
+            "m4_model": "sky130_fd_pr__nfet_01v8"}
+    for _, template, values, _ in case["runs"]:
+        deck = render(f"characterisation/review_cases/{template}", **values, **cell)
+        printed = [word for line in re.findall(r"^print (.*)$", deck, re.MULTILINE) for word in line.split()]
+        assert sorted(printed) == sorted(case["figures"]), template

@@ -10,13 +10,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from assmeris import benches, corners, kit, ngspice  # noqa: E402
+from assmeris import benches, corners, kit, study  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
 from assmeris.netlist import read_current_extraction  # noqa: E402
 from assmeris.layout.primitives import Mos  # noqa: E402
 from assmeris.measure.waves import MeasureError, interpolate, read_wrdata  # noqa: E402
+from assmeris.ngspice import simulate  # noqa: E402
+from assmeris.templates import render  # noqa: E402
 
-RUNS = ROOT / "build" / "characterisation" / "conductance"
+RUNS = study.RUNS / "conductance"
 RESULTS = Path(__file__).resolve().parent / "results.md"
 COMMAND = "python3 characterisation/conductance/run.py"
 NETLIST = ROOT / "build" / "extracted" / "memristor.spice"
@@ -31,10 +33,7 @@ GRID = 0.5e-3           # V, step of the VC and gate sweeps
 GATE_SPAN = 0.05        # V, sweep of the test deck's gate beyond the outermost levels
 THRESHOLD_STEP = 1e-3   # V, added to one device's delvto in the test deck to weigh its threshold
 DOMINANT_MIN_W = 0.84   # um, so that the planted width fault (W halved) stays at or above 0.42 um
-
-TROUBLE = re.compile(r"error|failed|timestep too small|singular matrix|non-existent|no such vector", re.IGNORECASE)
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PRINTED = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$")
+VC_TOLERANCE = 1e-6     # V, from a requested VC to the sweep point taken for it
 
 
 # MEASUREMENTS
@@ -46,17 +45,31 @@ def finite(value, what):
 
 
 def conductances(currents, read_voltage):
-    """G from the current of the PLUS source, which ngspice counts into the source's positive node."""
+    """G from the current of the PLUS source, which ngspice counts into the source's positive node.
+
+    read_voltage is PLUS - MINUS and may be of either sign; a current against it gives no positive G and fails.
+    """
     read_voltage = finite(read_voltage, "read voltage")
-    if read_voltage <= 0:
-        raise MeasureError(f"read voltage {read_voltage:g} V is not positive")
+    if read_voltage == 0:
+        raise MeasureError("no read voltage across the cell")
     found = []
     for current in currents:
         g = -finite(current, "current of the PLUS source") / read_voltage
         if g <= 0:
-            raise MeasureError(f"conductance {g:.4g} S is not positive")
+            raise MeasureError(f"conductance {g:.4g} S at a read of {read_voltage:+.3g} V is not positive")
         found.append(g)
     return found
+
+
+def sweep_point(sweep, values, at, tolerance=VC_TOLERANCE):
+    """The value at the one sweep point within tolerance of at; a sweep that misses at fails."""
+    if len(sweep) != len(values):
+        raise MeasureError(f"{len(sweep)} sweep points for {len(values)} values")
+    near = [index for index, point in enumerate(sweep) if abs(point - at) <= tolerance]
+    if len(near) != 1:
+        span = f"{sweep[0]:g} V to {sweep[-1]:g} V" if sweep else "nothing"
+        raise MeasureError(f"{len(near)} sweep points within {tolerance:g} V of {at:g} V (sweep covers {span})")
+    return values[near[0]]
 
 
 def at_level(sweep, values, level):
@@ -138,25 +151,10 @@ def restoring_shift(gate, currents, target, level):
     raise MeasureError("no crossing of the target")
 
 
-def read_printed(log, names):
-    """Values that ngspice printed as name = number; each of names must appear once."""
-    found = {}
-    for line in log.splitlines():
-        match = PRINTED.match(line)
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise MeasureError(f"{match.group(1)} is printed twice")
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"not printed: {', '.join(missing)}")
-    return found
-
-
 def pelgrom(models, flavour):
     """The kit's threshold matching constant for flavour (V um), from the text of models_global.spice."""
-    match = re.search(rf"^\+\s*sw_mm_vth0_sky130_fd_pr__{re.escape(flavour)}\s*=\s*({NUMBER})\s*(?:;.*)?$",
-                      models, re.MULTILINE)
+    name = f"sw_mm_vth0_sky130_fd_pr__{re.escape(flavour)}"
+    match = re.search(rf"^\+\s*{name}\s*=\s*({study.NUMBER})\s*(?:;.*)?$", models, re.MULTILINE)
     if not match:
         raise MeasureError(f"no threshold matching constant for {flavour}")
     return float(match.group(1))
@@ -197,96 +195,70 @@ def threshold_probe(path, instance, model):
     return f"@m.{path}{instance}.m{model}[delvto]"
 
 
-def log_problems(log, status):
-    problems = [line.strip() for line in log.splitlines() if TROUBLE.search(line)]
-    if status != 0:
-        problems.append(f"ngspice exited with {status}")
-    return problems
-
-
 # DECKS
 
 def state_sweep(params):
     return min(params.levels) - 2 * STEP, max(params.levels) + 2 * STEP
 
 
+def read_sweep(params):
+    """VC from below 0 V to above the highest level, so that VC = 0 V and every level have a slope."""
+    return min(0.0, *params.levels) - 2 * STEP, max(params.levels) + 2 * STEP
+
+
 def gate_sweep(params):
     return min(params.levels) - GATE_SPAN, max(params.levels) + GATE_SPAN
 
 
-def cell_deck(title, preamble, netlist, params, printed=()):
-    """One cell in hold with VC held by a source and swept over the levels."""
-    start, stop = state_sweep(params)
-    return "\n".join([
-        f"* conductance: {title}",
-        *preamble,
-        f".include {netlist}",
-        f".option gmin={benches.GMIN} method=gear",
-        "",
-        "xcell plus minus 0 vnw 0 memristor",
-        "vnw vnw 0 {vdd}",
-        f"vminus minus 0 {benches.VREF}",
-        f"vplus plus 0 {benches.VREF + params.read_voltage:.9g}",
-        # ngspice flattens subcircuits by name, so a top-level source can hold the cell's internal node.
-        f"vstate xcell.vc 0 {params.levels[0]}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"dc vstate {start:.9g} {stop:.9g} {GRID:.9g}",
-        "wrdata cell.txt i(vplus) i(vminus) v(xcell.x)",
-        *[f"print {name}" for name in printed],
-        ".endc",
-        ".end",
-        "",
-    ])
+def cell_deck(title, preamble, netlist, plus, sweep, printed=()):
+    """One cell in hold, PLUS at plus, with VC held by a source and swept from sweep[0] to sweep[1]."""
+    start, stop = sweep
+    return render("characterisation/conductance_cell.sp.j2", title=title, header=preamble, netlist=netlist,
+                  gmin=benches.GMIN, vref=benches.VREF, plus=plus, start=start, stop=stop, step=GRID,
+                  printed=list(printed))
 
 
-def stack(params, label, gates):
-    """M2 and M3 of the cell's sizes in series from plus_LABEL to minus, gates on the nodes given."""
-    lines = [f"vplus_{label} plus_{label} 0 {benches.VREF + params.read_voltage:.9g}"]
-    names = []
-    for device, (drain, source) in (("M2", (f"x_{label}", f"plus_{label}")), ("M3", ("minus", f"x_{label}"))):
+def stack_rows(params, label):
+    """M2 and M3 of the cell's sizes in series from plus_LABEL to minus, both gates on the swept node."""
+    rows = []
+    for device, drain, source in (("M2", f"x_{label}", f"plus_{label}"), ("M3", "minus", f"x_{label}")):
         prefix = device.lower()
         mos = Mos(f"{device}_{label}", getattr(params, f"{prefix}_flavour"), getattr(params, f"{prefix}_w"),
                   getattr(params, f"{prefix}_l"))
-        for row in mos.devices(drain=drain, gate=gates[device], source=source, body="vnw"):
-            lines.append(f"X{row['name']} {row['d']} {row['g']} {row['s']} {row['b']} {row['model']} "
-                         f"w={row['w']:g} l={row['l']:g}")
-            names.append((device, threshold_probe("", f"x{row['name'].lower()}", row["model"])))
-    return lines, names
+        for row in mos.devices(drain=drain, gate="gate", source=source, body="vnw"):
+            rows.append(dict(row, device=device, probe=threshold_probe("", f"x{row['name'].lower()}", row["model"])))
+    return rows
+
+
+def stack_probes(params):
+    """delvto names of the stack that the test deck prints, by device."""
+    names = {}
+    for row in stack_rows(params, "both"):
+        names.setdefault(row["device"], []).append(row["probe"])
+    return names
 
 
 def stack_deck(title, preamble, params, raised):
     """M2 and M3 alone, one stack for each entry of raised ({label: device whose delvto is raised, or None})."""
     start, stop = gate_sweep(params)
-    lines = [f"* conductance: {title}", *preamble, f".option gmin={benches.GMIN} method=gear", "",
-             "vnw vnw 0 {vdd}", f"vminus minus 0 {benches.VREF}", f"vgate gate 0 {params.levels[0]}"]
-    probes, printed, alters = [], [], []
-    for label, device in raised.items():
-        devices, names = stack(params, label, {"M2": "gate", "M3": "gate"})
-        lines += devices
-        probes.append(f"i(vplus_{label})")
-        printed += [name for owner, name in names if label == "both"]
-        for index, name in enumerate(name for owner, name in names if owner == device):
-            alters += [f"let base_{label}_{index} = {name}",
-                       f"alter {name} = base_{label}_{index} + {THRESHOLD_STEP:.9g}"]
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *alters,
-              f"dc vgate {start:.9g} {stop:.9g} {GRID:.9g}", "wrdata stack.txt " + " ".join(probes)]
-    lines += [f"print {name}" for name in printed]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    stacks = [{"label": label, "rows": stack_rows(params, label)} for label in raised]
+    alters = [{"base": f"base_{stack['label']}_{index}", "name": row["probe"]} for stack in stacks
+              for index, row in enumerate(row for row in stack["rows"] if row["device"] == raised[stack["label"]])]
+    printed = [row["probe"] for stack in stacks if stack["label"] == "both" for row in stack["rows"]]
+    return render("characterisation/conductance_stack.sp.j2", title=title, header=preamble, gmin=benches.GMIN,
+                  vref=benches.VREF, plus=benches.VREF + params.read_voltage, start=start, stop=stop, step=GRID,
+                  stacks=stacks, alters=alters, threshold_step=THRESHOLD_STEP, printed=printed)
 
 
 # RUNS
 
-def simulate(folder, deck, kit_init=True):
-    log, status = ngspice.run(folder, "deck.sp", deck, kit_init=kit_init)
-    problems = log_problems(log, status)
-    if problems:
-        raise RuntimeError(f"{folder}: " + "; ".join(problems[:3]))
-    return log
+def read_cell(folder, sweep):
+    found = read_wrdata(folder / "cell.txt", ["i(vplus)", "i(vminus)", "v(xcell.x)"], scale="v-sweep")
+    vc = found["v-sweep"]
+    start, stop = sweep
+    if vc[0] > start + 1e-9 or vc[-1] < stop - 1e-9:
+        raise MeasureError(f"{folder}: the sweep covers {vc[0]:g} V to {vc[-1]:g} V, not {start:g} V to {stop:g} V")
+    return found
 
 
 def run_cell(folder, title, preamble, netlist, params):
@@ -297,23 +269,32 @@ def run_cell(folder, title, preamble, netlist, params):
         netlist = folder / "memristor.spice"
     names = {device: [threshold_probe("xcell.", instance, model) for instance, model in group]
              for device, group in stack_devices(Path(netlist).read_text()).items()}
-    log = simulate(folder, cell_deck(title, preamble, netlist, params, [name for group in names.values()
-                                                                        for name in group]))
-    printed = read_printed(log, [name for group in names.values() for name in group])
+    wanted = [name for group in names.values() for name in group]
+    sweep = state_sweep(params)
+    log = simulate(folder, cell_deck(title, preamble, netlist, benches.VREF + params.read_voltage, sweep, wanted))
+    printed = study.read_printed(log, wanted)
     thresholds = {device: statistics.fmean(printed[name] for name in group) for device, group in names.items()}
-    sweep = read_wrdata(folder / "cell.txt", ["i(vplus)", "i(vminus)", "v(xcell.x)"], scale="v-sweep")
-    vc = sweep["v-sweep"]
-    start, stop = state_sweep(params)
-    if vc[0] > start + 1e-9 or vc[-1] < stop - 1e-9:
-        raise MeasureError(f"{folder}: the sweep covers {vc[0]:g} V to {vc[-1]:g} V, not {start:g} V to {stop:g} V")
-    g = conductances(sweep["i(vplus)"], params.read_voltage)
-    minus = conductances([-value for value in sweep["i(vminus)"]], params.read_voltage)
+    found = read_cell(folder, sweep)
+    vc = found["v-sweep"]
+    g = conductances(found["i(vplus)"], params.read_voltage)
+    minus = conductances([-value for value in found["i(vminus)"]], params.read_voltage)
     levels = {level: {"g": at_level(vc, g, level),
                       "slope": slope(vc, g, level),
-                      "x": interpolate(vc, sweep["v(xcell.x)"], level),
+                      "x": interpolate(vc, found["v(xcell.x)"], level),
                       "lost": 1 - at_level(vc, minus, level) / at_level(vc, g, level)}
               for level in params.levels}
     return levels, thresholds
+
+
+def run_read(folder, corner, netlist, plus, params):
+    """G and d ln G / d VC at one corner and one PLUS voltage, at VC = 0 V and every level."""
+    sweep = read_sweep(params)
+    simulate(folder, cell_deck(f"{corner['name']}, PLUS at {plus:g} V", corners.header(corner), netlist, plus,
+                               sweep))
+    found = read_cell(folder, sweep)
+    vc = found["v-sweep"]
+    g = conductances(found["i(vplus)"], plus - benches.VREF)
+    return {point: (sweep_point(vc, g, point), slope(vc, g, point)) for point in (0.0, *params.levels)}
 
 
 def run_stack(folder, title, preamble, params, raised):
@@ -323,19 +304,20 @@ def run_stack(folder, title, preamble, params, raised):
     start, stop = gate_sweep(params)
     if sweep["v-sweep"][0] > start + 1e-9 or sweep["v-sweep"][-1] < stop - 1e-9:
         raise MeasureError(f"{folder}: the gate sweep is cut short")
-    names = {}
-    for device, name in stack(params, "both", {"M2": "gate", "M3": "gate"})[1]:
-        names.setdefault(device, []).append(name)
-    printed = read_printed(log, [name for group in names.values() for name in group])
+    names = stack_probes(params)
+    printed = study.read_printed(log, [name for group in names.values() for name in group])
     thresholds = {device: statistics.fmean(printed[name] for name in group) for device, group in names.items()}
     currents = {label: [-value for value in sweep[f"i(vplus_{label})"]] for label in raised}
     return sweep["v-sweep"], currents, thresholds
 
 
-def characterise(params, netlist):
-    corner = next((item for item in corners.corners() if item["name"] == CORNER), None)
-    if corner is None:
-        raise RuntimeError(f"the specification has no corner {CORNER}")
+def reads(params):
+    """PLUS for a read above VREF and for one below it."""
+    return benches.VREF + params.read_voltage, benches.VREF - params.read_voltage
+
+
+def characterise(params, netlist, found):
+    corner = study.corner(CORNER)
     nominal = corners.header(corner)
 
     variants = {
@@ -357,11 +339,11 @@ def characterise(params, netlist):
     for seed in SEEDS:
         jobs[("stack", seed)] = (run_stack, RUNS / "stack" / f"seed_{seed:02d}", f"M2 and M3 alone, seed {seed}",
                                  corners.header(corner, seed=seed), params, {"both": None})
-
-    results, failures = ngspice.run_jobs(jobs, WORKERS, (RuntimeError, MeasureError, OSError))
-    if failures:
-        raise RuntimeError("\n".join(f"{group} {name}: {error}" for (group, name), error in failures.items()))
-    return results
+    for item in found:
+        for plus in reads(params):
+            jobs[("read", (item["name"], plus))] = (run_read, RUNS / "read" / item["name"] / f"plus_{plus:g}V", item,
+                                                    netlist, plus, params)
+    return study.run_all(jobs, WORKERS)
 
 
 # FIGURES
@@ -449,11 +431,46 @@ def spread_rows(params, results, coefficient):
     return rows
 
 
-def table(params, width, spreads, coefficient, draws):
+def read_rows(results, names, params):
+    """Rows of the conductance table: every corner, both reads, VC = 0 V and every level."""
+    rows = []
+    for name in names:
+        for plus in reads(params):
+            for vc, (g, slope_per_v) in results[("read", (name, plus))].items():
+                rows.append({"corner": name, "plus_v": plus, "vc_v": vc, "g_s": g, "slope_per_v": slope_per_v})
+    return rows
+
+
+def read_table(results, names, netlist, params):
+    points = (0.0, *params.levels)
+    above, below = reads(params)
+    start, stop = read_sweep(params)
+    lines = ["## Conductance for a read above and below VREF", "",
+             f"The cell of `{netlist}` in hold (DECAY at VSS, MINUS at VREF = {benches.VREF:g} V, VNW at the "
+             f"corner's VDD), PLUS at {above:g} V or {below:g} V, and VC held by a source on `xcell.vc` and swept by "
+             f"a dc analysis from {start * 1e3:g} mV to {stop * 1e3:g} mV in {GRID * 1e3:g} mV steps. "
+             "G = -I(PLUS) / (PLUS - MINUS), in nS, at the sweep point of each VC, and a current against the read "
+             "voltage fails the run. I(PLUS) includes M1's current and the junction leakage of PLUS. The ratio row "
+             "is G below VREF over G above it. `conductance.json` holds these figures with d ln G / d VC, a central "
+             f"difference over VC +- {STEP * 1e3:g} mV.", "",
+             "| corner | PLUS (V) | " + " | ".join(f"VC = {vc:g} V" for vc in points) + " |",
+             "|---|---|" + "---|" * len(points)]
+    for name in names:
+        found = {plus: results[("read", (name, plus))] for plus in (above, below)}
+        for plus in (above, below):
+            lines.append(f"| {name} | {plus:g} | " + " | ".join(f"{found[plus][vc][0] * 1e9:.4g}" for vc in points)
+                         + " |")
+        lines.append(f"| {name} | ratio | "
+                     + " | ".join(f"{found[below][vc][0] / found[above][vc][0]:.3g}" for vc in points) + " |")
+    return lines
+
+
+def table(params, width, spreads, coefficient, draws, generated):
     read = benches.VREF + params.read_voltage
-    lines = [f"Generated by `{COMMAND}`; do not edit.", "",
-             f"Corner {CORNER}, one cell in hold: DECAY at VSS, MINUS at {benches.VREF:g} V, PLUS at {read:g} V, "
-             f"VNW at the corner's VDD, VC held by a source at each level. G = I(PLUS) / {params.read_voltage:g} V. "
+    lines = [generated, "",
+             f"The width, spread and threshold studies run at corner {CORNER} with one cell in hold: DECAY at VSS, "
+             f"MINUS at {benches.VREF:g} V, PLUS at {read:g} V, VNW at the corner's VDD, VC held by a source at each "
+             f"level. G = I(PLUS) / {params.read_voltage:g} V. "
              f"M2 {params.m2_flavour} {params.m2_w:g}/{params.m2_l:g} um, M3 {params.m3_flavour} "
              f"{params.m3_w:g}/{params.m3_l:g} um.", "",
              "## Width sensitivity (schematic netlist)", "",
@@ -519,7 +536,7 @@ def table(params, width, spreads, coefficient, draws):
         lines.append(f"| {row['level']:g} | {row['g'] * 1e9:.4g} | {row['slope']:.3g} | {row['sigma_pct']:.2f} "
                      f"| {row['predicted_pct']:.2f} | {row['kit_predicted_pct']:.2f} | {row['own_predicted_pct']:.2f} "
                      f"| {row['own_residual_pct']:.2f} |")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def main():
@@ -527,29 +544,34 @@ def main():
     parser.parse_args()
     netlist = NETLIST
     try:
-        read_current_extraction(ROOT)
+        extraction = read_current_extraction(ROOT)
     except ValueError as error:
         sys.exit(str(error))
 
+    found = corners.corners()
+    names = [item["name"] for item in found]
     try:
         params = memristor.PARAMS
         if params.m2_flavour != params.m3_flavour:
             raise MeasureError("the kit prediction takes one coefficient for M2 and M3, which differ in flavour")
         models = kit.kit_path("sky130") / "libs.tech" / "combined" / "continuous" / "models_global.spice"
         coefficient = pelgrom(models.read_text(), params.m2_flavour)
-        results = characterise(params, netlist)
+        results = characterise(params, netlist, found)
         width = width_rows(params, results)
         spreads = spread_rows(params, results, coefficient)
         draws = {"stack": {device: statistics.stdev(results[("stack", seed)][2][device] for seed in SEEDS)
                            for device in ("M2", "M3")},
                  "extracted": {device: statistics.stdev(results[("extracted", seed)][1][device] for seed in SEEDS)
                                for device in ("M2", "M3")}}
+        rows = read_rows(results, names, params)
     except (RuntimeError, MeasureError, OSError) as error:
         print(error, file=sys.stderr)
         return 1
 
-    RESULTS.write_text(table(params, width, spreads, coefficient, draws))
-    print(RESULTS.read_text())
+    study.write_conductance(study.CONDUCTANCE, rows, extraction, COMMAND)
+    lines = table(params, width, spreads, coefficient, draws, study.generated(COMMAND))
+    lines += ["", *read_table(results, names, netlist.relative_to(ROOT), params)]
+    study.write_results(RESULTS, "\n".join(lines) + "\n")
     return 0
 
 

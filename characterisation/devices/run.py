@@ -9,17 +9,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from assmeris import benches, corners, kit, ngspice  # noqa: E402
+from assmeris import benches, corners, kit, study  # noqa: E402
 from assmeris.cells.memristor import PARAMS  # noqa: E402
 from assmeris.layout.primitives import Mos  # noqa: E402
+from assmeris.ngspice import SimulationError, simulate  # noqa: E402
+from assmeris.templates import render  # noqa: E402
 
-RUNS = ROOT / "build" / "characterisation" / "devices"
+RUNS = study.RUNS / "devices"
 RESULTS = Path(__file__).resolve().parent / "results.md"
 COMMAND = "python3 characterisation/devices/run.py"
 
 # Each flavour is measured at the size of the cell device named beside it
 DEVICES = [("pfet_01v8", "M1"), ("pfet_01v8_hvt", "M1"), ("pfet_01v8_lvt", "M2"), ("nfet_01v8", "M4")]
 WORKERS = 2
+GMIN = 1e-18                                  # S
 
 # BIASES
 VSD = 1.2                                     # V, drain below source (above for the nfet)
@@ -48,8 +51,6 @@ Q = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
 EPS0 = 8.8541878128e-12
 EPS_SI = 11.7 * EPS0
-
-TROUBLE = re.compile(r"error|failed|timestep too small|singular matrix|non-existent|unknown", re.IGNORECASE)
 
 
 class FitError(Exception):
@@ -414,25 +415,16 @@ def biases(flavour):
 def deck(flavour, segments, corner):
     """One Vsg sweep of a device at every source-to-well bias, each its own copy with an ammeter in its source."""
     pmos = flavour.startswith("pfet")
-    body = "{vdd}" if pmos else "0"
-    lines = [f"* {flavour} Id against Vsg at {corner['name']}", *corners.header(corner),
-             ".option gmin=1e-18 method=gear", f"vbody body 0 {body}", "vsweep sweep 0 0"]
+    copies = []
     for index, vsb in enumerate(biases(flavour)):
-        source = f"{{vdd-{vsb:g}}}" if pmos else f"{vsb:g}"
-        lines += [f"vs{index} s{index} 0 {source}",
-                  # the ammeter reads the current into the source (out of it for the nfet) as positive
-                  f"vm{index} s{index} a{index} 0" if pmos else f"vm{index} a{index} s{index} 0",
-                  f"eg{index} g{index} s{index} 0 sweep 1" if pmos else f"eg{index} g{index} s{index} sweep 0 1",
-                  f"vd{index} d{index} s{index} {-VSD if pmos else VSD:g}"]
         nodes = [f"a{index}"] + [f"n{index}_{k}" for k in range(1, len(segments))] + [f"d{index}"]
-        for k, segment in enumerate(segments):
-            lines.append(f"x{index}s{k} {nodes[k + 1]} g{index} {nodes[k]} body sky130_fd_pr__{flavour} "
-                         f"w={segment['w']:g} l={segment['l']:g}")
-    columns = " ".join(f"i(vm{index})" for index in range(len(biases(flavour))))
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"dc vsweep {SWEEP[0]:g} {SWEEP[1]:g} {SWEEP[2]:g}", f"wrdata sweep.txt {columns}",
-              "op", f"show m.x0s0.msky130_fd_pr__{flavour} : model leff weff", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        rows = [{"name": f"{index}s{k}", "d": nodes[k + 1], "g": f"g{index}", "s": nodes[k], "b": "body",
+                 "model": f"sky130_fd_pr__{flavour}", "w": segment["w"], "l": segment["l"]}
+                for k, segment in enumerate(segments)]
+        copies.append({"vsb": vsb, "rows": rows})
+    return render("characterisation/devices.sp.j2", flavour=flavour, corner=corner["name"],
+                  header=corners.header(corner), gmin=GMIN, pmos=pmos, drain=-VSD if pmos else VSD, copies=copies,
+                  sweep=SWEEP)
 
 
 def read_sweep(text, count):
@@ -473,12 +465,7 @@ def read_show(log):
 def characterise(flavour, cell_device, corner):
     segments = sizes(PARAMS, cell_device, flavour)
     folder = RUNS / corner["name"] / flavour
-    log, status = ngspice.run(folder, "deck.sp", deck(flavour, segments, corner))
-    problems = [line.strip() for line in log.splitlines() if TROUBLE.search(line)]
-    if status != 0:
-        problems.append(f"ngspice exited with {status}")
-    if problems:
-        raise RuntimeError(f"{folder.relative_to(ROOT)}: " + "; ".join(problems[:3]))
+    log = simulate(folder, deck(flavour, segments, corner))
 
     hands = [hand_values(flavour, segment, corner) for segment in segments]
     hand = hands[0]
@@ -491,10 +478,7 @@ def characterise(flavour, cell_device, corner):
         raise FitError(f"{flavour}: ngspice's Leff {leff:g} and Weff {weff:g} differ from the model files' "
                        f"{hand['leff']:g} and {hand['weff']:g}")
 
-    path = folder / "sweep.txt"
-    if not path.is_file():
-        raise FitError(f"{path.relative_to(ROOT)} was not written")
-    vsg, currents = read_sweep(path.read_text(), len(biases(flavour)))
+    vsg, currents = read_sweep((folder / "sweep.txt").read_text(), len(biases(flavour)))
     width = segments[0]["w"]
     length = sum(segment["l"] for segment in segments)
     squares = width / length
@@ -551,13 +535,13 @@ def table(title, rows, digits):
     return lines + [""]
 
 
-def report(results, names):
+def report(results, names, generated):
     rows = figure_rows(results, names)
     sizes_text = ", ".join(f"{flavour} {results[(flavour, names[0])][0]['width']:g}/"
                            f"{results[(flavour, names[0])][0]['length']:g} um ({cell})" for flavour, cell in DEVICES)
-    lines = [f"Generated by `{COMMAND}`; do not edit.", "",
+    lines = [generated, "",
              f"Sizes from PARAMS: {sizes_text}. Drain {VSD:g} V from the source, well on the corner's VDD, "
-             f"gmin 1e-18 S. Kp and |Vt| from sqrt(Id) against Vsg over |Vt| + {STRONG[0]:g} V to |Vt| + {STRONG[1]:g} V "
+             f"gmin {GMIN:g} S. Kp and |Vt| from sqrt(Id) against Vsg over |Vt| + {STRONG[0]:g} V to |Vt| + {STRONG[1]:g} V "
              f"at Vsb = 0, n from ln(Id) over |Vt| - {WEAK[0]:g} V to |Vt| - {WEAK[1]:g} V, gamma over Vsb = "
              f"{BODY_FIT[0]:g} V to {BODY_FIT[1]:g} V with 2 phiF from the bin's Ndep, dVt/dVsb at the read bias "
              f"(Vsb = VDD - {benches.VREF + PARAMS.read_voltage:g} V) over +-{SLOPE_SPAN:g} V. "
@@ -624,16 +608,11 @@ def report(results, names):
 
 def main():
     argparse.ArgumentParser(prog=COMMAND).parse_args()
-    names = [corner["name"] for corner in corners.corners()]
+    found = corners.corners()
     jobs = {(flavour, corner["name"]): (characterise, flavour, cell, corner)
-            for flavour, cell in DEVICES for corner in corners.corners()}
-    results, failures = ngspice.run_jobs(jobs, WORKERS, (RuntimeError, FitError, OSError))
-    if failures:
-        for (flavour, corner), error in failures.items():
-            print(f"{flavour} at {corner}: {error}", file=sys.stderr)
-        return 1
-    RESULTS.write_text(report(results, names))
-    print(RESULTS.read_text())
+            for flavour, cell in DEVICES for corner in found}
+    results = study.run_all(jobs, WORKERS, (SimulationError, FitError, OSError))
+    study.write_results(RESULTS, report(results, [corner["name"] for corner in found], study.generated(COMMAND)))
     return 0
 
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import dataclasses
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -9,13 +8,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from assmeris import benches, corners, ngspice  # noqa: E402
+from assmeris import benches, corners, ngspice, study, templates  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
 from assmeris.layout.primitives import Mos  # noqa: E402
 from assmeris.measure import memristor as measures  # noqa: E402
 from assmeris.measure.waves import MeasureError, crossings, interpolate, read_wrdata, require_end  # noqa: E402
 
-RUNS = ROOT / "build" / "characterisation" / "published"
+RUNS = study.RUNS / "published"
 RESULTS = Path(__file__).resolve().parent / "results.md"
 COMMAND = "python3 characterisation/published/run.py"
 LIMITS = ROOT / "signoff" / "synapse.limits.toml"
@@ -32,12 +31,6 @@ WRITE_LEVEL = 0.0                   # V above VSS on M1's gate in attempts 2 and
 
 # Table 1 of the paper, W and L in um, every device sky130_fd_pr__pfet_01v8
 TABLE_1 = {"M1": ("pfet_01v8", 11.0, 27.0), "M2": ("pfet_01v8", 60.0, 4.5), "M3": ("pfet_01v8", 10.5, 28.0)}
-
-TROUBLE = re.compile(r"error|failed|timestep too small|singular matrix|non-existent", re.IGNORECASE)
-# A state node with no DC path but leakage (VC without M4) can make the first operating point singular. ngspice
-# then steps gmin down to the deck's value, and the point it reaches is kept, but each such run is listed.
-SINGULAR = re.compile(r"warning: singular matrix", re.IGNORECASE)
-GMIN_STEPPED = "Dynamic gmin stepping completed"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -79,15 +72,9 @@ def study_netlist(cell, params):
     transistors = (devices["M1"].devices(drain="VC", gate=gate, source="PLUS", body="VNW")
                    + devices["M2"].devices(drain="X", gate="VC", source="PLUS", body="VNW")
                    + devices["M3"].devices(drain="MINUS", gate="VC", source="X", body="VNW"))
-    lines = [f"* {cell.title}", "", ".subckt memristor PLUS MINUS DECAY VNW VSS"]
-    lines += [f"X{m['name']} {m['d']} {m['g']} {m['s']} {m['b']} {m['model']} w={m['w']:g} l={m['l']:g}"
-              for m in transistors]
-    if not cell.diode:
-        lines.append(f"VWRITE WRITE VSS {WRITE_LEVEL:g}")
-    lines += [f"XC{index} VC MINUS sky130_fd_pr__cap_mim_m3_1 w={params.cap_w:g} l={params.cap_l:g}"
-              for index in range(params.cap_columns * params.cap_rows)]
-    lines.append(".ends memristor")
-    return "\n".join(lines) + "\n"
+    return templates.render("characterisation/published_cell.spice.j2", title=cell.title, transistors=transistors,
+                            write_level=None if cell.diode else WRITE_LEVEL,
+                            caps=params.cap_columns * params.cap_rows, cap_w=params.cap_w, cap_l=params.cap_l)
 
 
 def netlist(cell, params):
@@ -175,32 +162,19 @@ def printed_rows(limits=LIMITS):
 
 # RUNS
 
-def log_problems(log, status):
-    """Lines of an ngspice log that make a run unusable, and the singular-matrix warnings that gmin stepping
-    resolved."""
-    lines = [line.strip() for line in log.splitlines() if TROUBLE.search(line)]
-    singular = [line for line in lines if SINGULAR.search(line)]
-    if singular and log.count(GMIN_STEPPED) >= len(singular):
-        problems, resolved = [line for line in lines if line not in singular], singular
-    else:
-        problems, resolved = lines, []
-    if status != 0:
-        problems.append(f"ngspice exited with {status}")
-    return problems, resolved
+def stepped_run(folder, deck):
+    """Run a deck and return the singular-matrix warnings that ngspice's gmin stepping resolved.
 
-
-def simulate(folder, deck):
-    log, status = ngspice.run(folder, "deck.sp", deck)
-    problems, resolved = log_problems(log, status)
-    if problems:
-        raise RuntimeError(f"{folder.relative_to(ROOT)}: " + "; ".join(problems[:3]))
-    return resolved
+    A state node with no DC path but leakage (VC without M4) can make the first operating point singular. ngspice
+    then steps gmin down to the deck's value, and the point it reaches is kept, but each such run is listed.
+    """
+    return ngspice.stepped_lines(ngspice.simulate(folder, deck, gmin_stepping=True))
 
 
 def long_run(folder, preamble, params):
     deck, settings = benches.bench("sine", params, preamble=preamble, gmin=GMIN,
                                    counts=(LONG_CYCLES, LONG_FAST_CYCLES))
-    solver = simulate(folder, deck)
+    solver = stepped_run(folder, deck)
     design = settings["runs"][0]
     path = folder / design["file"]
     run = measures.analyse_sine(path, design["label"], design["frequency"], design["cycles"], design["stop"],
@@ -216,7 +190,7 @@ def characterise(cell, corner, params):
     found = {"solver": {}}
 
     deck, settings = benches.bench("sine", params, preamble=preamble, gmin=GMIN)
-    found["solver"]["sine"] = simulate(base / "sine", deck)
+    found["solver"]["sine"] = stepped_run(base / "sine", deck)
     runs, found["settle"] = record_sine(settings, base / "sine")
     found["figures"] = {f"sine.{key}": value for key, value in measures.sine_figures(runs).items()}
     found["figures"].update({f"lobe.{key}": value for key, value in measures.lobe_figures(runs).items()})
@@ -232,7 +206,7 @@ def characterise(cell, corner, params):
     found["solver"]["long_erased"] = found["erased"]["solver"]
 
     deck, settings = benches.bench("idle", params, preamble=preamble, gmin=GMIN)
-    found["solver"]["idle"] = simulate(base / "idle", deck)
+    found["solver"]["idle"] = stepped_run(base / "idle", deck)
     idle, lines = measures.idle_figures(settings, base / "idle")
     found["figures"]["idle.current_na"] = idle["current_na"]
     found["idle_case"] = lines[-1].removeprefix("largest: ")
@@ -242,13 +216,13 @@ def characterise(cell, corner, params):
 
 # RESULTS
 
-def _long_table(study, results, names, key, title):
+def _long_table(study_cells, results, names, key, title):
     marks = " | ".join(f"after {mark}" for mark in LONG_MARKS)
     out = ["", title, "", "VC in volts at the first sample and at the end of each cycle named.", "",
            f"| cell | corner | first | {marks} | change in cycle {LONG_CYCLES} (mV) | lowest | highest "
            f"| zero-crossing share in cycle {LONG_CYCLES} (%) | peak power (uW) | settle problems |",
            "|---|---|---|" + "---|" * len(LONG_MARKS) + "---|---|---|---|---|---|"]
-    for cell in study:
+    for cell in study_cells:
         for name in names:
             long = results[(cell.name, name)][key]
             vc, last = long["vc"], long["run"].last
@@ -259,21 +233,21 @@ def _long_table(study, results, names, key, title):
     return out
 
 
-def results_table(study, results, names, rows, params):
-    out = [f"Generated by `{COMMAND}`; do not edit.", "",
+def results_table(study_cells, results, names, rows, params, generated):
+    out = [generated, "",
            f"Sine, lobe and idle benches at gmin {GMIN:g} S, f_d = {params.design_frequency:g} Hz, "
            f"I_D = {params.decay_current * 1e9:g} nA in the bench's mirror. "
            f"The state capacitor is {params.cap_columns * params.cap_rows} x cap_mim_m3_1 "
            f"{params.cap_w:g} x {params.cap_l:g} um from VC to MINUS in every cell, and every n-well is on VNW.", "",
            "| cell | devices (W/L in um) |", "|---|---|"]
-    for cell in study:
+    for cell in study_cells:
         out.append(f"| {cell.name}, {cell.title} | {describe(cell, params)} |")
 
     out += ["", "## Last cycle of the bench's sine run", "",
             "| cell | corner | zero-crossing share (%) | peak power (uW) | peak current (nA) | lobe ratio (%) "
             "| junction forward bias, floored (V) | settle problems |",
             "|---|---|---|---|---|---|---|---|"]
-    for cell in study:
+    for cell in study_cells:
         for name in names:
             found = results[(cell.name, name)]
             figures = found["figures"]
@@ -286,16 +260,16 @@ def results_table(study, results, names, rows, params):
     out += ["", f"## VC in the bench's run at f_d ({cycles} cycles)", "",
             "| cell | corner | VC at the start of the last cycle (V) | at its end (V) | change (mV) "
             "| lowest over the run (V) | highest (V) |", "|---|---|---|---|---|---|---|"]
-    for cell in study:
+    for cell in study_cells:
         for name in names:
             vc = results[(cell.name, name)]["vc"]
             start, end = vc["ends"][-2], vc["ends"][-1]
             out.append(f"| {cell.name} | {name} | {start:.4f} | {end:.4f} | {(end - start) * 1e3:.3g} "
                        f"| {vc['low']:.4f} | {vc['high']:.4f} |")
 
-    out += _long_table(study, results, names, "long",
+    out += _long_table(study_cells, results, names, "long",
                        f"## VC over {LONG_CYCLES} cycles at f_d from the bench's start")
-    out += _long_table(study, results, names, "erased",
+    out += _long_table(study_cells, results, names, "erased",
                        f"## VC over {LONG_CYCLES} cycles at f_d from VC = 0 V (.ic)")
 
     out += ["", "## Idle bench", "",
@@ -303,7 +277,7 @@ def results_table(study, results, names, rows, params):
             f"current averaged over each {IDLE_WINDOW * 1e6:g} us of the run, which a spike of the solver's "
             "step control cannot move.", "",
             "| cell | corner | bench figure (nA) | case | largest mean (nA) | case |", "|---|---|---|---|---|---|"]
-    for cell in study:
+    for cell in study_cells:
         for name in names:
             found = results[(cell.name, name)]
             mean, case = found["idle_mean"]
@@ -315,7 +289,7 @@ def results_table(study, results, names, rows, params):
             "extracted cell. A sine run that has not settled would make the bench's measurement stop with an error, "
             "so its sine and lobe figures are marked unsettled.", "",
             "| cell | row | limit | " + " | ".join(names) + " |", "|---|---|---|" + "---|" * len(names)]
-    for cell in study:
+    for cell in study_cells:
         for row, figure, limit in rows:
             entries = []
             for name in names:
@@ -327,7 +301,7 @@ def results_table(study, results, names, rows, params):
             out.append(f"| {cell.name} | {row} | {limit} | " + " | ".join(entries) + " |")
 
     out += ["", "## Settle problems", ""]
-    for cell in study:
+    for cell in study_cells:
         for name in names:
             found = results[(cell.name, name)]
             listed = ([f"bench run, {problem}" for problem in found["settle"]]
@@ -336,7 +310,7 @@ def results_table(study, results, names, rows, params):
             out.append(f"- {cell.name}, {name}: " + ("; ".join(listed) if listed else "none"))
 
     out += ["", "## Operating points reached by gmin stepping", ""]
-    stepped = [f"- {cell.name}, {name}, {run}: {'; '.join(lines)}" for cell in study for name in names
+    stepped = [f"- {cell.name}, {name}, {run}: {'; '.join(lines)}" for cell in study_cells for name in names
                for run, lines in results[(cell.name, name)]["solver"].items() if lines]
     out += stepped or ["none"]
     return "\n".join(out) + "\n"
@@ -345,23 +319,17 @@ def results_table(study, results, names, rows, params):
 def main():
     argparse.ArgumentParser(prog=COMMAND).parse_args()
     params = memristor.PARAMS
-    study = cells(params)
+    study_cells = cells(params)
     rows = printed_rows()
-    for cell in study:
+    for cell in study_cells:
         (RUNS / cell.name).mkdir(parents=True, exist_ok=True)
         (RUNS / cell.name / "memristor.spice").write_text(netlist(cell, params))
 
-    jobs = {(cell.name, corner["name"]): (characterise, cell, corner, params)
-            for cell in study for corner in corners.corners()}
-    results, failures = ngspice.run_jobs(jobs, WORKERS, (RuntimeError, MeasureError))
-    if failures:
-        for (name, corner), error in failures.items():
-            print(f"{name}, {corner}: {error}", file=sys.stderr)
-        return 1
-
-    names = [corner["name"] for corner in corners.corners()]
-    RESULTS.write_text(results_table(study, results, names, rows, params))
-    print(RESULTS.read_text())
+    found = corners.corners()
+    results = study.run_all({(cell.name, corner["name"]): (characterise, cell, corner, params)
+                             for cell in study_cells for corner in found}, WORKERS)
+    names = [corner["name"] for corner in found]
+    study.write_results(RESULTS, results_table(study_cells, results, names, rows, params, study.generated(COMMAND)))
     return 0
 
 

@@ -1,24 +1,33 @@
 # Conductance of the memristor cell in hold
 
-M2 and M3 form the cell's conductance, in series from PLUS through X to MINUS with both gates on VC and both wells on VNW ("New Zero Power Memristor Emulator Model and Its Application in Memristive Neural Computation", Section II). We measure how G depends on the width of each device (design review R5) and how far it spreads over local mismatch when no cell is trimmed (design review R12), and we give the table that the crossbar needs to place its levels.
+M2 and M3 form the cell's conductance, in series from PLUS through X to MINUS with both gates on VC and both wells on VNW ("New Zero Power Memristor Emulator Model and Its Application in Memristive Neural Computation", Section II). We measure G against VC at every corner of the specification for a read above and below VREF, how G depends on the width of each device (design review R5) and how far it spreads over local mismatch when no cell is trimmed (design review R12), and we give the table that the crossbar needs to place its levels.
 
 ```
 python3 characterisation/conductance/run.py
 ```
 
-The runner reads the sizes and levels from `PARAMS` at run time and writes `results.md`. It needs the extracted netlist `build/extracted/memristor.spice` and stops with an error when the Makefile does not hold that netlist up to date (`make -q`), so a stale extraction is never measured. `make conductance` extracts the cell again first.
+The runner reads the sizes and levels from `PARAMS` at run time and writes `results.md` and `conductance.json`. It needs the extracted netlist `build/extracted/memristor.spice` and stops with an error when the Makefile does not hold that netlist up to date (`make -q`), so a stale extraction is never measured. `make conductance` extracts the cell again first.
 
 ## Method
 
-Every run holds one cell at tt: DECAY at VSS, MINUS at VREF = 0.9 V, PLUS at VREF + read voltage (1.0 V) and VNW at the corner's VDD. VC is held by a top-level source on `xcell.vc` and swept by a dc analysis in 0.5 mV steps past each end of the levels, so the same cell, with the same mismatch draw, is read at every level. G is I(PLUS) divided by the read voltage, interpolated in ln G at each level. The slope d ln G / d VC is a central difference over the level plus and minus 2 mV. Current that leaves PLUS but does not reach MINUS (M1's subthreshold current into VC, and junction leakage) is printed as a check and stays below 0.01 % of I(PLUS).
+### G against VC at every corner
+
+Each run holds the extracted cell in hold at one corner of `signoff/synapse.limits.toml`, with DECAY at VSS, MINUS at VREF = 0.9 V, VNW at the corner's VDD, and PLUS at VREF + read voltage (1.0 V) or VREF - read voltage (0.8 V). VC is held by a top-level source on `xcell.vc` and swept by a dc analysis from -4 mV to 504 mV in 0.5 mV steps. The grid holds VC = 0 V and every level exactly, and reaches 4 mV beyond both ends, so that the slope can be taken at VC = 0 V and at the highest level. G is -I(PLUS) / (PLUS - MINUS), taken at the sweep point of each VC, so the read may be of either sign, and a current against the read fails the run. d ln G / d VC is the same central difference over VC plus and minus 2 mV as below.
+
+The runner writes these figures, for every corner, both reads, VC = 0 V and every level, to `conductance.json` through `assmeris.study.write_conductance`, with the SHA-256 of the extracted netlist that they were measured on. Other runners read G and its slope from this table (`study.read_conductance` and `study.conductance_at`) and refuse a table measured on another extraction. `make disturb` therefore runs this runner first. `results.md` prints G in the table "Conductance for a read above and below VREF".
+
+### Studies at tt
+
+The width, spread and threshold runs hold one cell at tt: DECAY at VSS, MINUS at VREF = 0.9 V, PLUS at VREF + read voltage (1.0 V) and VNW at the corner's VDD. VC is held by a top-level source on `xcell.vc` and swept by a dc analysis in 0.5 mV steps past each end of the levels, so the same cell, with the same mismatch draw, is read at every level. G is I(PLUS) divided by the read voltage, interpolated in ln G at each level. The slope d ln G / d VC is a central difference over the level plus and minus 2 mV. Current that leaves PLUS but does not reach MINUS (M1's subthreshold current into VC, and junction leakage) is printed as a check and stays below 0.01 % of I(PLUS).
 
 | run | netlist | count |
 |---|---|---|
 | width sensitivity: nominal, M2 halved, M3 halved | `memristor.schematic()` with `dataclasses.replace(PARAMS, m2_w=...)` or `m3_w` | 3 |
 | untrimmed spread | extracted, nominal and `corners.header(tt, seed=N)` for N = 1 to 40 | 41 |
 | threshold sigma of the stack | test deck of M2 and M3 alone, gate swept 50 mV past the levels, nominal and seeds 1 to 40 | 41 |
+| G against VC | extracted, every corner, PLUS at 1.0 V and 0.8 V | 6 |
 
-Every deck sets gmin = 1e-18 S and Gear integration as the benches do, copies the kit's ngspice init, and runs in its own folder under `build/characterisation/conductance/` with one ngspice thread, two runs at a time. A run fails, and no table is written, on any ngspice error, a missing or garbled sweep file, a sweep cut short, a conductance that is not positive, or a device parameter that ngspice did not print. The 85 runs take about 14 s.
+The decks are Jinja2 templates, `templates/characterisation/conductance_cell.sp.j2` for the cell and `conductance_stack.sp.j2` for the test deck, rendered with the sizes, sweep limits and device rows that the runner computes. Every deck sets gmin = 1e-18 S and Gear integration as the benches do, copies the kit's ngspice init, and runs in its own folder under `build/characterisation/conductance/` with one ngspice thread, two runs at a time. Each run goes through `assmeris.ngspice.simulate`, which voids it on any log line of the shared list `ngspice.VOID`, a non-zero exit or a sweep file that the run did not write. A run also fails on a garbled sweep file, a sweep cut short, a conductance that is not positive, or a device parameter that ngspice did not print or printed in a form that does not read as a number (`study.read_printed`). No table is written when any run fails. The 91 runs take about 12 s.
 
 The threshold sigma is found in three ways:
 
@@ -28,9 +37,26 @@ The threshold sigma is found in three ways:
 
 ## Results
 
+### G for a read above and below VREF, extracted cell (nS)
+
+From `python3 characterisation/choices/run.py` on commit 02ae887, when this table was part of the choices runner, which swept VC in 5 mV steps from 0 V. This runner's 0.5 mV grid holds the same points, and the move changed no figure of the table. The full table, with the ratio rows, is in `results.md`.
+
+| corner | PLUS (V) | VC = 0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 V |
+|---|---|---|---|---|---|---|---|
+| tt | 1.0 | 1036 | 665 | 353 | 131 | 29.5 | 4.47 |
+| tt | 0.8 | 616 | 309 | 104 | 21.2 | 2.97 | 0.265 |
+| ss_cold | 1.0 | 594 | 212 | 38.7 | 4.65 | 0.379 | 0.0147 |
+| ss_cold | 0.8 | 163 | 26.1 | 2.95 | 0.207 | 0.0069 | 0.00016 |
+| ff_hot | 1.0 | 1329 | 1004 | 716 | 463 | 253 | 104 |
+| ff_hot | 0.8 | 969 | 681 | 429 | 224 | 84.6 | 21.1 |
+
+A read below VREF gives 0.46 of G at tt and 0.12 at ss_cold at the highest level (VC = 0.1 V). At the lower levels the loss is far larger, 0.059 of G at tt and 0.011 at ss_cold at VC = 0.5 V, because the stack then has 0.1 V less gate drive in a steeper part of its curve.
+
+### Studies at tt
+
 From the run of `python3 characterisation/conductance/run.py` on commit ae77a9d, where `PARAMS` has M1 in pfet_01v8_hvt, M2 and M3 pfet_01v8_lvt 0.84/8 um, and levels at VC = 0.1 V to 0.5 V.
 
-### Width sensitivity
+#### Width sensitivity
 
 Halving the W of either device scales G by nearly the same factor, 0.652 to 0.661 with M2 halved and 0.654 to 0.658 with M3 halved, against 0.667 from the series formula with a = L/W. The two ratios differ by at most 0.76 points, and which one is lower changes between levels.
 
@@ -38,7 +64,9 @@ M3 nevertheless carries most of the read voltage, 57 % at VC = 0.1 V rising to 7
 
 For the planted width fault, the device that dominates G is therefore M3 by voltage share and threshold weight, but not by width sensitivity. Both devices are 0.84 um wide, so the fault draws either at 0.42 um and meets the plan's rule. Either fault moves G by 34 % to 35 %, so the 2.7 % shift that R5 found at the paper's unequal sizes does not arise at these sizes.
 
-### Untrimmed spread and the crossbar's levels
+#### Untrimmed spread and the crossbar's levels
+
+The extracted cell's mismatch samples in `results.md` come from a later run on a later extraction and differ from those of ae77a9d (sigma 1.30 % to 6.60 % and seed 15 the worst, +18.6 % at VC = 0.5 V). The nominal figures and the test deck's figures are the same in both runs.
 
 | level (VC, V) | G (nS) | d ln G / d VC (1/V) | sigma measured (%) | worst of 40 (%) | sigma predicted, gate shift (%) | sigma predicted, kit coefficient (%) |
 |---|---|---|---|---|---|---|
@@ -56,7 +84,7 @@ Sigma measured is sigma over mean of G over seeds 1 to 40, and the worst sample 
 
 ## Not run
 
-- Only tt. The slope, and with it the spread, will differ at ss_cold and ff_hot.
+- The width, spread and threshold studies run at tt only. The slope at ss_cold and ff_hot is in `conductance.json`, but the spread there was not run.
 - Only dc reads with VC held by a source. A transient read, the drift of VC during a read, and noise are not included.
 - The written (trimmed) run of R12 and the mac bench do not exist yet, so the figures here are the untrimmed spread only.
 - The width variants were run on the schematic netlist only. The planted width fault in signoff's faults check, with its layout, was not run.

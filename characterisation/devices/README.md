@@ -10,7 +10,7 @@ python3 characterisation/devices/run.py
 
 ## What is run
 
-One ngspice deck per device and corner (tt, ss_cold, ff_hot), each in its own folder under `build/characterisation/devices/`, two at a time, with the kit's ngspice init, gmin = 1e-18 S and Gear integration. The n-well is on the corner's VDD. A deck holds 35 copies of the device, one for each source-to-well reverse bias Vsb from 0 V to 1.7 V in 50 mV steps, and sweeps Vsg from -0.8 V to 2.0 V in 5 mV steps with the drain 1.2 V below the source. The current is read by an ammeter in the source, so the drain junction's leakage does not enter the subthreshold fit. The nfet has one copy with its body on ground. A device longer than 20 um would be simulated as the same stack of segments that the schematic lists.
+One ngspice deck per device and corner (tt, ss_cold, ff_hot), each in its own folder under `build/characterisation/devices/`, two at a time, with the kit's ngspice init, gmin = 1e-18 S and Gear integration. The deck is rendered from `templates/characterisation/devices.sp.j2` with the sizes, biases and sweep limits that the runner computes. It runs through the shared checked run `assmeris.ngspice.simulate`, which stops the runner on any log line that matches the shared list of void patterns, a non-zero exit of ngspice or a sweep file that was not written. The n-well is on the corner's VDD. A deck holds 35 copies of the device, one for each source-to-well reverse bias Vsb from 0 V to 1.7 V in 50 mV steps, and sweeps Vsg from -0.8 V to 2.0 V in 5 mV steps with the drain 1.2 V below the source. The current is read by an ammeter in the source, so the drain junction's leakage does not enter the subthreshold fit. The nfet has one copy with its body on ground. A device longer than 20 um would be simulated as the same stack of segments that the schematic lists.
 
 | figure | how it is taken |
 |---|---|
@@ -62,4 +62,4 @@ The subthreshold slope factor is within 20 % of 1 + k1 / (2 sqrt(2 phiF)) everyw
 
 - The brief for this run gave the cell's reverse bias as 0 V to 0.9 V. With VNW at VDD and PLUS between 0.3 V and 1.5 V the source of M1 and M2 is 0.3 V to 1.5 V below the well at tt, 0.1 V to 1.3 V at ss_cold and 0.45 V to 1.65 V at ff_hot. gamma is fitted over 0 V to 0.9 V as asked, and the sweep runs to 1.7 V. Over that whole range the fit misses the measured \|Vt\| by at most 5.6 mV for pfet_01v8 and hvt and 13 mV for lvt (table "Body-effect fit").
 - M2's L of 8 um lies on the border between plowvt_model.29 (8 um to 20.2 um) and .30, and M4's W of 1 um on the border between nshort_model.25 and .33. ngspice takes the bin whose lower limit holds the size, as the runner does. We did not check the model's continuity across those borders.
-- Not run: mismatch, the sf and fs corners, other drain voltages than 1.2 V, and the body effect of the nfet (M4's source is on its body). The hand values are at tnom and include no temperature term. The gamma fit uses one fixed 2 phiF for every corner and so absorbs the temperature dependence of the surface potential. The stack of segments for devices longer than 20 um is only covered by the unit test of the deck, because no current device is that long.
+- Not run: mismatch, the sf and fs corners, other drain voltages than 1.2 V, and the body effect of the nfet (M4's source is on its body). The hand values are at tnom and include no temperature term. The gamma fit uses one fixed 2 phiF for every corner and so absorbs the temperature dependence of the surface potential. The stack of segments for devices longer than 20 um is only covered by the unit test of the rendered deck, because no current device is that long.

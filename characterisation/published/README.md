@@ -9,7 +9,7 @@ The circuit of "New Zero Power Memristor Emulator Model and Its Application in M
 | attempt3 | M1 of PARAMS | M2 and M3 of PARAMS | VSS |
 | revised | M1 of PARAMS | M2 and M3 of PARAMS | VC, with M4 from VC to VSS |
 
-Every study cell is a subcircuit `memristor` with the ports PLUS MINUS DECAY VNW VSS, the state capacitor of PARAMS (4 x cap_mim_m3_1 15.5 x 15.5 um) from VC to MINUS, every n-well on VNW and DECAY left open. A device longer than 20 um is a series stack of segments (`Mos.devices()`), so M1 of Table 1 is two 13.5 um segments and M3 two 14 um segments. In attempts 2 and 3 the gate level is a 0 V source from VSS inside the subcircuit. The runner writes these netlists itself, because `memristor.schematic()` always has M4 and a diode-connected M1. The reference line is `memristor.schematic(PARAMS)`, not the extracted netlist. The sizes of attempt 3 and the reference are read from PARAMS at run time.
+Every study cell is a subcircuit `memristor` with the ports PLUS MINUS DECAY VNW VSS, the state capacitor of PARAMS (4 x cap_mim_m3_1 15.5 x 15.5 um) from VC to MINUS, every n-well on VNW and DECAY left open. A device longer than 20 um is a series stack of segments (`Mos.devices()`), so M1 of Table 1 is two 13.5 um segments and M3 two 14 um segments. In attempts 2 and 3 the gate level is a 0 V source from VSS inside the subcircuit. The runner renders these netlists from `templates/characterisation/published_cell.spice.j2` with the device rows of `Mos.devices()`, because `memristor.schematic()` always has M4 and a diode-connected M1. The reference line is `memristor.schematic(PARAMS)`, not the extracted netlist. The sizes of attempt 3 and the reference are read from PARAMS at run time.
 
 ```
 python3 characterisation/published/run.py
@@ -22,7 +22,7 @@ Each cell runs at tt, ss_cold and ff_hot with gmin = 1e-18 S, in four decks from
 - `long_erased`, the same with `.ic v(xdut.vc)=0` added to the preamble. The bench's erase acts through M4, so a study cell starts wherever its operating point puts VC, and this run shows what happens from the level an erase would leave.
 - `idle`, the project's idle bench.
 
-The runner measures every sine run with `assmeris.measure.memristor.analyse_sine` and records what `settle_problems` reports instead of stopping on it, as signoff would. It adds VC at the end of every cycle and its range over the run, and a second idle figure, the largest current averaged over each 10 us of the run (see below). Any ngspice error or a waveform that cannot be measured stops the run with an error and no table. One warning is let through: a singular matrix at the first operating point that ngspice's own gmin stepping resolves, which happens in the idle deck of attempt 1 (its emulate and erase cases, where VC has only leakage to VNW). Each such run is listed at the end of `results.md`. The whole run takes about 50 s with two ngspice runs at once.
+The runner measures every sine run with `assmeris.measure.memristor.analyse_sine` and records what `settle_problems` reports instead of stopping on it, as signoff would. It adds VC at the end of every cycle and its range over the run, and a second idle figure, the largest current averaged over each 10 us of the run (see below). Every deck runs through the shared check `assmeris.ngspice.simulate`, so a log line that matches `ngspice.VOID`, a non-zero exit, a waveform file that was not written or a waveform that cannot be measured stops the run with an error and no table. The runner passes `gmin_stepping=True`, which lets one warning through: a singular matrix at the first operating point that ngspice's own gmin stepping resolves, which happens in the idle deck of attempt 1 (its emulate and erase cases, where VC has only leakage to VNW). `ngspice.stepped_lines` lists these warnings, and each such run is listed at the end of `results.md`. The whole run takes about 50 s with two ngspice runs at once.
 
 ## Results
 

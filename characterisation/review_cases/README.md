@@ -1,6 +1,6 @@
 # Review cases 1, 2 and 5 on the memristor cell
 
-We test three cases from the second review of the plan (Design review, table "Second review of the plan") on the revised memristor cell at the sizes of the sizing study (doc/sizing.rst): M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, about 2 pF of MiM, and every n-well on VNW. Each case is a plain ngspice deck rendered from a template in `templates/review_cases/`, run at tt and 27 C with ideal sources only and one thread, in its own folder under `build/review_cases/`. The runner renders the PDK path and the cell netlist into each deck, copies the kit's ngspice init into each run folder as `.spiceinit` (the kit's HSPICE compatibility mode, which signoff's runs also use), fails on any ngspice error or missing figure, and writes `results.md`. The runs before the memristor benches were made without that init. Rerun with it, one figure of case 5 changed in its fourth digit. The figures below are from the run on commit c4b487d, after M1 moved to pfet_01v8_hvt; the case 2 deck takes the model names of M1 and M4 from the cell's parameter set.
+We test three cases from the second review of the plan (Design review, table "Second review of the plan") on the revised memristor cell at the sizes of the sizing study (doc/sizing.rst): M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, about 2 pF of MiM, and every n-well on VNW. Each case is a plain ngspice deck rendered from a template in `templates/characterisation/review_cases/`, run at tt and 27 C with ideal sources only and one thread, in its own folder under `build/characterisation/review_cases/`. The runner renders the PDK path and the cell netlist into each deck and runs it through the shared checked run `assmeris.ngspice.simulate`, which copies the kit's ngspice init into the run folder as `.spiceinit` (the kit's HSPICE compatibility mode, which signoff's runs also use). The runs before the memristor benches were made without that init. Rerun with it, one figure of case 5 changed in its fourth digit. A log line that matches the shared list of void patterns or a non-zero exit stops the runner. The figures are read from the `print` lines with `assmeris.study.read_printed`, so a figure that is missing, printed twice or not a number stops it too. Otherwise the runner checks that the read current of case 1 lies within 1 nA to 60 nA and writes `results.md`. The figures below are from the run on commit c4b487d, after M1 moved to pfet_01v8_hvt; the case 2 deck takes the model names of M1 and M4 from the cell's parameter set.
 
 ```
 python3 -m assmeris build memristor

@@ -10,11 +10,11 @@ This extracts the memristor if its netlist is out of date and runs `python3 char
 
 ## Method
 
-The grid has six points a decade through f_d, from 102 Hz to 22 kHz at f_d = 1.5 kHz. Each point is the project's sine bench, `assmeris.benches.bench("sine", ...)` with `dataclasses.replace(PARAMS, design_frequency=f)`, on the extracted netlist `build/extracted/memristor.spice` with the kit's models at the corner. One deck runs f and then 10 f, so one run gives the lobe ratio at f (loop area at 10 f over the area at f) and the figures at f from its last cycle: loop area, zero-crossing share, peak power, peak current and the largest junction forward bias. The figures come from `assmeris.measure.memristor` (`analyse_sine` and `settle_problems`), so they are the figures that signoff would print with f_d moved to f.
+The grid has six points a decade through f_d, from 102 Hz to 22 kHz at f_d = 1.5 kHz. Each point is the project's sine bench, `assmeris.benches.bench("sine", ...)` (rendered from `templates/benches/sine.sp.j2`) with `dataclasses.replace(PARAMS, design_frequency=f)`, on the extracted netlist `build/extracted/memristor.spice` with the kit's models at the corner. One deck runs f and then 10 f, so one run gives the lobe ratio at f (loop area at 10 f over the area at f) and the figures at f from its last cycle: loop area, zero-crossing share, peak power, peak current and the largest junction forward bias. The figures come from `assmeris.measure.memristor` (`analyse_sine` and `settle_problems`), so they are the figures that signoff would print with f_d moved to f.
 
 Four columns are added for the hand analysis. The input current and VC at the positive crest of the input in the last whole cycle at f give the triode current and the settled state that the sizing notes compare with their hand values. The ripple of VC is the maximum less the minimum of `v(xdut.vc)` over the last cycle at f. Its hand value is I_D / (C f), with I_D = `PARAMS.decay_current` and C the MiM instances of the extracted netlist as the kit's model computes them at the corner, C = 2 fF/um2 x (W + 0.15 um) x (L + 0.15 um) per unit at tt. That gives 1.959 pF at tt, 2.211 pF at ss_cold and 1.723 pF at ff_hot (cap corners high and low), as `results.md` prints them.
 
-Each point first runs with the bench's own cycle counts (6 at f, 40 at 10 f). A point whose run has not settled is kept in the table with its problems, in parentheses and drawn as a cross, and is run once more with four times as many cycles. The curves join only settled points, and a point that settled only in the longer run is drawn as an open circle. The lobe ratio needs both runs settled, and the other figures only the run at f. The runner stops with an error and writes nothing when ngspice reports an error, a waveform cannot be measured, or the Makefile does not hold the extracted netlist up to date (a stale extraction). Every run has its own folder under `build/characterisation/sweeps/CORNER/`, one ngspice thread, gmin = 1e-18 S and Gear integration, and two runs go at once. The whole sweep takes about 2 minutes on this machine.
+Each point first runs with the bench's own cycle counts (6 at f, 40 at 10 f). A point whose run has not settled is kept in the table with its problems, in parentheses and drawn as a cross, and is run once more with four times as many cycles. The curves join only settled points, and a point that settled only in the longer run is drawn as an open circle. The lobe ratio needs both runs settled, and the other figures only the run at f. Every deck runs through the shared check `assmeris.ngspice.simulate`. The runner stops with an error and writes nothing when a log line matches `ngspice.VOID`, ngspice exits non-zero, a waveform file is not written or cannot be measured, or the Makefile does not hold the extracted netlist up to date (a stale extraction). Every run has its own folder under `build/characterisation/sweeps/CORNER/`, one ngspice thread, gmin = 1e-18 S and Gear integration, and two runs go at once. The whole sweep takes about 2 minutes on this machine.
 
 ## Results
 
