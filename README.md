@@ -148,15 +148,20 @@ The phase margin is checked once against a second simulation by `make loop-step`
 
 `doc/sizing.rst` holds the sizing notes of the memristor: the published equations redone for the kit's devices, the discharge term, three recorded attempts with the published circuit alone, the choice of f_d, C, I_D and each W/L, the margins of every row, read disturb, the conductance spread and retention. Its figures come from runners under `characterisation/`, each with a README and a generated `results.md`. These runs are outside CI.
 
+Every runner renders its decks from Jinja2 templates under `templates/characterisation/` (or the signoff benches' own), and runs each deck in a folder of its own under `build/characterisation/` through `assmeris.ngspice.simulate`. That removes the waveform files the deck will write, runs ngspice with one thread, and fails the run on a non-zero exit, a waveform file not written, or any log line of the one list `assmeris.ngspice.VOID` (an error, a failed measure, a step too small, a singular matrix, a node, vector or model that does not exist). A runner writes no table when any of its runs fails. The first line of each `results.md` names the command and the commit that it ran on. G and its slope against VC are measured only by the conductance runner, which writes `characterisation/conductance/conductance.json` with the digest of the extraction it ran on, and the disturb runner refuses a table of another extraction.
+
 | command | runner | what it gives |
 |---|---|---|
 | `make devices` | `characterisation/devices` | Kp, abs(Vt), gamma and n of each flavour at the cell's sizes, against hand values from the model cards |
 | `make published` | `characterisation/published` | the sine, lobe and idle benches on the published circuit without M4, three attempts |
 | `make sweeps` | `characterisation/sweeps` | the sine bench from 102 Hz to 22 kHz at each corner, and `doc/sizing_frequency.png` |
-| `make disturb` | `characterisation/disturb` | read disturb at every level and corner, and the idle bench over 40 mismatch samples |
-| `make conductance` | `characterisation/conductance` | G against the width of M2 and M3, and the untrimmed spread of G over 40 samples at tt |
-| `make choices` | `characterisation/choices` | the options compared for M1, M4, the read voltage and I_D, the hold current out of VC by part, and the retention bench with a longer M4 |
-| `make sizing` | all of the above | |
+| `make conductance` | `characterisation/conductance` | G and d ln G / d VC for a read above and below VREF at every corner and level (the table that the other studies read), G against the width of M2 and M3, and the untrimmed spread of G over 40 samples at tt |
+| `make disturb` | `characterisation/disturb` | read disturb at every level and corner |
+| `make idle-mismatch` | `characterisation/idle_mismatch` | the idle bench over 40 mismatch samples at every corner |
+| `make leakage` | `characterisation/leakage` | M1 and M4 alone at the options compared for their flavour and size |
+| `make hold` | `characterisation/hold` | the hold current out of VC by part, and the retention bench with a longer M4 |
+| `make decay` | `characterisation/decay` | lobe ratio, zero-crossing share and peak power against f and I_D |
+| `make sizing` | all of the above, and the review cases, the gmin check and the loop step below | |
 
 ## Use
 
