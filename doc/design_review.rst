@@ -71,7 +71,7 @@ The second table holds the five cases raised in a second review of the plan, whi
      - Levels that carry read current hold VC below VREF, so M1 conducts in idle and the stored level leaks away. With lvt devices the idle current exceeds the 1 nA row at ff_hot, and the pattern bench fails there unless each cell is read within about 1 us of its write.
      - high
      - Planned. M1 is made weak as R2 asks, with its leakage at ff_hot counted in the budget. The idle bench runs over every level and not only the highest.
-     - Run at the sizes of the sizing study. The idle bench covers VC = 0.1 V to 0.5 V and the erased level at every corner. At ff_hot the held levels draw at most 0.0036 nA and the erased level 0.070 nA, against the 1 nA row (0.50 nA with M1 in ``pfet_01v8``). ``make disturb`` repeats it over 40 mismatch samples at each corner, and the largest is 0.073 nA.
+     - Run at the sizes of the sizing study. The idle bench covers VC = 0.1 V to 0.5 V and the erased level at every corner. At ff_hot the held levels draw at most 0.0036 nA and the erased level 0.070 nA, against the 1 nA row (0.50 nA with M1 in ``pfet_01v8``). ``make idle-mismatch`` repeats it over 40 mismatch samples at each corner, and the largest is 0.073 nA (run on commit 56deecf).
 
        The pattern bench at ff_hot, crossbar mac bench (step 7).
    * - R9
@@ -148,7 +148,7 @@ The second table holds the five cases raised in a second review of the plan, whi
      - The 0.84/8 um lvt stack has about 3.0 mV of threshold sigma, and near VC = 0.45 to 0.5 V the conductance moves one e-fold per 51 mV at tt. An untrimmed cell at the lowest level is about 5.9 % sigma, and the worst of 40 samples about 14 %, against the 5 % MAC row.
      - high
      - Planned. The 40 mismatch samples run the written mac run, whose verify trims each sample's cells. The preset run holds at every corner at nominal, and its untrimmed spread is printed for the datasheet.
-     - Run. ``make conductance`` gives the untrimmed sigma of one cell over 40 samples at tt, 1.2 % at VC = 0.1 V to 5.9 % at 0.5 V (worst of 40, 14 %), within 3.3 % of the threshold sigma of the stack (2.25 mV to 2.76 mV) times the slope of ln G against VC.
+     - Run. ``make conductance`` on commit 56deecf gives the untrimmed sigma of one cell over 40 samples at tt, 1.30 % at VC = 0.1 V to 6.60 % at 0.5 V (worst of 40, 18.6 %). The threshold sigma of the stack from the kit's coefficient (2.25 mV to 2.76 mV) times the slope of ln G against VC predicts 10 % to 13 % less, and the gate shift of a test deck of the two devices (2.58 mV to 3.18 mV) within 4 % (sizing notes, Conductance).
 
        The mac bench over 40 samples at tt with the written run, crossbar mac bench (step 7). Not built yet (listed).
    * - R13

@@ -105,7 +105,7 @@ With M4 the state equation gains the constant term of the plan:
    * - hold at a level
      - M1 at Vsg1 = 0.9 V - VC, well below its threshold. The largest is at the highest level.
    * - hold, erased
-     - M1 at Vsg1 = 0.9 V, the largest of every mode: 4.7 pA at tt and 115 pA at ff_hot for M1 alone with its source at 1.0 V and its drain at 0.1 V (``make choices``), and 2.6 pA and 70 pA in the idle bench, where VNW - VREF adds body effect.
+     - M1 at Vsg1 = 0.9 V, the largest of every mode: 4.7 pA at tt and 115 pA at ff_hot for M1 alone with its source at 1.0 V and its drain at 0.1 V (``make leakage`` on 56deecf), and 2.6 pA and 70 pA in the idle bench, where VNW - VREF adds body effect.
    * - emulate, no input
      - M4 draws I_D from VC and VC falls until M1 can return it. M1 carries at most 0.12 nA at Vsg1 = 0.9 V at any corner, below I_D = 0.5 nA, so VC falls to VSS, M4 leaves saturation, and the input current is that of the erased level. The cell erases itself.
    * - erase
@@ -199,11 +199,11 @@ The lobe ratio is the only memristor row that the frequency moves near its limit
 
 **f_d = 1.5 kHz** is the highest round frequency at which the lobe ratio stays under 20 % at every corner, a factor of 1.7 below the 30 % edge at ff_hot. The paper simulated 5 kHz. Since the memristive lobe scales with I_D / C and the capacitive loop with C_in, the upper edge moves as the square root of I_D / (C C_in), so 5 kHz at the same ratio would need about eleven times more I_D / C. That is more than the three ways to get it allow: I_D is kept below 1 nA, C is set by read disturb and retention, and C_in by the gate area of M2 and M3, which matching needs (R12). The sine bench also stops settling within its 6 and 40 cycles from about 3 kHz, because M1 tops VC up only a little at each peak.
 
-**I_D = 0.5 nA.** A larger I_D enlarges the lobe at f_d and raises the upper edge. With M1 in hvt the idle row does not bound it, because with no input M1 carries at most 0.12 nA whatever I_D is (see Idle current in each mode), but we keep it below 1 nA as the plan asks, so that the mirror and M4 stay in weak inversion with their 10 um2 of gate. ``make choices`` (``characterisation/choices``, run on commit 02ae887) gives a lobe ratio of 20.5 %, 16.4 % and 14.4 % at 1.5 kHz and tt on the extracted cell for I_D = 0.3 nA, 0.5 nA and 0.8 nA, so the step from 0.3 nA to 0.5 nA is worth a factor of about 1.3 in f_d.
+**I_D = 0.5 nA.** A larger I_D enlarges the lobe at f_d and raises the upper edge. With M1 in hvt the idle row does not bound it, because with no input M1 carries at most 0.12 nA whatever I_D is (see Idle current in each mode), but we keep it below 1 nA as the plan asks, so that the mirror and M4 stay in weak inversion with their 10 um2 of gate. ``make decay`` (``characterisation/decay``, run on commit 56deecf) gives a lobe ratio of 20.5 %, 16.4 % and 14.4 % at 1.5 kHz and tt on the extracted cell for I_D = 0.3 nA, 0.5 nA and 0.8 nA, so the step from 0.3 nA to 0.5 nA is worth a factor of about 1.3 in f_d.
 
 **C = 2 pF.** The array of four 15.5 um units lies over the devices, and the cell's area, 1089.5 um2 from the ``signoff run`` named under Margins, is that of the array and the met3 island beside it that brings VC to the top plates. The stretch area row (1155 um2) is met with 6 % to spare, and a larger C would need a larger array. A smaller C would raise f_d as the square root, but read disturb and retention both scale as 1 / C.
 
-**W/L.** M1 leaks least at read bias as a single 2/20 um hvt segment. At the read bias of the highest level (Vsg1 = 0.9 V) and ff_hot, M1 alone in ``make choices`` carries 185 pA at 0.42/20 um, 139 pA at 1/20 um, 115 pA at 2/20 um and 157 pA at 4/20 um, so the narrow-width effect rules out a narrower M1. A two-segment 2/40 um stack carries 63 pA, half as much, for another 40 um2 of gate, but a 40 um device is longer than the capacitor array (about 32 um wide), so the cell would grow past the stretch area. M2 and M3 keep 0.84/8 um, the smallest width that the width fault may halve, and the shortest length that gives the matching below (R12). M4 keeps 1/10 um. Its off current sets retention (1.57 pA of channel current at ff_hot, 3.65 pA with its drain junction). A 1/20 um M4 halves the channel current and a 1/40 um stack cuts it 3.6 times, but neither brings the retention row within reach (see Retention).
+**W/L.** M1 leaks least at read bias as a single 2/20 um hvt segment. At the read bias of the highest level (Vsg1 = 0.9 V) and ff_hot, M1 alone in ``make leakage`` on 56deecf carries 185 pA at 0.42/20 um, 139 pA at 1/20 um, 115 pA at 2/20 um and 157 pA at 4/20 um, so the narrow-width effect rules out a narrower M1. A two-segment 2/40 um stack carries 63 pA, half as much, for another 40 um2 of gate, but a 40 um device is longer than the capacitor array (about 32 um wide), so the cell would grow past the stretch area. M2 and M3 keep 0.84/8 um, the smallest width that the width fault may halve, and the shortest length that gives the matching below (R12). M4 keeps 1/10 um. Its off current sets retention (1.57 pA of channel current at ff_hot, 3.65 pA with its drain junction). A 1/20 um M4 halves the channel current and a 1/40 um stack cuts it 3.6 times, but neither brings the retention row within reach (see Retention).
 
 Margins
 -------
@@ -273,7 +273,7 @@ Every row that gates keeps its figure under two thirds of its limit at every cor
 Conductance: width sensitivity and spread
 -----------------------------------------
 
-``make conductance`` (``characterisation/conductance``) holds VC of one cell in hold at tt by a source and reads G = I(PLUS) / 0.1 V at each stored level. The figures are from the run on commit ae77a9d.
+``make conductance`` (``characterisation/conductance``) holds VC of one cell in hold at tt by a source and reads G = I(PLUS) / 0.1 V at each stored level. The same runner measures G and d ln G / d VC at every corner for a read above and below VREF, and the other studies take G from its table. The figures are from the run on commit 56deecf.
 
 **Width (R5).** With a = L/W, halving the width of M2 scales G by (a2 + a3) / (2 a2 + a3) in the series picture, and halving M3 by (a2 + a3) / (a2 + 2 a3). With M2 and M3 of equal size both give 0.667. The cell bench on the schematic gives 0.652 to 0.661 with M2 halved and 0.654 to 0.658 with M3 halved over the five levels, within 1.5 points of the formula. M3 dominates G by voltage: its source is X, below PLUS, so its overdrive is the smaller, and it takes 57 % of the read voltage at VC = 0.1 V and 79 % at 0.5 V. By width the two are equal, because they share gate and body and act as one channel of L/W = a2 + a3. The planted width fault (crossbar step) therefore halves M3, which is 0.84 um wide and is drawn at 0.42 um when halved, and it moves G by 34 % to 35 %, far outside the 5 % MAC row.
 
@@ -291,40 +291,42 @@ Conductance: width sensitivity and spread
    * - 0.1
      - 665.3
      - -5.19
-     - 1.20
-     - -2.99
+     - 1.30
+     - +3.57
      - 1.17
    * - 0.2
      - 352.7
      - -7.78
-     - 1.98
-     - -4.80
+     - 2.13
+     - +5.77
      - 1.92
    * - 0.3
      - 130.9
      - -12.4
-     - 3.39
-     - -7.95
+     - 3.67
+     - +9.88
      - 3.29
    * - 0.4
      - 29.53
      - -17.1
-     - 4.85
-     - -11.21
+     - 5.31
+     - +14.61
      - 4.69
    * - 0.5
      - 4.472
      - -20.7
-     - 5.92
-     - -13.89
+     - 6.60
+     - +18.61
      - 5.73
 
-The prediction is sigma_Vt of the M2/M3 stack times the slope, with sigma_Vt from the kit's coefficient for ``pfet_01v8_lvt`` (10.89 mV um, 4.20 mV for each device) weighted by each device's share of the gate's leverage, 2.25 mV to 2.76 mV over the levels. It falls 2.5 % to 3.3 % below the measured sigma. A gate shift found on a test deck of the two devices gives 2.58 mV to 3.18 mV and predicts 11 % more. At the lowest level the untrimmed cell is 5.9 % sigma and 14 % for the worst of 40, as R12 estimated, so the crossbar must trim (its written run), and its levels are best placed where the slope is small: each level's sigma is its VC step for one sigma of G, 2.3 mV at VC = 0.1 V and 2.9 mV at 0.5 V. The run is at tt only.
+The prediction is sigma_Vt of the M2/M3 stack times the slope, with sigma_Vt from the kit's coefficient for ``pfet_01v8_lvt`` (10.89 mV um, 4.20 mV for each device) weighted by each device's share of the gate's leverage, 2.25 mV to 2.76 mV over the levels. It falls 10 % to 13 % below the measured sigma. A gate shift found on a test deck of the two devices gives 2.58 mV to 3.18 mV and predicts within 4 % of it, and the delvto that each sample of the cell drew, weighted the same way, within 4.4 %. At the lowest level the untrimmed cell is 6.6 % sigma and 18.6 % for the worst of 40, as R12 estimated, so the crossbar must trim (its written run), and its levels are best placed where the slope is small: each level's sigma is its VC step for one sigma of G, 2.5 mV at VC = 0.1 V and 3.2 mV at 0.5 V. The run is at tt only.
+
+The run on commit ae77a9d gave 1.20 % to 5.92 % sigma and a worst of -13.9 % on the same seeds. Commit 1bdee83 (the gate end cap at poly.8) changed the order of the instances in the extraction, and ngspice draws each instance's mismatch in the order of the netlist, so the same seeds now fall on other devices. Nominal G did not move.
 
 Read disturb
 ------------
 
-A read holds PLUS at VREF + 0.1 V with MINUS at VREF and DECAY at VSS. M1, diode-connected from PLUS, then charges VC a little, so G falls, while M4's off current and the junctions of VC pull it the other way. ``make disturb`` (``characterisation/disturb``) presets VC at each stored level on the extracted cell, holds the read for 100 windows of 20 us, and compares the drift with hand values. Figures are from the run on commit ae77a9d.
+A read holds PLUS at VREF + 0.1 V with MINUS at VREF and DECAY at VSS. M1, diode-connected from PLUS, then charges VC a little, so G falls, while M4's off current and the junctions of VC pull it the other way. ``make disturb`` (``characterisation/disturb``) presets VC at each stored level on the extracted cell, holds the read for 100 windows of 20 us, and compares the drift with hand values. d ln G / d VC comes from the conductance runner's table. Figures are from the run on commit 56deecf.
 
 .. list-table:: Read disturb at ff_hot, read windows of 20 us
    :header-rows: 1
@@ -374,12 +376,12 @@ A read holds PLUS at VREF + 0.1 V with MINUS at VREF and DECAY at VSS. M1, diode
 
 The review's form Delta G / G = I_M1 t_read / (C n UT) overstates the drift at the highest levels by a factor of 8 to 9, because the M2/M3 stack is in strong inversion there and G falls only 3.0 /V with VC, against 1 / (n UT) = 24 /V. With the measured slope and the net current into VC the hand value agrees with the simulation within 16 % in every row, the rest being the capacitance of the devices on VC above the MiM's 1.72 pF. At the lower levels M4 outweighs M1 and G rises a little. At tt the highest level allows 46 reads, and every level at ss_cold more than 100.
 
-We keep the read at VREF + 0.1 V for a read window of 20 us. With the stored levels at fixed VC, as the benches use them until the weight table exists, the highest level at ff_hot allows only 2 reads between writes. The weight table will place the levels as conductance targets that every corner can reach. The highest G at ss_cold is 594 nS at the erased level and 212 nS at VC = 0.1 V (``make choices``). At ff_hot 594 nS lies between VC = 0.2 V and 0.3 V, where 24 to more than 100 reads are allowed, and 212 nS between 0.4 V and 0.5 V, where more than 100 are. The top level of the table therefore sets the reads allowed between writes, and the crossbar step must check it. Reading with PLUS 0.1 V below VREF would cut M1's current at ff_hot by about 300 times (0.37 pA against 115 pA in ``make choices``), but the stack then has 0.1 V less gate drive. At VC = 0.1 V that leaves 0.46 of G at tt and 0.12 at ss_cold, and at VC = 0.5 V 0.059 and 0.011. We hold that option for the crossbar if its top level needs it.
+We keep the read at VREF + 0.1 V for a read window of 20 us. With the stored levels at fixed VC, as the benches use them until the weight table exists, the highest level at ff_hot allows only 2 reads between writes. The weight table will place the levels as conductance targets that every corner can reach. The highest G at ss_cold is 594 nS at the erased level and 212 nS at VC = 0.1 V (``make conductance`` on 56deecf). At ff_hot 594 nS lies between VC = 0.2 V and 0.3 V, where 24 to more than 100 reads are allowed, and 212 nS between 0.4 V and 0.5 V, where more than 100 are. The top level of the table therefore sets the reads allowed between writes, and the crossbar step must check it. Reading with PLUS 0.1 V below VREF would cut M1's current at ff_hot by about 300 times (0.37 pA against 115 pA in ``make leakage`` on 56deecf), but the stack then has 0.1 V less gate drive. At VC = 0.1 V that leaves 0.46 of G at tt and 0.12 at ss_cold, and at VC = 0.5 V 0.059 and 0.011. We hold that option for the crossbar if its top level needs it.
 
 Idle current over mismatch
 --------------------------
 
-The same runner repeats the project's idle bench over 40 mismatch samples at each corner, with the mirror of the bench and the cell both mismatched.
+``make idle-mismatch`` (``characterisation/idle_mismatch``) repeats the project's idle bench over 40 mismatch samples at each corner, with the mirror of the bench and the cell both mismatched. Figures are from the run on commit 56deecf.
 
 .. list-table:: Idle current, largest over 40 samples (nA)
    :header-rows: 1
@@ -390,29 +392,29 @@ The same runner repeats the project's idle bench over 40 mismatch samples at eac
      - Erase
      - Stored levels
    * - ff_hot
-     - 0.0732 (0.0701 nominal)
-     - 0.0659 (0.0632)
-     - 0.0730 (0.0701)
-     - 0.0038
+     - 0.0728 (0.0701 nominal)
+     - 0.0660 (0.0632)
+     - 0.0734 (0.0701)
+     - 0.0039
    * - tt
-     - 0.00271 (0.00256)
+     - 0.00269 (0.00256)
      - about the erased level
      - about the erased level
      - under 0.001
    * - ss_cold
-     - 0.0000295
+     - 0.0000292
      - about the erased level
      - about the erased level
      - under 0.001
 
-Every case holds the 1 nA row in every sample with at least 13 times margin. Mismatch raises the erased, erase and emulate cases by at most 4.4 % at ff_hot, because their current is M1's at Vsg1 near VREF and M1 has 40 um2 of gate. The mirror's mismatch does not enter the emulate case at all, since I_D is more than M1 can supply at VREF and VC goes to VSS whatever I_D is. With M1 in ``pfet_01v8`` the erased level drew 0.50 nA at ff_hot (``signoff run`` on commit 960760a), a margin of 2.
+Every case holds the 1 nA row in every sample with at least 13 times margin. Mismatch raises the erased, erase and emulate cases by at most 4.8 % at ff_hot, because their current is M1's at Vsg1 near VREF and M1 has 40 um2 of gate. The mirror's mismatch does not enter the emulate case at all, since I_D is more than M1 can supply at VREF and VC goes to VSS whatever I_D is. With M1 in ``pfet_01v8`` the erased level drew 0.50 nA at ff_hot (``signoff run`` on commit 960760a), a margin of 2.
 
 Retention
 ---------
 
-The stretch row asks that G move by at most 1 % over 1 s of hold from the middle level (VC = 0.3 V). The retention bench gives 13.25 % at tt, 0.046 % at ss_cold and 53.89 % at ff_hot (Margins), so the row is missed at tt and ff_hot. VC falls 10.3 mV at tt and 98.8 mV at ff_hot over the hold (``make choices`` on 02ae887, which repeats the bench on the same extraction to the digits given).
+The stretch row asks that G move by at most 1 % over 1 s of hold from the middle level (VC = 0.3 V). The retention bench gives 13.25 % at tt, 0.046 % at ss_cold and 53.89 % at ff_hot (Margins), so the row is missed at tt and ff_hot. VC falls 10.3 mV at tt and 98.8 mV at ff_hot over the hold (``make hold`` on 56deecf, which repeats the bench on the same extraction to the digits given).
 
-The drift is the difference of two leakages of VC. With VC held at 0.3 V in hold, M4 takes 24 fA at tt and 3.65 pA at ff_hot out of VC through its channel and its n+ drain junction, while the rest of the cell feeds 1.8 fA and 3.0 pA into VC, most of it through M1's p+ drain junction from the well on VNW (``make choices`` on 02ae887, hold current table). At ff_hot the net 0.64 pA out at 0.3 V is therefore the small difference of two currents each more than five times larger. It shrinks as VC falls, to about 0.17 pA on average over the hold. At tt M1's junction is small, and M4's channel alone sets the drift.
+The drift is the difference of two leakages of VC. With VC held at 0.3 V in hold, M4 takes 24 fA at tt and 3.65 pA at ff_hot out of VC through its channel and its n+ drain junction, while the rest of the cell feeds 1.8 fA and 3.0 pA into VC, most of it through M1's p+ drain junction from the well on VNW (``make hold`` on 56deecf, hold current table). At ff_hot the net 0.64 pA out at 0.3 V is therefore the small difference of two currents each more than five times larger. It shrinks as VC falls, to about 0.17 pA on average over the hold. At tt M1's junction is small, and M4's channel alone sets the drift.
 
 We argue the row from tt, where the balance does not hide it. At the middle level G moves 12.4 % per 10 mV of VC at tt (Conductance), so 1 % allows 0.8 mV over 1 s, a net 1.6 fA on the state capacitance, against 22 fA. With 1.8 fA coming in, M4 could take at most about 3.4 fA, of which 1.3 fA is its drain junction, so its channel would have to carry 11 times less than at 1/10 um. Its off current falls about as 1/L (22.8 fA, 11.8 fA and 6.3 fA at 1/10, 1/20 and 1/40 um in the M4 table), so M4 would need to be at least about 110 um long, six 20 um segments and more than three times the width of the capacitor array, which takes the cell past the stretch area row. A larger C needs more area for the same reason. A longer M4 also turns the drift round at ff_hot, because it cuts M4's channel and leaves both junctions as they are, so VC rises over the hold.
 
@@ -438,12 +440,12 @@ We argue the row from tt, where the balance does not hide it. At the middle leve
      - 6.58
      - 0.026
      - 24.64 (VC rises 51 mV)
-     - ``make choices`` on 02ae887
+     - ``make hold`` on 56deecf
    * - M4 1/40 um, two segments
      - 3.64
      - 0.015
      - 47.77 (VC rises 106 mV)
-     - ``make choices`` on 02ae887
+     - ``make hold`` on 56deecf
 
 With M1 in ``pfet_01v8`` its subthreshold current into VC offset more of M4's, which is why the earlier figures were lower. That offset is the same current that reads and idle inputs put into VC (R2, R8), so we gave it up for the hvt M1. The longer M4 runs redraw only M4's netlist line in the extraction of the 1/10 um cell, with M4's extracted diffusions on each segment, because a 40 um M4 does not fit under the array. None of the four meets the row at tt and ff_hot together, and the balance that would hold at ff_hot depends on two junctions matching to within about 0.1 % of each, which no sizing keeps over the corners. The row stays missed and listed in ``signoff/pending`` with these figures. The refresh interval that the crossbar needs follows from them and belongs in the datasheet, and this study does not measure it.
 
@@ -452,5 +454,5 @@ What was not run
 
 - Mismatch samples for the lobe ratio, peak power and junction rows, which signoff judges at the three corners without mismatch. Only the pinch row has 40 samples.
 - The frequency sweeps, the width sensitivity and the conductance spread at other I_D, C or amplitudes, and the conductance spread at ss_cold and ff_hot.
-- The options compared in ``make choices`` were run without mismatch, and M1 in ``pfet_01v8`` on the schematic only.
+- The options compared in ``make leakage``, ``make hold`` and ``make decay`` were run without mismatch, and M1 in ``pfet_01v8`` on the schematic only.
 - A longer M4 drawn and extracted. Its retention runs change only M4's line in the extracted netlist.

@@ -58,7 +58,7 @@ The measurements are tested in `tests/test_benches.py` on decks rendered from th
 
 The figures of `signoff run signoff/synapse.toml` on commit d396392 at every corner, with the margin of each row, are in the sizing notes (`doc/sizing.rst`, Margins), which hold the one table of them. Every row that gates is met at tt, ss_cold and ff_hot, and the closest is the lobe ratio at 16.61 % against 30 % at ff_hot. The pinch row is judged on the 40 mismatch samples at tt, and the pinch_corners row, which the specification added later, holds the same limit on the nominal cell at tt, ss_cold and ff_hot.
 
-The largest idle current is the erased level at ff_hot, where M1 sees Vsg = VREF, and erase mode gives the same 0.070 nA. M1 in hvt cannot carry I_D at Vsg = VREF at any corner, so in emulate mode with no input M4 takes VC down to VSS and the cell draws close to what the erased level does (0.0632 nA at ff_hot in `make disturb`, sizing notes, Idle current over mismatch). The junction figure, 3.1 mV to 4.0 mV, comes from the start of each run: when the erase current falls, DECAY falls and couples VC that far below VSS through M4's gate-drain capacitance. Later every junction is reversed. The closest is PLUS's p+ at the input peak of 1.5 V against VNW at the corner's VDD, reversed by 0.1 V at ss_cold, 0.3 V at tt and 0.45 V at ff_hot, and VC stays at least 0.25 V above VSS in the last cycle (lowest VC in `make sweeps` on ea9866c). The retention row is missed at tt and ff_hot. It is a stretch row, listed in `signoff/pending`, and the sizing notes show why: at ff_hot the drift is the difference of M4's leakage out of VC and M1's drain junction into it, and at tt the net 22 fA out of VC, nearly all M4's channel, is 14 times what the row allows. The sizing notes also hold the frequency sweeps, the read disturb and the recorded attempts with the published circuit.
+The largest idle current is the erased level at ff_hot, where M1 sees Vsg = VREF, and erase mode gives the same 0.070 nA. M1 in hvt cannot carry I_D at Vsg = VREF at any corner, so in emulate mode with no input M4 takes VC down to VSS and the cell draws close to what the erased level does (0.0632 nA at ff_hot in `make idle-mismatch` on commit 56deecf, sizing notes, Idle current over mismatch). The junction figure, 3.1 mV to 4.0 mV, comes from the start of each run: when the erase current falls, DECAY falls and couples VC that far below VSS through M4's gate-drain capacitance. Later every junction is reversed. The closest is PLUS's p+ at the input peak of 1.5 V against VNW at the corner's VDD, reversed by 0.1 V at ss_cold, 0.3 V at tt and 0.45 V at ff_hot, and VC stays at least 0.25 V above VSS in the last cycle (lowest VC in `make sweeps` on ea9866c). The retention row is missed at tt and ff_hot. It is a stretch row, listed in `signoff/pending`, and the sizing notes show why: at ff_hot the drift is the difference of M4's leakage out of VC and M1's drain junction into it, and at tt the net 22 fA out of VC, nearly all M4's channel, is 14 times what the row allows. The sizing notes also hold the frequency sweeps, the read disturb and the recorded attempts with the published circuit.
 
 The two state-node faults of the plan, VC shorted to MINUS and VC shorted to VSS, are patches in `tests/faults/` that change both the schematic and the layout. signoff's faults check plants each in a copy and runs the lobe row, which each fails with a ratio of 988 % to 1005 % at every corner (`signoff run` on commit d396392), because the cell keeps no state and only its capacitive loop, which grows with frequency, is left.
 

@@ -39,7 +39,7 @@ The threshold sigma is found in three ways:
 
 ### G for a read above and below VREF, extracted cell (nS)
 
-From `python3 characterisation/choices/run.py` on commit 02ae887, when this table was part of the choices runner, which swept VC in 5 mV steps from 0 V. This runner's 0.5 mV grid holds the same points, and the move changed no figure of the table. The full table, with the ratio rows, is in `results.md`.
+From `make conductance` on commit 56deecf. The table is the same, figure for figure, as the one that the choices runner printed on commits 02ae887 and ac959b8, when it swept VC in 5 mV steps from 0 V, because this runner's 0.5 mV grid holds the same points. The full table, with the ratio rows, is in `results.md`.
 
 | corner | PLUS (V) | VC = 0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 V |
 |---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ A read below VREF gives 0.46 of G at tt and 0.12 at ss_cold at the highest level
 
 ### Studies at tt
 
-From the run of `python3 characterisation/conductance/run.py` on commit ae77a9d, where `PARAMS` has M1 in pfet_01v8_hvt, M2 and M3 pfet_01v8_lvt 0.84/8 um, and levels at VC = 0.1 V to 0.5 V.
+From the run of `make conductance` on commit 56deecf, where `PARAMS` has M1 in pfet_01v8_hvt, M2 and M3 pfet_01v8_lvt 0.84/8 um, and levels at VC = 0.1 V to 0.5 V.
 
 #### Width sensitivity
 
@@ -66,21 +66,21 @@ For the planted width fault, the device that dominates G is therefore M3 by volt
 
 #### Untrimmed spread and the crossbar's levels
 
-The extracted cell's mismatch samples in `results.md` come from a later run on a later extraction and differ from those of ae77a9d (sigma 1.30 % to 6.60 % and seed 15 the worst, +18.6 % at VC = 0.5 V). The nominal figures and the test deck's figures are the same in both runs.
+The run on commit ae77a9d gave 1.20 % to 5.92 % sigma with seed 5 the worst (-13.9 % at VC = 0.5 V). Commit 1bdee83 changed the order of the instances in the extraction, and ngspice draws each instance's mismatch in netlist order, so the same seeds now fall on other devices. The nominal figures and the test deck's figures are the same in both runs.
 
 | level (VC, V) | G (nS) | d ln G / d VC (1/V) | sigma measured (%) | worst of 40 (%) | sigma predicted, gate shift (%) | sigma predicted, kit coefficient (%) |
 |---|---|---|---|---|---|---|
-| 0.1 | 665.3 | -5.19 | 1.20 | -2.99 | 1.34 | 1.17 |
-| 0.2 | 352.7 | -7.78 | 1.98 | -4.80 | 2.21 | 1.92 |
-| 0.3 | 130.9 | -12.4 | 3.39 | -7.95 | 3.78 | 3.29 |
-| 0.4 | 29.53 | -17.1 | 4.85 | -11.21 | 5.40 | 4.69 |
-| 0.5 | 4.472 | -20.7 | 5.92 | -13.89 | 6.60 | 5.73 |
+| 0.1 | 665.3 | -5.19 | 1.30 | +3.57 | 1.34 | 1.17 |
+| 0.2 | 352.7 | -7.78 | 2.13 | +5.77 | 2.21 | 1.92 |
+| 0.3 | 130.9 | -12.4 | 3.67 | +9.88 | 3.78 | 3.29 |
+| 0.4 | 29.53 | -17.1 | 5.31 | +14.61 | 5.40 | 4.69 |
+| 0.5 | 4.472 | -20.7 | 6.60 | +18.61 | 6.60 | 5.73 |
 
-Sigma measured is sigma over mean of G over seeds 1 to 40, and the worst sample is the one farthest from nominal G (seed 5 at every level). The prediction is sigma_Vt times the slope. The spread grows with VC because G falls one e-fold per 193 mV at the highest G and per 48 mV at the lowest. At the lowest level the figures agree with R12's estimate (5.9 % sigma and about 14 % for the worst of 40).
+Sigma measured is sigma over mean of G over seeds 1 to 40, and the worst sample is the one farthest from nominal G (seed 15 at every level). The prediction is sigma_Vt times the slope. The spread grows with VC because G falls one e-fold per 193 mV at the highest G and per 48 mV at the lowest. At the lowest level the figures are near R12's estimate (5.9 % sigma and about 14 % for the worst of 40), at 6.6 % and 18.6 %.
 
-- The gate-shift sigma_Vt is 2.58 mV at VC = 0.1 V to 3.18 mV at 0.5 V and predicts about 11 % more spread than measured. The test deck's draws came out high (delvto sigma 4.8 mV and 4.97 mV against 4.20 mV), while the cell's came out near the coefficient (4.05 mV and 4.26 mV). With 40 samples a sigma carries about 11 % of sampling error, and the two sets of runs draw different numbers from the same seed, because their netlists differ.
-- The kit coefficient gives 2.25 mV to 2.76 mV for the stack and predicts 2.5 % to 3.3 % less than the measured sigma. This is below the 4.20 mV of each device, because each device holds only part of the gate's leverage, and below R12's 3.0 mV, because a `delvto` step moves the current by only 75 % (VC = 0.1 V) to 92 % (0.5 V) of an equal gate step. The model's mobility depends on the threshold, so the weights sum to less than one.
-- The cell's own draws predict each sample's ln G within 0.03 % rms (VC = 0.1 V) to 0.33 % rms (0.5 V), and its sigma about 1 % below the measured figure (`results.md`). So the spread is the threshold mismatch of M2 and M3, and what is left is small beside it.
+- The gate-shift sigma_Vt is 2.58 mV at VC = 0.1 V to 3.18 mV at 0.5 V and predicts within 4 % of the measured spread. The test deck drew delvto sigmas of 4.8 mV and 4.97 mV against 4.20 mV, and the cell 4.8 mV in M2 and 4.05 mV in M3. With 40 samples a sigma carries about 11 % of sampling error, and the two sets of runs draw different numbers from the same seed, because their netlists differ.
+- The kit coefficient gives 2.25 mV to 2.76 mV for the stack and predicts 10 % to 13 % less than the measured sigma. This is below the 4.20 mV of each device, because each device holds only part of the gate's leverage, and below R12's 3.0 mV, because a `delvto` step moves the current by only 75 % (VC = 0.1 V) to 92 % (0.5 V) of an equal gate step. The model's mobility depends on the threshold, so the weights sum to less than one.
+- The cell's own draws predict each sample's ln G within 0.04 % rms (VC = 0.1 V) to 0.38 % rms (0.5 V), and its sigma 1 % to 4.4 % below the measured figure (`results.md`). So the spread is the threshold mismatch of M2 and M3, and what is left is small beside it.
 
 ## Not run
 

@@ -18,7 +18,7 @@ The figures are those of `assmeris.measure.memristor` (`sine_runs`, `sine_figure
 
 ## Results
 
-From `python3 characterisation/choices/run.py` on commit 02ae887, when this table was part of the choices runner, with `PARAMS` at M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um and 4 MiM units of 15.5 um. The move to this runner changed no figure of the table. The full table, with the zero-crossing share and peak power of every run, is in `results.md`.
+From `make decay` on commit 56deecf, with `PARAMS` at M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um and 4 MiM units of 15.5 um. The table is the same, figure for figure, as that of the choices runner on commits 02ae887 and ac959b8, before the studies had a runner each. The full table, with the zero-crossing share and peak power of every run, is in `results.md`.
 
 ### Lobe ratio at the three corners (%)
 

@@ -24,7 +24,7 @@ The read decks run with reltol = 1e-6, abstol = 1e-16 A and vntol = 1 nV. With n
 
 ## Results
 
-Figures from `python3 characterisation/disturb/run.py` on commit ae77a9d (M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, 4 MiM units of 15.5 um, read voltage 0.1 V, levels 0.1 V to 0.5 V). The full tables are in `results.md`.
+Figures from `make disturb` on commit 56deecf, the same to the digits shown as the run on commit ae77a9d (M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, 4 MiM units of 15.5 um, read voltage 0.1 V, levels 0.1 V to 0.5 V). The full tables are in `results.md`.
 
 | corner | level | G at the start (nS) | drift after 1, 10, 100 windows (%) | reads allowed for 1 % | longest read (us) |
 |---|---|---|---|---|---|

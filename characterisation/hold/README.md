@@ -19,7 +19,7 @@ The variants are written once under `build/characterisation/hold/netlists/` from
 
 ## Results
 
-From `python3 characterisation/choices/run.py` on commit 02ae887, when these tables were part of the choices runner, with `PARAMS` at M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um and 4 MiM units of 15.5 um. The move to this runner changed no figure of the tables. The full tables are in `results.md`.
+From `make hold` on commit 56deecf, with `PARAMS` at M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um and 4 MiM units of 15.5 um. The tables are the same, figure for figure, as those of the choices runner on commits 02ae887 and ac959b8, before the studies had a runner each. The full tables are in `results.md`.
 
 ### Hold current out of VC at the middle level (fA, positive out of VC)
 

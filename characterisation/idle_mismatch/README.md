@@ -14,20 +14,20 @@ The idle bench holds PLUS = MINUS = VREF for 1 ms in every case: hold at each st
 
 ## Results
 
-From `python3 characterisation/disturb/run.py` on commit ae77a9d, when this table was part of the read-disturb runner, with M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, 4 MiM units of 15.5 um and levels 0.1 V to 0.5 V. The move to this runner changed no figure of the table. The full table is in `results.md`. It comes from a later run on a later extraction of the cell, whose mismatch samples differ from those of ae77a9d, so the largest figures of the erased, erase and emulate cases move in the third digit (0.0728 nA, seed 19, for the erased level at ff_hot).
+From `make idle-mismatch` on commit 56deecf, with M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, 4 MiM units of 15.5 um and levels 0.1 V to 0.5 V. The table is the same, figure for figure, as the one that the read-disturb runner printed on commit ac959b8. The full table is in `results.md`. The run on commit ae77a9d gave other samples (0.0732 nA, seed 23, for the erased level at ff_hot), because commit 1bdee83 changed the order of the instances in the extraction and ngspice draws each instance's mismatch in netlist order.
 
 Idle current, largest over 40 samples against the idle_current row (at most 1 nA):
 
 | corner | case with the largest current | nominal (nA) | mean (nA) | largest (nA) | seed |
 |---|---|---|---|---|---|
-| ff_hot | erased level | 0.0701 | 0.0701 | 0.0732 | 23 |
-| ff_hot | erase | 0.0701 | 0.0702 | 0.0730 | 6 |
-| ff_hot | emulate | 0.0632 | 0.0631 | 0.0659 | 2 |
-| ff_hot | stored levels | at most 0.0036 | | at most 0.0038 | 16 |
-| tt | erased level | 0.00256 | 0.00256 | 0.00271 | 23 |
-| ss_cold | erased level | 0.0000275 | 0.0000275 | 0.0000295 | 23 |
+| ff_hot | erased level | 0.0701 | 0.0699 | 0.0728 | 19 |
+| ff_hot | erase | 0.0701 | 0.0703 | 0.0734 | 26 |
+| ff_hot | emulate | 0.0632 | 0.0628 | 0.0660 | 21 |
+| ff_hot | stored levels | at most 0.0036 | | at most 0.0039 | 34 |
+| tt | erased level | 0.00256 | 0.00256 | 0.00269 | 19 |
+| ss_cold | erased level | 0.0000275 | 0.0000274 | 0.0000292 | 19 |
 
-- Every case stays below the row in every sample, with at least 13 times margin at ff_hot. Mismatch raises the erased, erase and emulate cases by at most 4.4 % over nominal at ff_hot, 5.6 % at tt and 7.4 % at ss_cold, because their current is M1's at VSG near VREF and M1 has 40 um2 of gate.
+- Every case stays below the row in every sample, with at least 13 times margin at ff_hot. Mismatch raises the erased, erase and emulate cases by at most 4.8 % over nominal at ff_hot, 6.1 % at tt and 8.1 % at ss_cold, because their current is M1's at VSG near VREF and M1 has 40 um2 of gate.
 - The emulate case draws nearly what the erased level does at every corner. M1 in hvt cannot return I_D = 0.5 nA at VSG = VREF, so with no input M4 takes VC down to VSS.
 
 ## Limits and what was not run

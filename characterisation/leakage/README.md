@@ -21,7 +21,7 @@ Note that the lone devices carry a token diffusion area (1e-6 um2). BSIM4 gives 
 
 ## Results
 
-From `python3 characterisation/choices/run.py` on commit 02ae887, when these tables were part of the choices runner, with `PARAMS` at M1 pfet_01v8_hvt 2/20 um, M4 nfet_01v8 1/10 um, read voltage 0.1 V and levels 0.1 V to 0.5 V. The move to this runner changed no figure of the tables. The full tables are in `results.md`.
+From `make leakage` on commit 56deecf, with `PARAMS` at M1 pfet_01v8_hvt 2/20 um, M4 nfet_01v8 1/10 um, read voltage 0.1 V and levels 0.1 V to 0.5 V. The tables are the same, figure for figure, as those of the choices runner on commits 02ae887 and ac959b8, before the studies had a runner each. The full tables are in `results.md`.
 
 ### M1 at the read bias of the highest level (pA)
 
