@@ -38,12 +38,14 @@ def test_results_say_when_the_tree_has_changes(repository):
     assert "with uncommitted changes" in study.generated("make x", repository)
 
 
-def test_results_written_by_a_study_are_no_change(repository):
+def test_results_and_documents_are_no_change(repository):
     (repository / "characterisation" / "sweeps").mkdir(parents=True)
     (repository / "characterisation" / "sweeps" / "results.md").write_text("old\n")
+    (repository / "README.md").write_text("old\n")
     git(repository, "add", ".")
     git(repository, "-c", "user.name=x", "-c", "user.email=x@example.com", "commit", "-q", "-m", "b")
     (repository / "characterisation" / "sweeps" / "results.md").write_text("new\n")
+    (repository / "README.md").write_text("new\n")
     assert "uncommitted" not in study.generated("make x", repository)
     (repository / "a.txt").write_text("b\n")
     assert "with uncommitted changes" in study.generated("make x", repository)
