@@ -11,7 +11,7 @@ from . import kit
 # the solver gave up on, a node, vector or model that does not exist.
 VOID = re.compile(r"error|failed|timestep too small|singular matrix|non-existent|no such vector|unknown",
                   re.IGNORECASE)
-OUTPUT = re.compile(r"^\s*wrdata\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+OUTPUT = re.compile(r"^\s*(?:wrdata|write)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 SINGULAR = re.compile(r"warning: singular matrix", re.IGNORECASE)
 GMIN_STEPPED = "Dynamic gmin stepping completed"
 
@@ -25,7 +25,7 @@ def void_lines(log):
 
 
 def outputs(deck):
-    """The files that the deck's control script writes with wrdata, in its order."""
+    """The files that the deck's control script writes with wrdata or write, in its order."""
     return list(dict.fromkeys(OUTPUT.findall(deck)))
 
 
@@ -38,7 +38,7 @@ def stepped_lines(log):
 def simulate(folder, deck, name="deck.sp", kit_init=True, gmin_stepping=False):
     """Write deck as folder/name, run it in batch ngspice with one thread and return the log.
 
-    The waveform files that the deck writes are removed first, so a file left by an earlier run is never read.
+    The waveform files that the deck writes (wrdata and write) are removed first, so a file left by an earlier run is never read.
     Raises SimulationError on any void line of the log, a non-zero exit or a waveform file that the run did not
     write. With gmin_stepping, singular-matrix warnings that ngspice's own gmin stepping resolved are let through
     (stepped_lines lists them); the published circuit without M4 needs this at its first operating point.

@@ -100,9 +100,10 @@ def test_stale_waveform_is_removed_and_fails(fake, monkeypatch):
     assert not (folder / "wave.txt").exists()
 
 
-def test_every_wrdata_file_is_an_output():
-    deck = "* d\n.control\nwrdata a.txt v(a)\n  WRDATA b.txt i(v1)\nwrdata a.txt v(b)\nprint v(a)\n.endc\n"
-    assert ngspice.outputs(deck) == ["a.txt", "b.txt"]
+def test_every_wrdata_and_write_file_is_an_output():
+    deck = ("* d\n.control\nwrdata a.txt v(a)\n  WRDATA b.txt i(v1)\nwrdata a.txt v(b)\nwrite c.raw v(a)\nprint v(a)\n"
+            ".endc\n")
+    assert ngspice.outputs(deck) == ["a.txt", "b.txt", "c.raw"]
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
