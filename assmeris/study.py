@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import corners, ngspice
 from .measure.waves import MeasureError
+from .netlist import read_current_extraction
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "characterisation"
@@ -49,6 +50,14 @@ def corner(name):
     if len(found) != 1:
         raise ValueError(f"the specification has no corner {name}")
     return found[0]
+
+
+def extraction(root=ROOT):
+    """Text of the extracted memristor netlist; exits with the reason when make does not hold it up to date."""
+    try:
+        return read_current_extraction(root)
+    except ValueError as error:
+        sys.exit(str(error))
 
 
 def run_all(jobs, workers, errors=RUN_ERRORS):

@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 
 from assmeris import benches, corners, kit, study  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
-from assmeris.netlist import read_current_extraction  # noqa: E402
 from assmeris.layout.primitives import Mos  # noqa: E402
 from assmeris.measure.waves import MeasureError, interpolate, read_wrdata  # noqa: E402
 from assmeris.ngspice import simulate  # noqa: E402
@@ -543,10 +542,7 @@ def main():
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.parse_args()
     netlist = NETLIST
-    try:
-        extraction = read_current_extraction(ROOT)
-    except ValueError as error:
-        sys.exit(str(error))
+    extraction = study.extraction()
 
     found = corners.corners()
     names = [item["name"] for item in found]

@@ -11,7 +11,7 @@ from assmeris import benches, corners, study  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
 from assmeris.measure import memristor as measures  # noqa: E402
 from assmeris.measure.waves import MeasureError  # noqa: E402
-from assmeris.netlist import EXTRACTION, read_current_extraction  # noqa: E402
+from assmeris.netlist import EXTRACTION  # noqa: E402
 from assmeris.ngspice import simulate  # noqa: E402
 
 RUNS = study.RUNS / "decay"
@@ -108,10 +108,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.parse_args(argv)
     params = memristor.PARAMS
-    try:
-        read_current_extraction(ROOT)
-    except ValueError as error:
-        sys.exit(str(error))
+    study.extraction()
 
     netlists = {"extracted": ROOT / EXTRACTION}
     schematics = {"schematic": memristor.schematic(params),

@@ -9,7 +9,6 @@ sys.path.insert(0, str(ROOT))
 
 from assmeris import benches, corners, study  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
-from assmeris.netlist import read_current_extraction  # noqa: E402
 from assmeris.measure.waves import MeasureError, interpolate, read_wrdata, require_end  # noqa: E402
 from assmeris.ngspice import simulate  # noqa: E402
 from assmeris.templates import render  # noqa: E402
@@ -285,10 +284,7 @@ def main():
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.parse_args()
     params = memristor.PARAMS
-    try:
-        extraction = read_current_extraction(ROOT)
-    except ValueError as error:
-        sys.exit(str(error))
+    extraction = study.extraction()
     try:
         table = study.read_conductance(extraction)
         found = {name: study.corner(name) for name in DISTURB_CORNERS}

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from assmeris import benches, corners, study  # noqa: E402
 from assmeris.cells import memristor, readout  # noqa: E402
 from assmeris.measure import readout as measures  # noqa: E402
-from assmeris.netlist import EXTRACTION, read_current_extraction  # noqa: E402
+from assmeris.netlist import EXTRACTION  # noqa: E402
 from assmeris.ngspice import simulate  # noqa: E402
 
 RUNS = study.RUNS / "loop_step"
@@ -92,10 +92,7 @@ def report(rows, generated):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.parse_args(argv)
-    try:
-        read_current_extraction(ROOT)
-    except ValueError as error:
-        sys.exit(str(error))
+    study.extraction()
     found = corners.corners()
     results = study.run_all({(variant, corner["name"]): (characterise, variant, corner)
                              for variant in VARIANTS for corner in found}, WORKERS)

@@ -13,7 +13,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT))
 
 from assmeris import benches, corners, kit, study  # noqa: E402
-from assmeris.netlist import kit_devices, read_current_extraction  # noqa: E402
+from assmeris.netlist import kit_devices  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
 from assmeris.measure import memristor as measures  # noqa: E402
 from assmeris.measure.waves import MeasureError, crossings, interpolate, read_wrdata  # noqa: E402
@@ -267,10 +267,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.parse_args(argv)
     netlist = NETLIST
-    try:
-        text = read_current_extraction(ROOT)
-    except ValueError as error:
-        sys.exit(str(error))
+    text = study.extraction()
 
     found = corners.corners()
     names = [corner["name"] for corner in found]
