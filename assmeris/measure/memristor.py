@@ -159,15 +159,21 @@ def settle_problems(run):
     return problems
 
 
-def sine_runs(settings, folder):
+def unsettled_runs(settings, folder):
+    """The sine bench's two runs and the settle problems of each, which sine_runs refuses and a study records."""
     runs = [analyse_sine(Path(folder) / run["file"], run["label"], run["frequency"], run["cycles"], run["stop"],
                          settings["junctions"])
             for run in settings["runs"]]
     if len(runs) != 2 or runs[1].frequency != 10 * runs[0].frequency:
         raise MeasureError("the sine bench needs a run at the design frequency and one at ten times it")
-    problems = [problem for run in runs for problem in settle_problems(run)]
-    if problems:
-        raise MeasureError("the cell has not settled: " + "; ".join(problems))
+    return runs, [settle_problems(run) for run in runs]
+
+
+def sine_runs(settings, folder):
+    runs, problems = unsettled_runs(settings, folder)
+    found = [problem for run in problems for problem in run]
+    if found:
+        raise MeasureError("the cell has not settled: " + "; ".join(found))
     return runs
 
 

@@ -10,7 +10,6 @@ sys.path.insert(0, str(ROOT))
 from assmeris import benches, corners, study  # noqa: E402
 from assmeris.cells import memristor  # noqa: E402
 from assmeris.measure import memristor as measures  # noqa: E402
-from assmeris.measure.waves import MeasureError  # noqa: E402
 from assmeris.netlist import EXTRACTION  # noqa: E402
 from assmeris.ngspice import simulate  # noqa: E402
 
@@ -32,16 +31,7 @@ def sine_point(settings, folder):
 
     A run that has not settled keeps its figures and its problems; any other fault of the waveforms fails.
     """
-    try:
-        runs = measures.sine_runs(settings, folder)
-        problems = [[], []]
-    except MeasureError:
-        runs = [measures.analyse_sine(Path(folder) / run["file"], run["label"], run["frequency"], run["cycles"],
-                                      run["stop"], settings["junctions"])
-                for run in settings["runs"]]
-        problems = [measures.settle_problems(run) for run in runs]
-        if not any(problems):
-            raise
+    runs, problems = measures.unsettled_runs(settings, folder)
     figures = {**measures.sine_figures(runs), **measures.lobe_figures(runs)}
     return {"figures": figures, "settled_f": not problems[0], "settled_10f": not problems[1],
             "problems": problems[0] + problems[1]}

@@ -85,12 +85,8 @@ def netlist(cell, params):
 
 def record_sine(settings, folder):
     """The bench's sine runs and their settling problems, which are returned where signoff would stop on them."""
-    runs = [measures.analyse_sine(Path(folder) / run["file"], run["label"], run["frequency"], run["cycles"],
-                                  run["stop"], settings["junctions"])
-            for run in settings["runs"]]
-    if len(runs) != 2 or runs[1].frequency != 10 * runs[0].frequency:
-        raise MeasureError("the sine bench needs a run at the design frequency and one at ten times it")
-    return runs, [problem for run in runs for problem in measures.settle_problems(run)]
+    runs, problems = measures.unsettled_runs(settings, folder)
+    return runs, [problem for run in problems for problem in run]
 
 
 def state_trace(path, frequency, cycles, stop):
