@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import corners, ngspice
+from . import benches, corners, ngspice
 from .measure.waves import MeasureError
 from .netlist import read_current_extraction
 
@@ -68,6 +68,12 @@ def run_all(jobs, workers, errors=RUN_ERRORS):
             print(f"{key}: {error}", file=sys.stderr)
         sys.exit(1)
     return results
+
+
+def run_note(name):
+    """The line of a results file that says how the study's runs were made."""
+    return (f"Every run has its own folder under `build/characterisation/{name}/`, the kit's models at the corner "
+            f"(`assmeris.corners.header`), gmin {benches.GMIN:g} S with Gear integration and one ngspice thread.")
 
 
 def write_results(path, text):

@@ -172,3 +172,8 @@ def test_conductance_row_not_in_the_table_fails(tmp_path):
     table = study.read_conductance(EXTRACTION, write(tmp_path))
     with pytest.raises(MeasureError, match="no row for tt, PLUS at 0.8 V, VC at 0.1 V"):
         study.conductance_at(table, "tt", 0.8, 0.1)
+
+
+def test_run_note_names_the_study_folder_and_gmin():
+    note = study.run_note("hold")
+    assert "`build/characterisation/hold/`" in note and "gmin 1e-18 S" in note

@@ -116,10 +116,7 @@ def main(argv=None):
             for current in currents for frequency in FREQUENCIES}
     results = study.run_all(jobs, WORKERS)
 
-    lines = [study.generated(COMMAND), "",
-             "Every run has its own folder under `build/characterisation/decay/`, the kit's models at the corner "
-             f"(`assmeris.corners.header`), gmin {benches.GMIN:g} S with Gear integration and one ngspice thread.",
-             ""]
+    lines = [study.generated(COMMAND), "", study.run_note("decay"), ""]
     lines += sine_table(results, names, EXTRACTION, params)
     study.write_results(RESULTS, "\n".join(lines) + "\n")
     return 0

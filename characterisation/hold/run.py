@@ -202,10 +202,7 @@ def main(argv=None):
     held = {name: results[("balance", name)] for name in names}
     retained = {key: result for (group, key), result in results.items() if group == "retention"}
 
-    lines = [study.generated(COMMAND), "",
-             "Every run has its own folder under `build/characterisation/hold/`, the kit's models at the corner "
-             f"(`assmeris.corners.header`), gmin {benches.GMIN:g} S with Gear integration and one ngspice thread.",
-             ""]
+    lines = [study.generated(COMMAND), "", study.run_note("hold"), ""]
     lines += balance_table(held, names, params) + [""]
     lines += retention_table(retained, names, params)
     study.write_results(RESULTS, "\n".join(lines) + "\n")

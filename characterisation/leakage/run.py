@@ -194,10 +194,7 @@ def main(argv=None):
     m1 = {name: results[("m1", name)] for name in names}
     m4 = {name: results[("m4", name)] for name in names}
 
-    lines = [study.generated(COMMAND), "",
-             "Every run has its own folder under `build/characterisation/leakage/`, the kit's models at the corner "
-             f"(`assmeris.corners.header`), gmin {benches.GMIN:g} S with Gear integration and one ngspice thread.",
-             ""]
+    lines = [study.generated(COMMAND), "", study.run_note("leakage"), ""]
     lines += m1_table(m1, names, params) + [""]
     lines += m4_table(m4, names, params)
     study.write_results(RESULTS, "\n".join(lines) + "\n")
