@@ -13,7 +13,7 @@ LAYOUTS = $(DRAWN:%=build/gds/%.gds)
 DECKS = $(BENCHES:%=build/benches/%.sp)
 
 .PHONY: all views signoff test guard clean review-cases gmin-check sizing devices published sweeps conductance disturb \
-	idle-mismatch leakage hold decay loop-step
+	idle-mismatch leakage hold decay loop-step readout-study readout readout-offset readout-noise readout-program readout-sizing
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -94,5 +94,23 @@ decay: build/extracted/memristor.spice $(SCHEMATICS)
 	$(PYTHON) characterisation/decay/run.py
 
 # READ-OUT
+# doc/readout.rst draws on these four and on loop-step.
+readout-study: readout readout-offset readout-noise readout-program
+
 loop-step: build/extracted/memristor.spice
 	$(PYTHON) characterisation/loop_step/run.py
+
+readout: build/extracted/memristor.spice
+	$(PYTHON) characterisation/readout/run.py
+
+readout-offset: build/extracted/memristor.spice
+	$(PYTHON) characterisation/readout_offset/run.py
+
+readout-noise: build/extracted/memristor.spice
+	$(PYTHON) characterisation/readout_noise/run.py
+
+readout-program: build/extracted/memristor.spice
+	$(PYTHON) characterisation/readout_program/run.py
+
+readout-sizing: build/extracted/memristor.spice
+	$(PYTHON) characterisation/readout_sizing/run.py

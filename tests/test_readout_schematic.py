@@ -73,7 +73,7 @@ def test_capacitors_top_plate_first(cell):
     (cc,) = named(cell, "XCC")
     (cf,) = named(cell, "XCF")
     assert cc.nodes == ["ZERO", "OUT"] and cf.nodes == ["FB", "OUT"]
-    assert 90e-15 < 2e-15 * cf.params["w"] * cf.params["l"] < 110e-15
+    assert 150e-15 < 2e-15 * cf.params["w"] * cf.params["l"] < 175e-15
 
 
 def test_program_switch_closes_out_to_fb_on_prog(cell):

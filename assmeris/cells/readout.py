@@ -21,25 +21,25 @@ class Params:
     bias_p_l: float = 2.0
     sink_w: float = 1.0           # nfet_01v8 unit of the diode, the tail and the second stage's sink
     sink_l: float = 2.0
-    tail_units: int = 8
-    stage2_units: int = 40
+    tail_units: int = 12
+    stage2_units: int = 150
     # FIRST STAGE
     pair_w: float = 30.0          # nfet_01v8_lvt
     pair_l: float = 1.0
     pair_fingers: int = 2
-    load_w: float = 8.0           # pfet_01v8_lvt mirror
+    load_w: float = 1.0           # pfet_01v8_lvt mirror
     load_l: float = 1.0
     # SECOND STAGE
-    driver_units: int = 10        # pfet_01v8_lvt units of the load's size
+    driver_units: int = 25        # pfet_01v8_lvt units of the load's size
     # COMPENSATION
     cc_w: float = 17.0            # MiM, about 0.6 pF
     cc_l: float = 17.0
-    rz_l: float = 2.74            # xhigh poly, about 20 kOhm
+    rz_l: float = 2.0             # xhigh poly, about 14.5 kOhm
     # FEEDBACK
     rf_segments: int = 8          # xhigh poly in series, about 4.17 MOhm
     rf_l: float = 70.8
-    cf_w: float = 7.0             # MiM, about 0.1 pF
-    cf_l: float = 7.0
+    cf_w: float = 9.0             # MiM, about 0.17 pF
+    cf_l: float = 9.0
     # PROGRAM SWITCH
     switch_w: float = 10.0
     switch_l: float = 0.5

@@ -542,7 +542,7 @@ def main():
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.parse_args()
     netlist = NETLIST
-    extraction = study.extraction()
+    extraction = study.extraction(ROOT)
 
     found = corners.corners()
     names = [item["name"] for item in found]

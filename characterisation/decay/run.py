@@ -98,7 +98,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.parse_args(argv)
     params = memristor.PARAMS
-    study.extraction()
+    study.extraction(ROOT)
 
     netlists = {"extracted": ROOT / EXTRACTION}
     schematics = {"schematic": memristor.schematic(params),

@@ -284,7 +284,7 @@ def main():
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.parse_args()
     params = memristor.PARAMS
-    extraction = study.extraction()
+    extraction = study.extraction(ROOT)
     try:
         table = study.read_conductance(extraction)
         found = {name: study.corner(name) for name in DISTURB_CORNERS}

@@ -92,7 +92,7 @@ def report(rows, generated):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.parse_args(argv)
-    study.extraction()
+    study.extraction(ROOT)
     found = corners.corners()
     results = study.run_all({(variant, corner["name"]): (characterise, variant, corner)
                              for variant in VARIANTS for corner in found}, WORKERS)

@@ -267,7 +267,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.parse_args(argv)
     netlist = NETLIST
-    text = study.extraction()
+    text = study.extraction(ROOT)
 
     found = corners.corners()
     names = [corner["name"] for corner in found]

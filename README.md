@@ -174,6 +174,7 @@ Every runner renders its decks from Jinja2 templates under `templates/characteri
 | `make review-cases` | reruns the short review-case simulations of `characterisation/review_cases` |
 | `make gmin-check` | extracts the memristor and reruns the gmin check of `characterisation/gmin` |
 | `make loop-step` | compares the read-out's loop gain with a closed-loop step (`characterisation/loop_step`) |
+| `make readout-study` | the read-out study of `doc/readout.rst`: `make readout`, `readout-offset`, `readout-noise` and `readout-program`; `make readout-sizing` repeats its sizing attempts |
 | `bash .ci/run` | what CI runs: installs, builds, tests, signs off and prints `signoff/pending` |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with Magic, Netgen, ngspice, KLayout, a Python with the klayout module in `$PYTHON_EXE` (`.ci/run` takes `/opt/eda/bin/python3` when it is unset) and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/synapse.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
