@@ -3,7 +3,7 @@ Design review
 
 We keep this table for the findings R1 to R9 of the design review of the plan (Memristive synapse on SKY130). Each row gives the failing case, the severity that the review gave it, the fix that is taken or planned, and the test or run that covers it. Most of these tests are not built yet, and for those the row names the step of the plan's order of work that will supply them. The memristor cell through layout and sign-off in CI (step 1) and its revision with the discharge NMOS M4 (step 2) show the points given under R1 and R2. The memristor benches (step 3) run R1 and R8, take the idle half of R7, and run case 5 of the second review. The sizing study (step 4, ``doc/sizing.rst``) takes R2, R5, R6, R8 and R12 as far as the cell alone can. The guard-ring check (step 5) takes the other half of R7, and R13. The figures come from ``signoff run signoff/synapse.toml`` on commit a76751f, from ``make gmin-check`` (``characterisation/gmin/results.md``) and from the sizing study's runners in ``characterisation/``.
 
-The second table holds the five cases raised in a second review of the plan, which was made by reading the plan and the specification. Cases 1, 2 and 5 were first run once at tt on the cell of Table 1 (Section III) of *New Zero Power Memristor Emulator Model and Its Application in Memristive Neural Computation*, with its wells on VDD and no M4, in the review-case run committed with f8c59cb. They were run again on the revised cell by ``python3 characterisation/review_cases/run.py``, whose figures are in ``characterisation/review_cases/results.md``. The third table holds the findings R10 to R14 of the review of the revised plan, and the fourth the findings R15 to R19 of the review of the read-out and write plan. The read-out's schematic with its psrr and loop benches (step 6) takes R3, R4, R9, R17 and R18 as far as the schematic can, with three extracted cells on its column.
+The second table holds the five cases raised in a second review of the plan, which was made by reading the plan and the specification. Cases 1, 2 and 5 were first run once at tt on the cell of Table 1 (Section III) of *New Zero Power Memristor Emulator Model and Its Application in Memristive Neural Computation*, with its wells on VDD and no M4, in the review-case run committed with f8c59cb. They were run again on the revised cell by ``python3 characterisation/review_cases/run.py``, whose figures are in ``characterisation/review_cases/results.md``. The third table holds the findings R10 to R14 of the review of the revised plan, and the fourth the findings R15 to R19 of the review of the read-out and write plan. The read-out's schematic with its psrr and loop benches (step 6) takes R3, R4, R9, R17 and R18 as far as the schematic can, with three extracted cells on its column. The read-out study (``doc/readout.rst``, step 6) sizes it at every corner and runs R9, R14, R17 and R18 further with the runners ``make readout``, ``make readout-sizing``, ``make readout-noise`` and ``make readout-program``.
 
 .. list-table:: Design review findings
    :header-rows: 1
@@ -45,7 +45,7 @@ The second table holds the five cases raised in a second review of the plan, whi
      - Taken in the read-out's schematic. Cf of about 0.1 pF in MiM lies across Rf. COL carries far less than the review's 2 to 3 pF, because each state capacitor is in series with the small capacitance of its VC (Memristive synapse on SKY130, Read-out amplifier). The row stability holds the phase margin at 60 degrees or more.
      - Run. The loop bench measures T by double injection between FB and COL with the cells at the lowest and at the highest level and in program mode. In ``signoff run signoff/synapse.toml`` on commit 961bb53 the least margin is the program mode at every corner, 73.4 degrees at tt, 76.8 at ss_cold and 65.0 at ff_hot, against at least 78.8 degrees in read mode.
 
-       Run. On loops of two known poles built from ideal elements (``tests/test_readout_benches.py``) the bench gives the hand margin within 1 degree, and the overshoot of a closed-loop step gives it back within 1 degree near 45 and near 60 degrees. On the read-out, ``make loop-step`` (``characterisation/loop_step/results.md``, commit 552695e) steps the two injection sources in a transient, which gives the step of T / (1 + T), and finds its overshoot within 0.74 points of the one computed from the bench's T, in every case at every corner, while 15 degrees less phase in T moves the computed one by 6.0 to 24.9 points wherever the margin is below 75 degrees.
+       Run. On loops of two known poles built from ideal elements (``tests/test_readout_benches.py``) the bench gives the hand margin within 1 degree, and the overshoot of a closed-loop step gives it back within 1 degree near 45 and near 60 degrees. On the read-out, ``make loop-step`` (``characterisation/loop_step/results.md``, commit 42d6486, with the sizes of the read-out study) steps the two injection sources in a transient, which gives the step of T / (1 + T), and finds its overshoot within 1.16 points of the one computed from the bench's T, in every case at every corner, while 15 degrees less phase in T moves the computed one by 6.6 to 38.4 points wherever the margin is below 75 degrees and some margin is left after the turn.
    * - R5
      - M2 and M3 are in series, so halving the width of M2 at the paper's sizes moves G by only about 2.7 %. That is inside the 5 % MAC row, and with the cell mismatch the fault would be caught only by chance.
      - medium
@@ -77,8 +77,8 @@ The second table holds the five cases raised in a second review of the plan, whi
    * - R9
      - The cells' conductance raises the read-out's noise gain to 1 + Rf g_col. With fixed-VC levels that gain is about 4 at tt and 25 at ff_hot, and PSRR at 10 kHz falls to about 28 dB and 12 dB against the 40 dB row.
      - high
-     - Taken. Conductance-target levels (R3) bound the column current at every corner. The psrr bench loads COL with three cells at their highest level, and the loop bench runs at the lowest and the highest levels. The amplifier's gain-bandwidth sets its own rejection at 10 kHz, because the ripple reaches OUT mainly through Cc, so the tail carries eight and the second stage forty times the bias reference's current.
-     - Run on the read-out's schematic. The psrr bench holds three extracted cells at 400 nS with every row at the 0.1 V read and 1 V of ripple on the read-out's VDD alone. In ``signoff run signoff/synapse.toml`` on commit 961bb53 it gives 49.97 dB at tt, 46.04 dB at ss_cold and 51.95 dB at ff_hot. The noise gain is about 6 there. ngspice drops the temperature coefficient of the xhigh poly body, so Rf is at its 25 C value at ss_cold and ff_hot, and the benches repeated with Rf scaled by it come with the read-out study (listed).
+     - Taken. Conductance-target levels (R3) bound the column current at every corner. The psrr bench loads COL with three cells at their highest level, and the loop bench runs at the lowest and the highest levels. The amplifier's gain-bandwidth sets its own rejection at 10 kHz, because the ripple reaches OUT mainly through Cc, so the tail carries twelve and the second stage 150 times the bias reference's current (the read-out study, ``doc/readout.rst``, Sizing).
+     - Run on the read-out's schematic. The psrr bench holds three extracted cells at 400 nS with every row at the 0.1 V read and 1 V of ripple on the read-out's VDD alone. In ``signoff run signoff/synapse.toml`` on commit 42d6486, with the sizes of the read-out study, it gives 55.11 dB at tt, 51.12 dB at ss_cold and 55.85 dB at ff_hot. ngspice drops the temperature coefficient of the xhigh poly body, so signoff's runs hold Rf and Rz at their 25 C value. ``make readout`` on 42d6486 repeats the bench with both drawn to their value with the coefficient and gives 50.83 dB at ss_cold and 56.67 dB at ff_hot, and ``make readout-sizing`` on the same commit gives the psrr of the read-out before the study (44.98 dB at its worst with the coefficient) and of each sizing attempt. The 'tool:' row stays on ``signoff/pending``.
 
        The mac bench at ff_hot with the full-scale input vector, printing the smallest V(OUT), crossbar mac bench (step 7).
 
@@ -164,7 +164,9 @@ The second table holds the five cases raised in a second review of the plan, whi
      - kT/C of a 0.4 pF feedback capacitor is about 20 pA rms through 5 MOhm, 2 % of a 1 nA level, and the amplifier's noise adds to it. The write procedure stops at the first read at or below target, so noise stops it early and scatters the levels, while every bench is a noiseless transient.
      - medium
      - Planned. Each phase of a read averages over a window that holds the noise of one read below 0.5 % of the lowest level, and the lowest level is chosen with that in view.
-     - Transient-noise runs of the verify at the lowest level once per corner, outside CI, printing the scatter of the written conductance against the kT/C hand value, crossbar mac bench (step 7). Not built yet (listed).
+     - Run in part. ``make readout-noise`` on commit 42d6486 runs ngspice's noise analysis on a verify of the 20 nS level at each corner and integrates it over the read windows. With erased neighbours a two-point read with 40 us per phase has a sigma of 1.41 %, 0.81 % and 1.91 % of the level at tt, ss_cold and ff_hot, and with neighbours at 400 nS 0.83 %, 0.65 % and 1.02 %. The neighbours' own thermal current and the amplifier's noise on their conductance dominate, not Rf or Cf, so the 40 us per phase of the plan does not hold the 0.5 % (``doc/readout.rst``, Noise).
+
+       Transient-noise runs of the verify at the lowest level once per corner, outside CI, printing the scatter of the written conductance, with the read window and the lowest level set again, crossbar mac bench (step 7). Not built yet (listed).
 
 .. list-table:: Review of the read-out and write plan
    :header-rows: 1
@@ -193,14 +195,14 @@ The second table holds the five cases raised in a second review of the plan, whi
      - A program pulse drives 0.3 uA to 1 uA into COL, several times the read-out's linear range, so COL rises and couples into VC through the state capacitor, and the amplitude that a level needs depends on the neighbours.
      - high
      - Taken in the read-out's schematic. PROG closes a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt, 10/0.5 um each, from OUT to FB, so the amplifier becomes a follower that holds COL at VREF. Its devices are lvt, because with the signal at 0.9 V and VDD at 1.6 V a gate of nfet_01v8 and pfet_01v8 is barely on at ss_cold.
-     - Run. The loop bench's program case, PROG at VDD with the cells at the highest level, has a margin of 73.4, 76.8 and 65.0 degrees at tt, ss_cold and ff_hot, and OUT sits within 0.6 mV of VREF with 120 nA through the gate (``signoff run signoff/synapse.toml`` on commit 961bb53).
+     - Run. The loop bench's program case, PROG at VDD with the cells at the highest level, has a margin of 84.8, 84.9 and 77.6 degrees at tt, ss_cold and ff_hot (``signoff run signoff/synapse.toml`` on commit 42d6486). ``make readout-program`` on the same commit holds COL within 5 mV of VREF up to 67.3 uA of pulse current at ss_cold, keeps 83.3 degrees there with an erased cell's 1.69 uA flowing, and gives COL's excursion around a pulse: up to 79.5 mV at ss_cold at the pulse's 1 ns edges, within 23 uV mid-pulse, and a kick of 10.6 mV when PROG opens that settles in 0.09 us (``doc/readout.rst``, Program mode).
 
        COL's largest excursion during a pulse in the write procedure at ss_cold, crossbar pattern bench (step 7). Not built yet (listed).
    * - R18
      - M1's read current and the leakage on VC are picoamperes, so a 1 TOhm tie moves VC in .op and .ac, and the psrr bench ran at half of full-scale conductance, about 3 dB flattering.
      - high
      - Taken in the psrr and loop benches. Each VC is held through 1e9 H, and the measurement prints each V(VC) and the column current and fails with no figure when either is more than 1 % off its level.
-     - Run. ``tests/test_readout_benches.py`` replaces the inductors by 1 TOhm on a stand-in cell whose VC leaks, and the bench fails; ``tests/test_readout_measure.py`` holds each check just inside and just past 1 %. The column current at the highest level is 119.8 nA, 119.9 nA and 119.6 nA against 3 x 400 nS x 0.1 V (``signoff run signoff/synapse.toml`` on commit 961bb53).
+     - Run. ``tests/test_readout_benches.py`` replaces the inductors by 1 TOhm on a stand-in cell whose VC leaks, and the bench fails; ``tests/test_readout_measure.py`` holds each check just inside and just past 1 %. The column current at the highest level is 119.87 nA, 119.93 nA and 119.71 nA against 3 x 400 nS x 0.1 V (``signoff run signoff/synapse.toml`` on commit 42d6486). The noise runner of the read-out study found that 1e9 H resonates with the state capacitor near 3.4 Hz, which lies in the loop bench's sweep from 1 Hz, far below its crossover of several MHz, and below the psrr bench's sweep. That runner holds VC through 1e14 H, because its sweep starts at 0.1 Hz.
    * - R19
      - signoff's faults check reruns a faulted row alone with one job, so 40 written mac samples of the width fault would take about 40 minutes on top of the clean run.
      - high

@@ -103,17 +103,17 @@ The read-out is a transimpedance amplifier that holds the crossbar's column at V
 |---|---|---|---|
 | MREF | nfet_01v8 | 1/24, two segments | bias reference, gate on VREF |
 | MPD, MPM | pfet_01v8_lvt | 2/2 | diode and mirror of the reference |
-| MND, MTAIL, MSINK | nfet_01v8 | 1/2 each, 1, 8 and 40 units | diode, tail and second-stage sink |
+| MND, MTAIL, MSINK | nfet_01v8 | 1/2 each, 1, 12 and 150 units | diode, tail and second-stage sink |
 | MINN, MINP | nfet_01v8_lvt | 30/1, two fingers | input pair on COL and on VREF |
-| MLD, MLM | pfet_01v8_lvt | 8/1 | load mirror |
-| MDRV | pfet_01v8_lvt | 8/1 each, 10 units | second stage |
-| CC, RZ | cap_mim_m3_1, res_xhigh_po_0p35 | 17 x 17 (about 0.59 pF); 0.35/2.74 (about 20 kOhm) | Miller capacitor and its zero resistor |
+| MLD, MLM | pfet_01v8_lvt | 1/1 | load mirror |
+| MDRV | pfet_01v8_lvt | 1/1 each, 25 units | second stage |
+| CC, RZ | cap_mim_m3_1, res_xhigh_po_0p35 | 17 x 17 (about 0.59 pF); 0.35/2.0 (about 14.5 kOhm) | Miller capacitor and its zero resistor |
 | RF | res_xhigh_po_0p35 | 0.35/70.8 each, 8 in series (about 4.17 MOhm) | feedback resistor |
-| CF | cap_mim_m3_1 | 7 x 7 (about 0.1 pF) | feedback capacitor |
+| CF | cap_mim_m3_1 | 9 x 9 (about 0.17 pF) | feedback capacitor |
 | MSWN, MSWP | nfet_01v8_lvt, pfet_01v8_lvt | 10/0.5 | program switch from OUT to FB |
 | MINVN, MINVP | nfet_01v8, pfet_01v8 | 0.42/0.5, 0.84/0.5 | inverter for the switch's PMOS gate |
 
-The sizes started from the plan's scratch table and were changed where the benches asked for it. With the plan's 4 tail and 8 sink units and Cc of about 0.4 pF, program mode has 29.7 to 40.7 degrees of margin (`make loop-step` on commit 552695e), and with the second stage at 40 units and Cc at 0.59 pF it has 65 degrees or more. The switch is lvt, because with the signal at 0.9 V and VDD at 1.6 V a gate of nfet_01v8 and pfet_01v8 is barely on at ss_cold. The inverter and the switch are 0.5 um long, because the layout primitive's gate strap needs a gate of at least 0.37 um.
+The sizes are those of the read-out study (`doc/readout.rst`), which characterises the read-out at every corner, with Rf's temperature coefficient, over 40 mismatch samples and in program mode, and records the sizing attempts. The study raised the tail from 8 to 12 units and the second stage from 40 to 150 sink units on a 1/1 um load, for psrr and for the program-mode margin with the coefficient, at a supply current of 93.5 uA at tt. The switch is lvt, because with the signal at 0.9 V and VDD at 1.6 V a gate of nfet_01v8 and pfet_01v8 is barely on at ss_cold. The inverter and the switch are 0.5 um long, because the layout primitive's gate strap needs a gate of at least 0.37 um.
 
 The weight levels are conductance targets at the 0.1 V read, 400, 150, 55 and 20 nS, fields of the memristor's operating point beside the stand-in levels of the memristor benches. Until the crossbar's weight table exists, the read-out's benches find the VC of a level themselves. A fourth cell, alone with its rows on ideal sources, has its VC forced by a source, and the control script bisects that VC until the cell carries the level's conductance times 0.1 V. The three cells on the column are then held at that VC through 1e9 H inductors, a short at DC and about 6e13 Ohm at 10 kHz.
 
@@ -124,25 +124,25 @@ The weight levels are conductance targets at the 0.1 V read, 400, 150, 55 and 20
 
 Both are Jinja2 templates in `templates/benches/`, and `assmeris/measure/readout.py` reads what they write. The loop gain is Middlebrook's double injection, T = (Tv Ti - 1) / (Tv + Ti + 2). A case fails with no figure when its loop gain is below one at 1 Hz, is not negative feedback there, or crosses unity other than once. Either bench fails with no figure when the meter's search ends more than 0.1 % off the level, or when a held VC or the column current is more than 1 % off its level.
 
-The figures of `signoff run signoff/synapse.toml` on commit 961bb53, on the read-out's schematic with three extracted cells:
+The figures of `signoff run signoff/synapse.toml` on commit 42d6486, on the read-out's schematic with three extracted cells:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| psrr at 10 kHz (dB, at least 40) | 49.97 | 46.04 | 51.95 |
-| phase margin, read at 20 nS (degrees, crossover) | 84.8, 2.52 MHz | 89.7, 2.35 MHz | 78.8, 2.52 MHz |
-| phase margin, read at 400 nS | 93.2, 2.29 MHz | 98.8, 2.14 MHz | 87.2, 2.27 MHz |
-| phase margin, program mode (at least 60) | 73.4, 17.1 MHz | 76.8, 17.5 MHz | 65.0, 15.2 MHz |
-| V(OUT) at full scale (V) | 0.400 | 0.325 | 0.476 |
-| COL - VREF at full scale (mV) | 0.27 | 0.20 | 0.44 |
-| column current at full scale (nA, 120 by the levels) | 119.8 | 119.9 | 119.6 |
+| psrr at 10 kHz (dB, at least 40) | 55.11 | 51.12 | 55.85 |
+| phase margin, read at 20 nS (degrees, crossover) | 92.0, 4.88 MHz | 96.3, 4.54 MHz | 87.2, 4.83 MHz |
+| phase margin, read at 400 nS | 95.7, 4.49 MHz | 99.9, 4.17 MHz | 91.3, 4.42 MHz |
+| phase margin, program mode (at least 60) | 84.8, 24.7 MHz | 84.9, 22.9 MHz | 77.6, 21.9 MHz |
+| V(OUT) at full scale (V) | 0.400 | 0.324 | 0.476 |
+| COL - VREF at full scale (mV) | 0.17 | 0.12 | 0.33 |
+| column current at full scale (nA, 120 by the levels) | 119.9 | 119.9 | 119.7 |
 | VC of 400 nS (V) | 0.183 | 0.045 | 0.328 |
 | VC of 20 nS (V) | 0.422 | 0.232 | 0.622 |
 
-Both rows are met on the schematic at every corner (the items psrr/schematic and stability/schematic). A planted fault in `tests/faults/cf_deleted.patch` leaves Cf out of the schematic, and signoff's faults check catches it by stability/schematic with 1.5 to 3.4 degrees of margin (the clean-clone run of `.ci/run` on commit 872b317; the run of da37ed2 recorded below gives the same). The program case of the loop bench holds the rows at the read voltage, so it does not show the loop while a pulse drives up to 1 uA through the switch into OUT. The crossbar's write runs cover that (step 7). The rows themselves stay on `signoff/pending` until the layout is drawn. ngspice drops the temperature coefficient of the xhigh poly body, so Rf is at its 25 C value at ss_cold and ff_hot in these runs, and `signoff/pending` keeps a 'tool:' row for it.
+Both rows are met on the schematic at every corner (the items psrr/schematic and stability/schematic). A planted fault in `tests/faults/cf_deleted.patch` leaves Cf out of the schematic, and signoff's faults check catches it by stability/schematic with -2.69 to -1.60 degrees of margin (the clean-clone run of `.ci/run` on commit 42d6486). The program case of the loop bench holds the rows at the read voltage, so it does not show the loop while a pulse drives current through the switch into OUT. `make readout-program` runs that loop with up to an erased cell's current for a pulse at VDD, and the crossbar's write runs will cover it in the procedure (step 7). The rows themselves stay on `signoff/pending` until the layout is drawn. ngspice drops the temperature coefficient of the xhigh poly body, so Rf and Rz are at their 25 C value at ss_cold and ff_hot in these runs, and `signoff/pending` keeps a 'tool:' row for it with the figures of the stand-in run of the read-out study.
 
 `tests/test_readout_benches.py` runs both benches on known circuits from `tests/cases/readout/`: a linear stand-in cell, G = 1 uS exp(-VC / 0.1 V), and stand-in read-outs built from ideal elements. A loop of two known poles gives the hand margin within 1 degree, and one just below 60 degrees prints 59.5. A loop with no unity crossing and one with a notch that crosses three times fail. A capacitive share of VDD on the reference input gives the hand PSRR within 0.1 dB, and a case at 39.9 dB prints under 40. With the hold inductors replaced by 1 TOhm the bench fails with no figure. `tests/test_readout_measure.py` holds the measurement on written files: each 1 % bound just inside and just past, the least margin in either order of the cases, and garbled and missing files.
 
-The phase margin is checked once against a second simulation by `make loop-step` (`characterisation/loop_step`). A transient steps the voltage source and then the current source at the loop's break, and the two responses give the step of T / (1 + T) in the time domain, which is set beside the same step computed from the loop bench's T. In its run on commit 552695e the two overshoots agree within 0.74 points in every case at every corner for the design and two variants of lower margin, while taking 15 degrees of phase from T moves the computed overshoot by 6.0 to 24.9 points wherever the margin is below 75 degrees. On the two-pole loops of the tests the overshoot gives the margin back within 1 degree near 45 and near 60 degrees.
+The phase margin is checked once against a second simulation by `make loop-step` (`characterisation/loop_step`). A transient steps the voltage source and then the current source at the loop's break, and the two responses give the step of T / (1 + T) in the time domain, which is set beside the same step computed from the loop bench's T. In its run on commit 42d6486, with the sizes of the read-out study, the two overshoots agree within 1.16 points in every case at every corner for the design and two variants of lower margin, while taking 15 degrees of phase from T moves the computed overshoot by 6.6 to 38.4 points wherever the margin is below 75 degrees and some margin is left after the turn. On the two-pole loops of the tests the overshoot gives the margin back within 1 degree near 45 and near 60 degrees.
 
 ## Sizing study
 

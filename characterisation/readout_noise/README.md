@@ -24,7 +24,7 @@ The output density is divided by R_T to give the noise of the column current as 
 
 ## Hand values
 
-Densities are compared at 31.6 kHz, above the amplifier's 1/f corner and below the pole of Rf and Cf at 330 kHz to 450 kHz. Each hand density is a current at COL and is scaled by Rf / R_T, because a current at COL reads as that share of itself through R_T.
+Densities are compared at 31.6 kHz, above the amplifier's 1/f corner and below the pole of Rf and Cf at about 200 kHz to 260 kHz. Each hand density is a current at COL and is scaled by Rf / R_T, because a current at COL reads as that share of itself through R_T.
 
 - Rf, sqrt(4 k T / Rf), with T the corner's temperature and Rf from the copy of the chain. At 4.2 MOhm and 27 C this is 63 fA per root hertz. The simulated share is the root of the difference of the two read runs' densities.
 - The amplifier, e_n (1 / Rf + G_read + 2 G_neighbour), with e_n the follower run's input noise at 31.6 kHz, G_read the 20 nS of the level and G_neighbour the meter's conductance at zero bias.
@@ -33,24 +33,24 @@ Densities are compared at 31.6 kHz, above the amplifier's 1/f corner and below t
 
 ## Results
 
-From `python3 characterisation/readout_noise/run.py` on the working tree of commit 02b5358, with this runner, its template and its tests not yet committed (the first line of `results.md` names only the commit, because the runner was not yet tracked). The tables are in `results.md`.
+From `python3 characterisation/readout_noise/run.py` (what `make readout-noise` runs) on commit 42d6486. The tables are in `results.md`.
 
 Two-point sigma of the 20 nS level, in per cent of its 2 nA:
 
 | corner | neighbours | at 40 us (%) | shortest window for 0.5 % (us) | density at 31.6 kHz (fA/rtHz) | Rf's share (fA/rtHz) |
 |---|---|---|---|---|---|
-| tt | erased | 1.46 | none up to 1 ms | 177.6 | 62.9 |
-| ss_cold | erased | 0.82 | 130 | 101.0 | 50.9 |
-| ff_hot | erased | 2.05 | none up to 1 ms | 247.8 | 78.6 |
-| tt | highest level | 0.85 | 131 | 106.1 | 63.1 |
-| ss_cold | highest level | 0.66 | 75 | 82.3 | 51.0 |
-| ff_hot | highest level | 1.06 | 219 | 132.3 | 78.4 |
+| tt | erased | 1.408 | none up to 1 ms | 169.6 | 61.3 |
+| ss_cold | erased | 0.806 | 131.7 | 97.7 | 49.6 |
+| ff_hot | erased | 1.911 | none up to 1 ms | 230.7 | 75.6 |
+| tt | highest level | 0.827 | 124.9 | 102.5 | 61.5 |
+| ss_cold | highest level | 0.650 | 72.9 | 79.8 | 49.6 |
+| ff_hot | highest level | 1.016 | 200.3 | 126.6 | 76.0 |
 
-- The plan's 40 us does not hold at any corner. Rf carries only 10 % to 25 % of the noise power with erased neighbours and 35 % to 38 % with neighbours at the highest level.
-- The neighbours dominate. At zero bias an erased cell conducts 332 nS to 1124 nS, and its thermal noise current exceeds Rf's. The same conductance multiplies the amplifier's input noise, 35 to 43 nV per root hertz at 31.6 kHz, by a noise gain of 1 + Rf (G_read + 2 G_neighbour), 4.3 to 9.0 with erased neighbours.
-- The amplifier's 1/f noise on that conductance does not fall with the window, so with erased neighbours the least two-point sigma in the scan is 11.0 pA at tt and 15.8 pA at ff_hot, both at 1 ms.
-- The hand Rf density is within 1 % of the simulated share at every corner. The hand total is 7 % to 12 % above the simulated density. If the amplifier's hand share is right, the simulated neighbours give 0.70 to 0.84 of 4 k T G. The hand two-point sigma is 6 % to 21 % above the simulated one, most at 5 us, and the hand sigma of a phase is within -4 % to +16 % of it.
-- A phase's sigma is set in part by the sweep's lower end. Its lowest decade carries 1.5 % to 21 % of the variance, most at long windows, so it is not a figure of one read.
+- The plan's 40 us does not hold at any corner. Rf carries only 11 % to 26 % of the noise power with erased neighbours and 36 % to 39 % with neighbours at the highest level.
+- The neighbours dominate. At zero bias an erased cell conducts 331.5 nS to 1123.5 nS, and its thermal noise current exceeds Rf's. The same conductance multiplies the amplifier's input noise, 32.38 to 35.53 nV per root hertz at 31.6 kHz, by a noise gain of 1 + Rf (G_read + 2 G_neighbour), 4.3 to 9.0 with erased neighbours.
+- The amplifier's 1/f noise on that conductance does not fall with the window, so with erased neighbours the least two-point sigma in the scan is 11.16 pA at tt and 15.28 pA at ff_hot, both at 1 ms.
+- The hand Rf density is 0.7 % to 2.0 % above the simulated share at every corner. The hand total is 7 % to 13 % above the simulated density. If the hand shares of the amplifier and of the read cell's shot noise are right, the simulated neighbours give 0.63 to 0.83 of 4 k T G. The hand two-point sigma is 7 % to 31 % above the simulated one, most at 5 us, and the hand sigma of a phase is within -5 % to +21 % of it.
+- A phase's sigma is set in part by the sweep's lower end. Its lowest decade carries 1.8 % to 22.3 % of the variance, most at long windows, so it is not a figure of one read.
 
 ## Limits and what was not run
 

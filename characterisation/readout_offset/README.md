@@ -14,8 +14,8 @@ The read-out's schematic (`readout.schematic(PARAMS)`) runs alone with COL and F
 
 Two settings differ from the benches:
 
-- The operating point runs at reltol = 1e-6, vntol = 1 nV and abstol = 1e-15 A. At the default tolerances V(COL) of one sample came out about 1 uV apart on two convergence paths, which is a few per cent of the nominal offset.
-- COL and OUT are given a nodeset at VREF. From zero, Newton needs gmin stepping in every run, and for seed 13 the dynamic gmin stepping failed before true gmin stepping converged, which `ngspice.simulate` voids. With the nodeset four samples still go through dynamic gmin stepping, and it completes.
+- The operating point runs at reltol = 1e-6, vntol = 1 nV and abstol = 1e-15 A. At the default tolerances V(COL) of one sample came out about 1 uV apart on two convergence paths, which is about 1 % of the nominal offset.
+- COL and OUT are given a nodeset at VREF. From zero, Newton needs gmin stepping in every run, and for seed 13 the dynamic gmin stepping failed before true gmin stepping converged, which `ngspice.simulate` voids. With the nodeset some samples still go through dynamic gmin stepping, and it completes.
 
 ## Hand value of the offset
 
@@ -27,7 +27,7 @@ The kit draws local mismatch only in delvto. In `models_fet.spice` each transist
 | pfet_01v8_lvt | 10.89 | added to delvto |
 | nfet_01v8 | 3.356 | inside swx_vth, which delvto multiplies by its geometry factor (1.27 for a 1/2 um unit) |
 
-The mobility and oxide draws (`mulu0`, `deltox`) of these subcircuits are commented out, so the threshold is the only local variation. The runner reads the coefficients from the kit and evaluates each subcircuit's delvto expression with the draw at one and at zero for every instance's W and L, and it fails when a model draws mismatch in any other parameter. Every finger and every repeated unit is an instance of its own, so a group of instances in parallel has a sigma of sqrt(sum (gm_k sigma_k)^2) / sum gm_k, which is A / sqrt(W L) of the whole group for equal units. The pair's two fingers of 15/1 um therefore give 0.996 mV per side, and each 8/1 um load device 3.85 mV.
+The mobility and oxide draws (`mulu0`, `deltox`) of these subcircuits are commented out, so the threshold is the only local variation. The runner reads the coefficients from the kit and evaluates each subcircuit's delvto expression with the draw at one and at zero for every instance's W and L, and it fails when a model draws mismatch in any other parameter. Every finger and every repeated unit is an instance of its own, so a group of instances in parallel has a sigma of sqrt(sum (gm_k sigma_k)^2) / sum gm_k, which is A / sqrt(W L) of the whole group for equal units. The pair's two fingers of 15/1 um therefore give 0.996 mV per side, and each 1/1 um load device 10.89 mV.
 
 With each delta_X the rise of a group's threshold magnitude, the offset is
 
@@ -49,25 +49,25 @@ The hand value of the one-point error is -Vos (2 g_erased + g_level) from the ro
 
 ## Results
 
-From `python3 characterisation/readout_offset/run.py` on the working tree of commit 02b5358, with this runner not yet committed. The full tables are in `results.md`.
+From `python3 characterisation/readout_offset/run.py` (what `make readout-offset` runs) on commit 42d6486. The full tables are in `results.md`.
 
 | figure | simulated | hand |
 |---|---|---|
-| nominal offset at tt (mV) | 0.040 | |
-| mean over 40 samples (mV) | 0.517 | |
-| sample standard deviation (mV) | 2.976 | 3.216 from the kit's coefficients |
-| largest magnitude, seed 22 (mV) | 7.505 | 7.955 from its drawn delvto |
-| one-point error at plus one sigma, row sources (%) | -334.5 | -337.1 |
-| one-point error at plus one sigma, from OUT (%) | -390.9 | -380.6 |
-| one-point error for the largest sample, from OUT (%) | -992.8 | -960.0 |
-| two-point error at plus / minus one sigma, from OUT (%) | +0.411 / -0.408 | 0 |
-| two-point error for the largest sample, from OUT (%) | +1.040 | 0 |
+| nominal offset at tt (mV) | -0.120 | |
+| mean over 40 samples (mV) | 0.264 | |
+| sample standard deviation (mV) | 2.810 | 3.569 from the kit's coefficients |
+| largest magnitude, seed 25 (mV) | 7.410 | 9.167 from its drawn delvto |
+| one-point error at plus one sigma, row sources (%) | -315.11 | -318.24 |
+| one-point error at plus one sigma, from OUT (%) | -355.90 | -358.00 |
+| one-point error for the largest sample, from OUT (%) | -945.31 | -944.20 |
+| two-point error at plus / minus one sigma, from OUT (%) | +0.367 / -0.366 | 0 |
+| two-point error for the largest sample, from OUT (%) | +0.969 | 0 |
 
-- The offset sigma is 2.98 mV, close to the plan's 3 mV. The load mirror dominates, with 2.0 mV from MLD and 2.1 mV from MLM (81 % of the variance), because its lvt PMOS has twice the NMOS coefficient on a quarter of the pair's area and its gm is 0.54 of the pair's. The input pair gives 1.0 mV per side, and the second stage and the tail together below 0.04 mV.
-- Sample by sample, the simulated offset follows the one predicted from the drawn delvto with a slope of 0.946 and a correlation of 0.9994 (0.20 mV rms apart), so the formula and its signs hold. The slope below one accounts for most of the 8 % by which the kit's sigma exceeds the simulated one. The conductance study found that a delvto step moves a device's current by less than the same step of its gate, which is the likely cause here as well, but it was not checked on the read-out's devices. The mean lies 0.48 mV from the nominal offset, about one standard error of the mean (0.47 mV).
-- One sigma of offset moves the one-point verify read by -6.7 nA at the row sources on a 2 nA level, which is the plan's figure of about 8 nA for 3 mV against 1.3 uS neighbours, with 1.13 uS at zero bias here. The hand value holds within 2 % at the row sources. From OUT it holds within 3.5 %, because OUT moves with the feedback resistance and R_T lies about 4 % below that, since the offset-free phase 1 already carries the read-out's own offset of 0.205 mV at ff_hot on 1.544 nA of column current.
-- The two-point read leaves 0.41 % of the level at one sigma and 1.04 % for the largest of 40 samples, odd in the offset. Seen from COL, the tested cell's conductance is 4.14 nS with the read across it and 6.85 nS at zero bias, where the weak-inversion picture has them equal, and their difference times the offset is the residual. A cell is verified and later read through the same offset, so we expect the residual to move the written cell's true conductance rather than its MAC read, which was not simulated.
-- The row sources carry 0.135 nA more than the column in the offset-free phase 1, M1's current into the held VC of the two erased cells. A bench that takes the column current from its row sources with erased cells held at VC = 0 V counts it, about 7 % of the 20 nS level's current at ff_hot.
+- The offset sigma is 2.81 mV, below the plan's 3 mV. The load mirror dominates, with 2.227 mV from MLD and 2.406 mV from MLM (84 % of the hand variance). Its lvt PMOS has twice the NMOS coefficient on a thirtieth of the pair's area, so each load device has a threshold sigma of 10.89 mV. With its gm at 0.22 of the pair's, it still gives more than twice the pair's share. The input pair gives 0.996 mV per side, and the second stage, the tail and MND together 0.057 mV.
+- Sample by sample, the simulated offset follows the one predicted from the drawn delvto with a correlation of 0.99569, so the formula's signs and relative weights hold, but the slope is only 0.797 and the two lie 0.754 mV rms apart. The kit's sigma of 3.569 mV is 27 % above the simulated 2.810 mV. The predicted offsets have a sigma of 3.509 mV, close to the kit's, so the slope below one accounts for most of the 27 %. The conductance study found that a delvto step moves a device's current by less than the same step of its gate, which is the likely cause here as well, but it was not checked on the read-out's devices. The mean lies 0.38 mV from the nominal offset, below one standard error of the mean (0.44 mV).
+- One sigma of offset moves the one-point verify read by -6.3 nA at the row sources on a 2 nA level, in line with the plan's figure of about 8 nA for 3 mV against 1.3 uS neighbours, with 2.81 mV and 1.13 uS at zero bias here. The hand value holds within 2 % at the row sources and within 1.4 % from OUT. R_T lies only 0.4 % below the feedback resistance that OUT moves with, because the offset-free phase 1 carries the read-out's own offset of 0.028 mV at ff_hot on 1.9418 nA of column current.
+- The two-point read leaves 0.367 % of the level at one sigma and 0.969 % for the largest of 40 samples, odd in the offset. Seen from COL, the tested cell's conductance is 4.102 nS with the read across it and 6.803 nS at zero bias, where the weak-inversion picture has them equal, and their difference times the offset is the residual. A cell is verified and later read through the same offset, so we expect the residual to move the written cell's true conductance rather than its MAC read, which was not simulated.
+- The row sources carry 0.1350 nA more than the column in the offset-free phase 1, M1's current into the held VC of the two erased cells. A bench that takes the column current from its row sources with erased cells held at VC = 0 V counts it, about 7 % of the 20 nS level's current at ff_hot.
 
 ## Limits
 

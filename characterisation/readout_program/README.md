@@ -40,7 +40,7 @@ with each overdrive floored at zero and each swing limited to VDD. W and L are s
 
 ## Results
 
-From `python3 characterisation/readout_program/run.py` on the working tree of commit 02b5358 with uncommitted changes, in which the read-out had 12 tail units, 150 sink units, 25 driver units of 1/1 um, Rz of 2 um and Cf of 9 x 9 um. The tables are in `results.md`.
+From `python3 characterisation/readout_program/run.py` (what `make readout-program` runs) on commit 42d6486, with the sizes of the read-out study. The tables are in `results.md`.
 
 The follower takes far more current than a pulse needs. COL stays within 5 mV of VREF up to 67.3 uA at ss_cold, 75.4 uA at tt and 60.3 uA at ff_hot, and the sink runs out at 69.2, 84.8 and 98.5 uA against the hand values of 68.4, 80.5 and 90.5 uA. The simulated sink is 1 % to 9 % above the hand value, because the sink units sit at about 0.9 V of drain voltage while MND is diode connected. At ff_hot the 5 mV bound is reached well before the sink runs out, so there the follower's error and not the sink sets the limit. An erased cell draws 1.69, 2.67 and 3.42 uA for a pulse of VDD and 0.18 to 0.31 uA at 1.1 V, so the bound leaves a factor of 17 or more. Note that the pulse at VDD draws more than the 1 uA top of the range in design review R17. COL's DC shift at 0.3 uA and 1 uA lies 3 % to 8 % above the hand value I / (gm_drv A1).
 
