@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import benches, corners, ngspice
 from .measure.waves import MeasureError
-from .netlist import read_current_extraction
+from .netlist import EXTRACTION, read_current_extraction
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "characterisation"
@@ -68,6 +68,16 @@ def run_all(jobs, workers, errors=RUN_ERRORS):
             print(f"{key}: {error}", file=sys.stderr)
         sys.exit(1)
     return results
+
+
+def readout_preamble(folder, corner, schematic, cells=True, root=ROOT):
+    """Deck lines that load the kit at the corner and the read-out's schematic, written into folder, and with cells
+    the extracted memristor too."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "readout.spice").write_text(schematic)
+    lines = corners.header(corner) + [f".include {folder / 'readout.spice'}"]
+    return lines + ([f".include {Path(root) / EXTRACTION}"] if cells else [])
 
 
 def run_note(name):

@@ -177,3 +177,19 @@ def test_conductance_row_not_in_the_table_fails(tmp_path):
 def test_run_note_names_the_study_folder_and_gmin():
     note = study.run_note("hold")
     assert "`build/characterisation/hold/`" in note and "gmin 1e-18 S" in note
+
+
+# READ-OUT PREAMBLE
+
+def test_readout_preamble_writes_the_schematic_and_includes_the_cells(tmp_path):
+    lines = study.readout_preamble(tmp_path / "run", study.corner("tt"), "* readout\n", root=tmp_path)
+    assert (tmp_path / "run" / "readout.spice").read_text() == "* readout\n"
+    assert lines[-2:] == [f".include {tmp_path / 'run' / 'readout.spice'}",
+                          f".include {tmp_path / 'build' / 'extracted' / 'memristor.spice'}"]
+    assert ".temp 27" in lines
+
+
+def test_readout_preamble_without_cells_leaves_the_extraction_out(tmp_path):
+    lines = study.readout_preamble(tmp_path, study.corner("ss_cold"), "* readout\n", cells=False)
+    assert lines[-1] == f".include {tmp_path / 'readout.spice'}"
+    assert not any("memristor.spice" in line for line in lines)

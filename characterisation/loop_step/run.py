@@ -35,9 +35,7 @@ ROTATION = 15.0                 # degrees of phase taken from T, as a 60-degree 
 
 def run_bench(folder, bench, corner, schematic):
     """Run one bench of the read-out on the extracted cells; returns its settings."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "readout.spice").write_text(schematic)
-    preamble = corners.header(corner) + [f".include {folder / 'readout.spice'}", f".include {ROOT / EXTRACTION}"]
+    preamble = study.readout_preamble(folder, corner, schematic, root=ROOT)
     deck, settings = benches.bench(bench, memristor.PARAMS, preamble=preamble)
     simulate(folder, deck, name=f"{bench}.sp")
     return settings

@@ -206,16 +206,8 @@ def settle_figures(settings, folder):
 
 # RUNS
 
-def write_readout(folder, params):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "readout.spice"
-    path.write_text(readout.schematic(params))
-    return path
-
-
 def preamble(corner, folder, params, cells=True):
-    lines = corners.header(corner) + [f".include {write_readout(folder, params)}"]
-    return lines + ([f".include {ROOT / EXTRACTION}"] if cells else [])
+    return study.readout_preamble(folder, corner, readout.schematic(params), cells, root=ROOT)
 
 
 def run_bench(folder, bench, corner, params):

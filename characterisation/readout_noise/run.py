@@ -305,9 +305,7 @@ def hand_sigmas(white, flicker, window):
 
 def characterise(corner):
     folder = RUNS / corner["name"]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "readout.spice").write_text(readout.schematic(readout.PARAMS))
-    preamble = corners.header(corner) + [f".include {folder / 'readout.spice'}", f".include {ROOT / EXTRACTION}"]
+    preamble = study.readout_preamble(folder, corner, readout.schematic(readout.PARAMS), root=ROOT)
     simulate(folder, deck(preamble), name="noise.sp")
 
     frequency, inputs = read_spectrum(folder / "follower.txt", "inoise_spectrum")

@@ -14,7 +14,6 @@ from assmeris import benches, corners, kit, study  # noqa: E402
 from assmeris.cells import memristor, readout  # noqa: E402
 from assmeris.measure import readout as measures  # noqa: E402
 from assmeris.measure.waves import MeasureError  # noqa: E402
-from assmeris.netlist import EXTRACTION  # noqa: E402
 from assmeris.ngspice import simulate  # noqa: E402
 from assmeris.templates import render  # noqa: E402
 
@@ -454,9 +453,7 @@ def hand_errors(offset, conductances, neighbours, transresistance, level_current
 
 def run_verify(corner, offsets, params):
     folder = RUNS / "verify" / corner["name"]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "readout.spice").write_text(readout.schematic(readout.PARAMS))
-    preamble = corners.header(corner) + [f".include {folder / 'readout.spice'}", f".include {ROOT / EXTRACTION}"]
+    preamble = study.readout_preamble(folder, corner, readout.schematic(readout.PARAMS), root=ROOT)
     deck, settings = verify_deck(params, preamble, offsets)
     values = study.read_printed(simulate(folder, deck, name="verify.sp"), verify_names(settings))
     reads = verify_reads(settings, values)

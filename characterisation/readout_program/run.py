@@ -8,11 +8,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from assmeris import benches, corners, kit, study  # noqa: E402
+from assmeris import benches, kit, study  # noqa: E402
 from assmeris.cells import memristor, readout  # noqa: E402
 from assmeris.measure import readout as measures  # noqa: E402
 from assmeris.measure.waves import MeasureError, interpolate, read_wrdata, require_end  # noqa: E402
-from assmeris.netlist import EXTRACTION  # noqa: E402
 from assmeris.ngspice import simulate  # noqa: E402
 from assmeris.templates import render  # noqa: E402
 
@@ -233,10 +232,7 @@ def column_capacitance(path, frequency):
 # DECKS
 
 def preamble(folder, corner, schematic, cells):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "readout.spice").write_text(schematic)
-    lines = corners.header(corner) + [f".include {folder / 'readout.spice'}"]
-    return lines + ([f".include {ROOT / EXTRACTION}"] if cells else [])
+    return study.readout_preamble(folder, corner, schematic, cells, root=ROOT)
 
 
 def level_current(params=memristor.PARAMS):
@@ -519,7 +515,7 @@ def report(found, generated):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.parse_args(argv)
-    study.extraction()
+    study.extraction(ROOT)
     schematic = readout.schematic(readout.PARAMS)
     names = list(CORNERS)
     try:
