@@ -193,4 +193,4 @@ A test case that fails stays in the suite, marked as a strict expected failure, 
 
 ## CI
 
-The last whole run of `.ci/run` on a clean clone of commit a42611b with an empty HOME took 131 s on 8 cores (build, 856 tests and the 3 listed misses, and signoff with the memristor benches, the read-out's psrr and loop benches on its schematic, the guard bench and the six planted faults) and ended with SIGNOFF OPEN, exit status 0. A run of commit 9220d01 held to 2 cores with `taskset` took 63 s. The runners of `make sizing` are not part of CI. With `make -j3 sizing` they took 4 min 23 s on 8 cores on commit 56deecf. The runners of `make readout-study` and `make readout-sizing` are outside CI as well. On commit 42d6486, run side by side on 8 cores, the program-mode runner took about 9 minutes and each of the others less.
+The last whole run of `.ci/run` on a clean clone of commit 688081e with an empty HOME took 136 s on 8 cores (build, 858 tests and the 3 listed misses, and signoff with the memristor benches, the read-out's psrr and loop benches on its schematic, the guard bench and the six planted faults) and ended with SIGNOFF OPEN, exit status 0. A run of commit 9220d01 held to 2 cores with `taskset` took 63 s. The runners of `make sizing` are not part of CI. With `make -j3 sizing` they took 4 min 23 s on 8 cores on commit 56deecf. The runners of `make readout-study` and `make readout-sizing` are outside CI as well. On commit 42d6486, run side by side on 8 cores, the program-mode runner took about 9 minutes and each of the others less.
