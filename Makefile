@@ -4,7 +4,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS = memristor readout
-DRAWN = memristor
+DRAWN = memristor readout
 BENCHES = idle sine lobe retention psrr loop
 SOURCES = $(filter-out templates/characterisation/%,$(wildcard assmeris/*.py assmeris/*/*.py templates/*.j2 \
 	templates/*/*.j2))
@@ -13,7 +13,8 @@ LAYOUTS = $(DRAWN:%=build/gds/%.gds)
 DECKS = $(BENCHES:%=build/benches/%.sp)
 
 .PHONY: all views signoff test guard clean review-cases gmin-check sizing devices published sweeps conductance disturb \
-	idle-mismatch leakage hold decay loop-step readout-study readout readout-offset readout-noise readout-program readout-sizing
+	idle-mismatch leakage hold decay loop-step readout-study readout readout-offset readout-noise readout-program readout-sizing \
+	readout-extracted
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -23,10 +24,6 @@ views: $(SCHEMATICS) $(LAYOUTS) $(DECKS)
 
 build/spice/%.spice build/tcl/%.tcl: $(SOURCES)
 	$(PYTHON) -m assmeris build $*
-
-# The read-out has no layout yet, so its build writes the schematic alone.
-build/spice/readout.spice: $(SOURCES)
-	$(PYTHON) -m assmeris build readout
 
 build/benches/%.sp build/benches/%.json: $(SOURCES)
 	$(PYTHON) -m assmeris benches $*
@@ -51,9 +48,13 @@ clean:
 # The characterisation runners take this netlist only while `make -q` finds it up to date, so it names the cell's
 # own sources besides the views built from them.
 EXTRACTION_SOURCES = assmeris/cells/memristor.py templates/memristor.spice.j2 $(wildcard assmeris/layout/*.py)
+READOUT_SOURCES = assmeris/cells/readout.py templates/readout.spice.j2 $(wildcard assmeris/layout/*.py)
 
 build/extracted/memristor.spice: build/spice/memristor.spice build/gds/memristor.gds $(EXTRACTION_SOURCES)
 	signoff extract signoff/synapse.toml memristor
+
+build/extracted/readout.spice: build/spice/readout.spice build/gds/readout.gds $(READOUT_SOURCES)
+	signoff extract signoff/synapse.toml readout
 
 # CHARACTERISATION
 # Each runner writes the results.md of its folder; doc/sizing.rst draws on all of them. The disturb runner reads G
@@ -102,6 +103,9 @@ loop-step: build/extracted/memristor.spice
 
 readout: build/extracted/memristor.spice
 	$(PYTHON) characterisation/readout/run.py
+
+readout-extracted: build/extracted/memristor.spice build/extracted/readout.spice
+	$(PYTHON) characterisation/readout/run.py --extracted
 
 readout-offset: build/extracted/memristor.spice
 	$(PYTHON) characterisation/readout_offset/run.py

@@ -21,7 +21,3 @@ def kit_path(kit="sky130"):
     if not path.is_dir():
         raise RuntimeError(f"kit {KITS[kit]} is not installed under {path.parent}")
     return path
-
-
-def magicrc(kit="sky130"):
-    return kit_path(kit) / "libs.tech" / "magic" / f"{KITS[kit]}.magicrc"

@@ -105,10 +105,11 @@ def kit_devices(text):
 # EXTRACTION
 
 EXTRACTION = "build/extracted/memristor.spice"
+READOUT_EXTRACTION = "build/extracted/readout.spice"
 
 
-def read_current_extraction(root):
-    """Text of the extracted memristor netlist under root, once make finds it up to date."""
+def read_current_extraction(root, target=EXTRACTION):
+    """Text of the extracted netlist target under root, once make finds it up to date."""
     root = Path(root)
     if not root.is_dir():
         raise ValueError(f"no project folder at {root}")
@@ -118,16 +119,16 @@ def read_current_extraction(root):
     environment = {key: value for key, value in os.environ.items()
                    if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     try:
-        result = subprocess.run(["make", "-q", EXTRACTION], cwd=root, env=environment,
+        result = subprocess.run(["make", "-q", target], cwd=root, env=environment,
                                 capture_output=True, text=True)
     except FileNotFoundError:
-        raise ValueError(f"make is not on PATH, so {EXTRACTION} cannot be checked") from None
+        raise ValueError(f"make is not on PATH, so {target} cannot be checked") from None
     if result.returncode == 1:
-        raise ValueError(f"{EXTRACTION} is missing or out of date; run `make {EXTRACTION}` first")
+        raise ValueError(f"{target} is missing or out of date; run `make {target}` first")
     if result.returncode != 0:
         message = result.stderr.strip() or result.stdout.strip()
-        raise ValueError(f"`make -q {EXTRACTION}` exited with {result.returncode}: {message}")
+        raise ValueError(f"`make -q {target}` exited with {result.returncode}: {message}")
     try:
-        return (root / EXTRACTION).read_text()
+        return (root / target).read_text()
     except OSError as error:
-        raise ValueError(f"make holds {EXTRACTION} current but it cannot be read: {error}") from None
+        raise ValueError(f"make holds {target} current but it cannot be read: {error}") from None

@@ -52,10 +52,11 @@ def corner(name):
     return found[0]
 
 
-def extraction(root=ROOT):
-    """Text of the extracted memristor netlist; exits with the reason when make does not hold it up to date."""
+def extraction(root=ROOT, target=EXTRACTION):
+    """Text of an extracted netlist, the memristor's by default; exits with the reason when make does not hold it
+    up to date."""
     try:
-        return read_current_extraction(root)
+        return read_current_extraction(root, target)
     except ValueError as error:
         sys.exit(str(error))
 

@@ -2,6 +2,8 @@ import pytest
 
 from assmeris.cells import memristor
 from assmeris.layout.geometry import bbox, ring_closed
+from assmeris.layout.primitives import PADS
+from assmeris.layout.rules import rule, rule_nm
 
 
 @pytest.fixture(scope="module")
@@ -74,3 +76,13 @@ def test_capacitor_units_cover_every_device(cell):
 def test_one_row_of_capacitor_units_is_refused():
     with pytest.raises(ValueError, match="two rows"):
         memristor.layout(memristor.Params(cap_rows=1))
+
+
+def test_vc_island_clears_the_capacitor_by_capm_11_and_meets_the_area_rule(cell):
+    (vc,) = [rect for text, _, rect, _ in cell.labels if text == "VC"]
+    island = [rect for rect in cell.rects("metal3") if rect.contains(vc)]
+    assert island and all(rect.width == rect.height == PADS["metal3"] for rect in island)
+    units = bbox(cell.rects("mimcap"))
+    assert island[0].x1 - units.x2 == rule_nm("capm.11") + memristor.ISLAND_SPACE
+    assert island[0].width * island[0].height >= rule("met3.6") * 1e6
+    assert vc.width == vc.height == PADS["metal4"]

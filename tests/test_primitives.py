@@ -1,9 +1,12 @@
 import pytest
 
+from assmeris.layout import rules
 from assmeris.layout.geometry import Rect
 from assmeris.layout.magic import Layout
-from assmeris.layout.primitives import Mos, check_segments, guard_ring, split_length
+from assmeris.layout.primitives import (CONTACT_CLEARANCE, CONTACT_END, PADS, STRAP_END, Mos, check_margins,
+                                        check_segments, guard_ring, pad_side, split_length, via_stack)
 from assmeris.layout.geometry import ring_closed
+from assmeris.layout.rules import GRID_NM, rule_nm
 
 
 # LONG-L SPLIT
@@ -180,3 +183,105 @@ def test_poly_ends_a_gate_by_the_endcap_rule_below_the_diffusion():
     (gate,) = mos.gates
     below = [rect for rect in cell.rects("poly") if rect.y2 == gate.y1 and rect.x1 == gate.x1]
     assert [gate.y1 - rect.y1 for rect in below] == [130]
+
+
+# DRAWN FROM THE RULES
+
+def test_contacted_diffusion_is_licon_1_plus_its_clearance_either_side():
+    assert Mos.SD == rule_nm("licon.1") + 2 * CONTACT_CLEARANCE == 330
+    assert CONTACT_CLEARANCE >= max(rule_nm("licon.11"), rule_nm("licon.5c"))
+    assert Mos.SD >= rule_nm("poly.7")
+
+
+def test_column_contacts_clear_the_gates_and_the_diffusion_ends():
+    mos = Mos("M2", "pfet_01v8_lvt", 0.84, 8)
+    (gate,) = mos.gates
+    left, right = mos.column_contacts
+    assert left.width == right.width == rule_nm("licon.1")
+    assert gate.x1 - left.x2 == right.x1 - gate.x2 == CONTACT_CLEARANCE
+    assert left.x1 - mos.diffusion.x1 == mos.diffusion.x2 - right.x2 == CONTACT_CLEARANCE
+    assert left.y1 - mos.diffusion.y1 == mos.diffusion.y2 - left.y2 == CONTACT_END >= rule_nm("licon.5c")
+    for contact, strip in zip(mos.column_contacts, mos.column_m1):
+        assert strip == contact.grow(rule_nm("met1.5"))
+        assert strip.width == rule_nm("mcon.1") + 2 * rule_nm("met1.5")
+
+
+def test_gate_strap_encloses_its_contact_and_clears_the_diffusion():
+    mos = Mos("M4", "nfet_01v8", 1, 10)
+    bar, contact = mos.bar, mos.bar_contact
+    assert contact.height == rule_nm("licon.1")
+    assert Mos.BAR == bar.height == rule_nm("licon.1") + 2 * (contact.y1 - bar.y1)
+    assert contact.y1 - bar.y1 == bar.y2 - contact.y2 >= rule_nm("licon.8a")
+    assert contact.x1 - bar.x1 == bar.x2 - contact.x2 == STRAP_END >= rule_nm("licon.8a")
+    assert contact.y1 - mos.diffusion.y2 >= max(rule_nm("licon.14"), rule_nm("licon.9"))
+    assert bar.y1 - mos.diffusion.y2 == Mos.BAR_GAP >= rule_nm("poly.4")
+    assert mos.gate_m1 == contact.grow(rule_nm("met1.5"))
+
+
+def test_stacked_gates_are_poly_2_apart():
+    mos = Mos("M4", "nfet_01v8", 1, 30)
+    first, second = mos.gates
+    assert Mos.GAP == rule_nm("poly.2")
+    assert second.x1 - first.x2 == rule_nm("poly.2")
+
+
+# PADS
+
+def test_pads_are_the_smallest_squares_on_the_grid_for_their_rules():
+    assert PADS == {"locali": 240, "metal1": 320, "metal2": 370, "metal3": 490, "metal4": 490}
+    areas = {"locali": "li.6", "metal1": "met1.6", "metal2": "met2.6", "metal3": "met3.6", "metal4": "met4.4a"}
+    for metal, side in PADS.items():
+        assert side % GRID_NM == 0
+        assert side * side >= rules.rule(areas[metal]) * 1e6
+
+
+@pytest.mark.parametrize("metal, cut, enclosure", [
+    ("metal1", "via.1a", "via.5a"),
+    ("metal2", "via2.1a", "via2.4a"),
+])
+def test_pad_one_grid_step_smaller_misses_its_cut_enclosure(metal, cut, enclosure):
+    assert PADS[metal] == rule_nm(cut) + 2 * rule_nm(enclosure)
+    assert (PADS[metal] - GRID_NM - rule_nm(cut)) / 2 < rule_nm(enclosure)
+
+
+@pytest.mark.parametrize("metal, area", [("locali", "li.6"), ("metal3", "met3.6"), ("metal4", "met4.4a")])
+def test_pad_one_grid_step_smaller_misses_its_area_rule(metal, area):
+    assert (PADS[metal] - GRID_NM) ** 2 < rules.rule(area) * 1e6
+
+
+def test_pad_follows_its_area_rule_up_by_a_grid_step(monkeypatch):
+    monkeypatch.setitem(rules.RULES, "met3.6", 0.2402)
+    assert pad_side("metal3") == 495
+
+
+def test_unknown_metal_has_no_pad():
+    with pytest.raises(KeyError):
+        pad_side("metal9")
+
+
+def test_via_stack_draws_its_pads_and_cuts():
+    cell = Layout("stack")
+    pads = via_stack(cell, 1000, 1000, "metal1", "metal4")
+    for metal, pad in pads.items():
+        assert pad.width == pad.height == PADS[metal]
+    (via2,) = cell.rects("via2")
+    assert via2.width == rule_nm("via2.1a") + 2 * rule_nm("via2.4")
+    assert pads["metal2"].contains(via2) and pads["metal3"].contains(via2)
+    assert not cell.rects("mcon") and not cell.rects("locali")
+
+
+@pytest.mark.parametrize("lower, upper", [("metal2", "metal2"), ("metal3", "metal1")])
+def test_via_stack_that_goes_nowhere_is_refused(lower, upper):
+    with pytest.raises(ValueError, match="goes nowhere"):
+        via_stack(Layout("x"), 0, 0, lower, upper)
+
+
+def test_via_stack_on_an_unknown_metal_is_refused():
+    with pytest.raises(ValueError):
+        via_stack(Layout("x"), 0, 0, "metal1", "metal9")
+
+
+def test_a_margin_just_below_its_rule_is_refused_and_at_the_rule_passes():
+    check_margins({"STRAP_GAP": (rule_nm("licon.14"), ("licon.14",))})
+    with pytest.raises(ValueError, match="below licon.14"):
+        check_margins({"STRAP_GAP": (rule_nm("licon.14") - 5, ("licon.14",))})

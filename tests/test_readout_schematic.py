@@ -77,11 +77,13 @@ def test_capacitors_top_plate_first(cell):
 
 
 def test_program_switch_closes_out_to_fb_on_prog(cell):
-    (nswitch,) = named(cell, "XMSWN_")
-    (pswitch,) = named(cell, "XMSWP_")
-    assert {nswitch.nodes[0], nswitch.nodes[2]} == {pswitch.nodes[0], pswitch.nodes[2]} == {"OUT", "FB"}
-    assert nswitch.nodes[1] == "PROG" and pswitch.nodes[1] == "PROGB"
-    inverter = named(cell, "XMINV")
+    nswitch, pswitch = named(cell, "XMSWN_"), named(cell, "XMSWP_")
+    assert len(nswitch) == len(pswitch) == readout.PARAMS.switch_fingers
+    for devices, gate in ((nswitch, "PROG"), (pswitch, "PROGB")):
+        assert {frozenset((device.nodes[0], device.nodes[2])) for device in devices} == {frozenset(("OUT", "FB"))}
+        assert {device.nodes[1] for device in devices} == {gate}
+        assert sum(device.params["w"] for device in devices) == pytest.approx(readout.PARAMS.switch_w)
+    inverter = named(cell, "XMINVN") + named(cell, "XMINVP")
     assert {device.nodes[1] for device in inverter} == {"PROG"} and {device.nodes[0] for device in inverter} == {"PROGB"}
 
 

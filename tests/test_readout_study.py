@@ -1,8 +1,11 @@
+import dataclasses
 import math
+import os
 
 import pytest
 
 from assmeris import corners
+from assmeris.cells import readout
 from assmeris.measure.waves import MeasureError
 
 import runners
@@ -239,6 +242,23 @@ def test_scaled_length_of_an_affine_resistor():
     assert resistance(scaled) == pytest.approx(1.18 * resistance(70.0))
 
 
+@pytest.mark.parametrize("length, snapped", [(2.3563905, 2.355), (1.6886650, 1.69), (70.8, 70.8), (2.3575, 2.36)])
+def test_scaled_lengths_are_put_on_the_grid(length, snapped):
+    assert study.on_grid(length) == pytest.approx(snapped, abs=1e-12)
+
+
+@pytest.mark.parametrize("factor", [0.8412, 1.0, 1.1817, 1.00123])
+def test_a_length_on_the_grid_misses_its_target_by_less_than_the_allowed_error(factor):
+    def resistance(length):
+        return 500.0 + 6000.0 * length
+
+    target = factor * resistance(2.0)
+    length = study.on_grid(study.scaled_length(2.0, resistance(2.0), resistance(4.0), factor))
+    allowed = study.allowed_error(2.0, resistance(2.0), resistance(4.0), target)
+    assert allowed == pytest.approx(study.LINEAR_TOLERANCE + 6000.0 * 0.0025 / target)
+    assert abs(resistance(length) / target - 1) <= allowed - study.LINEAR_TOLERANCE
+
+
 def test_scaled_length_of_a_resistor_that_does_not_rise_fails():
     with pytest.raises(MeasureError, match="does not rise"):
         study.scaled_length(70.0, 4e5, 4e5, 1.18)
@@ -284,3 +304,189 @@ def test_headroom_takes_the_worse_side_of_the_pair(stage1, mirror):
 def test_headroom_of_a_pair_in_triode_is_negative():
     point = {"tail": 0.5, "tail_vdsat": 0.1, "pair_vdsat": 0.05, "stage1": 0.52, "mirror": 1.0}
     assert study.headroom(point)[1] == pytest.approx(-0.03)
+
+
+# EXTRACTED READ-OUT
+
+EXTRACTED_READOUT = """* readout, extracted by Magic
+.subckt readout COL FB OUT VREF PROG VDD VSS
+X0 progb PROG VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1386 pd=1.5 as=0.1386 ps=1.5 w=0.42 l=0.5
+X1 net_1 OUT VSS sky130_fd_pr__res_xhigh_po_0p35 l=70.8
+X2 zero stage1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=2
+X3 net_1 net_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=70.8
+X4 net_3 net_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=70.8
+X5 net_3 net_4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=70.8
+X6 net_5 net_4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=70.8
+X7 net_5 net_6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=70.8
+X8 net_7 net_6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=70.8
+X9 net_7 FB VSS sky130_fd_pr__res_xhigh_po_0p35 l=70.8
+Cw0 OUT FB 1.2e-15
+.ends readout
+"""
+RF_LINE = "X9 net_7 FB VSS sky130_fd_pr__res_xhigh_po_0p35 l=70.8"
+
+
+def scaled(rf_l=83.5, rz_l=2.36):
+    return dataclasses.replace(readout.PARAMS, rf_l=rf_l, rz_l=rz_l)
+
+
+def test_the_drawn_lengths_leave_the_extraction_as_it_is():
+    assert study.scaled_resistors(EXTRACTED_READOUT, scaled(70.8, 2.0)) == EXTRACTED_READOUT
+
+
+def test_rf_and_rz_lines_take_the_scaled_lengths():
+    lines = study.scaled_resistors(EXTRACTED_READOUT, scaled()).splitlines()
+    assert len(lines) == len(EXTRACTED_READOUT.splitlines())
+    resistors = [line for line in lines if "res_xhigh_po_0p35" in line]
+    assert sum(line.endswith(" l=83.5") for line in resistors) == 8
+    assert "X2 zero stage1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.36" in lines
+    assert [line for line in lines if "res_xhigh" not in line] == [line for line in EXTRACTED_READOUT.splitlines()
+                                                                    if "res_xhigh" not in line]
+
+
+@pytest.mark.parametrize("length, matches", [(70.8 * (1 + 0.5e-6), True), (70.8 * (1 + 2e-6), False),
+                                             (70.8 * (1 - 2e-6), False)])
+def test_an_rf_length_just_past_the_tolerance_fails(length, matches):
+    text = EXTRACTED_READOUT.replace(RF_LINE, RF_LINE.replace("l=70.8", f"l={length!r}"))
+    if matches:
+        assert "l=83.5" in study.scaled_resistors(text, scaled()).splitlines()[-3]
+    else:
+        with pytest.raises(ValueError, match="line 12: .* is neither Rf's 70.8 nor Rz's 2"):
+            study.scaled_resistors(text, scaled())
+
+
+@pytest.mark.parametrize("text, message", [
+    (EXTRACTED_READOUT.replace(RF_LINE + "\n", ""), "7 lines of Rf and 1 of Rz, not 8 and 1, in a total of 9"),
+    (EXTRACTED_READOUT.replace(RF_LINE, RF_LINE + "\n" + RF_LINE.replace("X9", "X10")), "9 lines of Rf and 1 of Rz"),
+    (EXTRACTED_READOUT.replace("zero stage1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=2", "zero stage1 VSS "
+                               "sky130_fd_pr__res_xhigh_po_0p35 l=70.8"), "9 lines of Rf and 0 of Rz"),
+    (EXTRACTED_READOUT.replace(RF_LINE, RF_LINE.replace("l=70.8", "l=70.9")), "l = 70.9 is neither"),
+    (EXTRACTED_READOUT.replace(RF_LINE, RF_LINE.replace("l=70.8", "l=seventy")), "line 12: no single readable l"),
+    (EXTRACTED_READOUT.replace(RF_LINE, RF_LINE.replace(" l=70.8", "")), "line 12: no single readable l"),
+    (EXTRACTED_READOUT.replace(RF_LINE, RF_LINE + " l=70.8"), "line 12: no single readable l"),
+    ("", "0 lines of Rf and 0 of Rz"),
+])
+def test_extraction_without_the_drawn_rf_and_rz_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        study.scaled_resistors(text, scaled())
+
+
+def test_comment_that_names_the_resistor_is_not_a_line_of_rf():
+    text = EXTRACTED_READOUT.replace("* readout, extracted by Magic", "* sky130_fd_pr__res_xhigh_po_0p35 l=70.8")
+    assert study.scaled_resistors(text, scaled(70.8, 2.0)) == text
+
+
+def test_rf_and_rz_of_one_length_cannot_be_told_apart():
+    with pytest.raises(ValueError, match="cannot be told apart"):
+        study.scaled_resistors(EXTRACTED_READOUT, scaled(), drawn=scaled(2.0, 2.0))
+
+
+READOUT_MAKEFILE = """build/extracted/memristor.spice build/extracted/readout.spice: cell.py
+\tmkdir -p build/extracted && cp cell.py $@
+"""
+
+
+def readout_project(folder, readout_age, text=EXTRACTED_READOUT):
+    """A project whose two extractions are built from cell.py; the read-out's is readout_age s newer than it."""
+    (folder / "Makefile").write_text(READOUT_MAKEFILE)
+    (folder / "cell.py").write_text("cell\n")
+    os.utime(folder / "cell.py", (1e9, 1e9))
+    (folder / "build" / "extracted").mkdir(parents=True)
+    for name, age, content in (("memristor", 1, "memristor\n"), ("readout", readout_age, text)):
+        path = folder / "build" / "extracted" / f"{name}.spice"
+        path.write_text(content)
+        os.utime(path, (1e9 + age, 1e9 + age))
+    return folder
+
+
+def test_current_extracted_read_out_is_read(tmp_path):
+    assert study.read_extracted(readout_project(tmp_path, 1)) == EXTRACTED_READOUT
+
+
+def test_stale_extracted_read_out_stops_the_run_before_any_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "ROOT", readout_project(tmp_path, -1))
+    monkeypatch.setattr(study.study, "run_all", lambda *arguments: pytest.fail("a run started"))
+    with pytest.raises(SystemExit, match="build/extracted/readout.spice is missing or out of date; run `make "
+                                         "build/extracted/readout.spice` first"):
+        study.main(["--extracted"])
+
+
+def test_missing_extracted_read_out_stops_the_run(tmp_path):
+    folder = readout_project(tmp_path, 1)
+    (folder / "build" / "extracted" / "readout.spice").unlink()
+    with pytest.raises(SystemExit, match="missing or out of date"):
+        study.read_extracted(folder)
+
+
+def test_extracted_read_out_without_the_drawn_rf_stops_the_run(tmp_path):
+    folder = readout_project(tmp_path, 1, EXTRACTED_READOUT.replace(RF_LINE + "\n", ""))
+    with pytest.raises(SystemExit, match="build/extracted/readout.spice: 7 lines of Rf"):
+        study.read_extracted(folder)
+
+
+# PROBED FIGURES
+
+def corner_result():
+    """A result of one corner with no device probes, as the extracted mode gives it."""
+    point = {"out": 0.9, "col": 0.9001, "supply": 9e-5, "gain": 1700.0, "unity": 3e7}
+    cases = [{"name": name} for name in ("lowest", "highest", "program")]
+    loop = {"phase_margin_deg": 80.0}
+    for case in cases:
+        loop.update({f"{case['name']}_phase_margin_deg": 85.0, f"{case['name']}_crossover_hz": 4.5e6})
+    points = [{**point, "current": 0.0}, {**point, "current": 1.2e-7, "out": 0.4, "gain": 1500.0},
+              {**point, "current": 2e-7, "out": 0.05, "gain": 300.0, "unity": None}]
+    return {"points": points,
+            "psrr": {"out_v": 0.4, "column_current_na": 120.0, "col_offset_mv": 0.17, "psrr_db": 55.0},
+            "loop": loop, "loop_cases": cases, "rf": 4.17e6,
+            "settle": {name: {"rise": 3e-6, "fall": 3e-6} for name in ("highest", "lowest")}}
+
+
+def test_extracted_mode_leaves_the_probed_figures_out():
+    found = study.figures(corner_result(), probed=False)
+    assert not set(study.PROBED) & set(found)
+    assert found["supply_idle_ua"] == pytest.approx(90.0) and found["out_full_v"] == 0.4
+
+
+def test_schematic_mode_needs_every_probe():
+    with pytest.raises(KeyError, match="reference"):
+        study.figures(corner_result())
+
+
+def test_extracted_report_names_the_figures_it_leaves_out():
+    found = {"tt": {**study.figures(corner_result(), probed=False), "phase_margin_deg": 80.0}}
+    text = study.report(found, {"psrr": ("min", 40), "stability": ("min", 60)}, "Generated.", extracted=True)
+    table = [line for line in text.splitlines() if line.startswith("| ")]
+    left_out = [line[2:] for line in text.splitlines() if line.startswith("- ")]
+    labels = {key: label for key, label, _ in study.ROWS}
+    assert left_out == [labels[key] for key in study.PROBED]
+    assert not any(labels[key] in line for line in table for key in study.PROBED)
+    assert "The read-out's extracted netlist (build/extracted/readout.spice, with its wiring capacitance, sky130" in text
+    assert "renumbers the devices" in text and "build/characterisation/readout/extracted/`" in text
+
+
+def test_schematic_report_gives_every_figure():
+    result = corner_result()
+    for point in result["points"]:
+        point.update({"reference": 5e-7, "tail_unit": 5e-7, "sink_unit": 5e-7, "tail_vdsat": 0.1, "pair_vdsat": 0.05,
+                      "tail": 0.4, "stage1": 1.0, "mirror": 1.0})
+    found = {"tt": {**study.figures(result), "phase_margin_deg": 80.0}}
+    text = study.report(found, {"psrr": ("min", 40), "stability": ("min", 60)}, "Generated.")
+    table = [line for line in text.splitlines() if line.startswith("| ")]
+    assert all(any(line.startswith(f"| {label} |") for line in table) for _, label, _ in study.ROWS)
+    assert "The read-out's schematic (sky130_fd_pr__res_xhigh_po_0p35 Rf" in text
+    assert "not measured" not in text and "build/characterisation/readout/`" in text
+
+
+@pytest.mark.parametrize("extracted, probes", [(None, True), (EXTRACTED_READOUT, False)])
+def test_gain_deck_asks_for_device_probes_on_the_schematic_only(tmp_path, monkeypatch, extracted, probes):
+    decks = []
+
+    def simulate(folder, deck, name):
+        decks.append(deck)
+        raise MeasureError("stopped after the deck")
+
+    monkeypatch.setattr(study, "simulate", simulate)
+    with pytest.raises(MeasureError, match="stopped"):
+        study.run_gain(tmp_path, corners.corners()[0], scaled(70.8, 2.0), extracted)
+    assert ("@m.xdut." in decks[0]) is probes
+    assert ("X9 net_7 FB VSS" in (tmp_path / "readout.spice").read_text()) is not probes

@@ -2,8 +2,8 @@ from dataclasses import dataclass
 
 from ..layout.geometry import Rect, bbox
 from ..layout.magic import Layout
-from ..layout.primitives import Mos, guard_ring, mim_array, via_stack, wire
-from ..layout.rules import nm, rule_nm
+from ..layout.primitives import PADS, Mos, guard_ring, mim_array, via_stack, wire
+from ..layout.rules import GRID_NM, nm, rule_nm
 from ..templates import render
 
 PORTS = ["PLUS", "MINUS", "DECAY", "VNW", "VSS"]
@@ -67,6 +67,9 @@ def schematic(params=PARAMS):
 WIRE = 400           # trunks, buses and straps
 MARGIN = 600         # device or trunk to ring, and between rows
 RING_SPACE = 400     # p-tap ring to n-well, and between p-tap rings
+ISLAND_SPACE = 100   # capacitor units to the VC island, past capm.11
+LINK_OVERLAP = 500   # met4 link from the VC island into the top-plate strap
+SUPPLY_LABEL = 1000  # length of the VNW and VSS labels on their ring straps
 
 
 def layout(params=PARAMS):
@@ -141,24 +144,25 @@ def layout(params=PARAMS):
     space = rule_nm("capm.2a")
     array_width = params.cap_columns * nm(params.cap_w) + (params.cap_columns - 1) * space
     cap_x = outer["outer"].cx - array_width // 2
-    cap_x -= cap_x % 5
+    cap_x -= cap_x % GRID_NM
     minus_x, minus_y = m3.column_m1[-1].cx, m3.diffusion.cy
     if params.cap_rows < 2:
         raise ValueError("the state capacitor needs two rows of units, so that MINUS can reach the plate between them")
     gap_rows = params.cap_rows // 2
     cap_y = minus_y - gap_rows * (nm(params.cap_l) + space) + space // 2
-    cap_y -= cap_y % 5
+    cap_y -= cap_y % GRID_NM
     cap = mim_array(cell, cap_x, cap_y, params.cap_columns, params.cap_rows, params.cap_w, params.cap_l)
     minus = via_stack(cell, minus_x, minus_y, "metal1", "metal3")
 
     # VC up to the top plates through a met3 island clear of the bottom plate (capm.11)
     units = bbox(cap["units"])
-    island_x = units.x2 + rule_nm("capm.11") + 100 + 250
+    island_x = units.x2 + rule_nm("capm.11") + ISLAND_SPACE + PADS["metal3"] // 2
     island_y = taps[-1][1]
     wire(cell, "metal2", vc_x, island_y, island_x, island_y, WIRE)
     via_stack(cell, island_x, island_y, "metal2", "metal3")
     island = via_stack(cell, island_x, island_y, "metal3", "metal4")
-    cell.paint("metal4", Rect(units.x2 - 500, island_y - 250, island_x + 250, island_y + 250))
+    pad = island["metal4"]
+    cell.paint("metal4", Rect(units.x2 - LINK_OVERLAP, pad.y1, pad.x2, pad.y2))
 
     # Ports, and VC and X for the benches
     cell.label("PLUS", "metal2", Rect(plus_pin.x1, plus_pin.y1, plus_pin.x1 + WIRE, plus_pin.y2))
@@ -166,7 +170,8 @@ def layout(params=PARAMS):
     cell.label("DECAY", "metal2", Rect(decay_pin.x1, decay_pin.y1, decay_pin.x1 + WIRE, decay_pin.y2))
     for name, ring in (("VNW", nring), ("VSS", outer)):
         top_strap = ring["straps"][1]
-        cell.label(name, "metal1", Rect(top_strap.cx - 500, top_strap.y1, top_strap.cx + 500, top_strap.y2))
+        cell.label(name, "metal1", Rect(top_strap.cx - SUPPLY_LABEL // 2, top_strap.y1,
+                                        top_strap.cx + SUPPLY_LABEL // 2, top_strap.y2))
     cell.label("VC", "metal4", island["metal4"], port=False)
     cell.label("X", "metal1", Rect(x_wire.cx - half, x_wire.y1, x_wire.cx + half, x_wire.y2), port=False)
     return cell

@@ -95,3 +95,8 @@ def ring_closed(rects, inner):
                 seen.add((ni, nj))
                 stack.append((ni, nj))
     return True
+
+
+def turned(rect, dx, dy):
+    """rect turned a quarter counter-clockwise about the origin, (x, y) to (-y, x), then moved by (dx, dy)."""
+    return Rect(dx - rect.y2, dy + rect.x1, dx - rect.y1, dy + rect.x2)

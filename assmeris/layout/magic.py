@@ -2,16 +2,17 @@ from .geometry import Rect, bbox
 
 # Magic sky130A layer names that the primitives draw with
 LAYERS = {
-    "nwell", "pdiff", "ndiff", "pmos", "pmoslvt", "pmoshvt", "nmos", "poly", "pdc", "ndc", "pc",
+    "nwell", "pdiff", "ndiff", "pmos", "pmoslvt", "pmoshvt", "nmos", "nmoslvt", "poly", "pdc", "ndc", "pc",
     "nsubdiff", "nsubdiffcont", "psubdiff", "psubdiffcont",
     "locali", "mcon", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4",
     "mimcap", "mimcc",
+    "uhrpoly", "xpc",
 }
 
 # Painted in this order, so that a contact always ends up on top of its residues
 PAINT_ORDER = [
-    "nwell", "pdiff", "ndiff", "nsubdiff", "psubdiff", "poly", "pmos", "pmoslvt", "pmoshvt", "nmos",
-    "pdc", "ndc", "nsubdiffcont", "psubdiffcont", "pc",
+    "nwell", "pdiff", "ndiff", "nsubdiff", "psubdiff", "poly", "pmos", "pmoslvt", "pmoshvt", "nmos", "nmoslvt",
+    "pdc", "ndc", "nsubdiffcont", "psubdiffcont", "pc", "uhrpoly", "xpc",
     "locali", "mcon", "metal1", "via1", "metal2", "via2", "metal3", "mimcap", "mimcc",
     "via3", "metal4",
 ]
@@ -43,6 +44,11 @@ class Layout:
         if not any(shape_layer == layer and shape.contains(rect) for shape_layer, shape in self.shapes):
             raise ValueError(f"label {text!r} is not on drawn {layer}")
         self.labels.append((text, layer, rect, port))
+
+    def place(self, other, mapping):
+        """Paint every shape of another layout through mapping, a function from Rect to Rect."""
+        for layer, rect in other.shapes:
+            self.paint(layer, mapping(rect))
 
     def rects(self, layer):
         return [rect for shape_layer, rect in self.shapes if shape_layer == layer]

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 from .geometry import Rect, bbox, centred
-from .rules import GRID_NM, MAX_SEGMENT_UM, nm, rule_nm
+from .rules import GRID_NM, MAX_SEGMENT_UM, nm, rule, rule_nm
 
 # Gate layer and diffusion polarity of each device flavour
 FLAVOURS = {"pfet_01v8": ("pmos", "p"), "pfet_01v8_lvt": ("pmoslvt", "p"), "pfet_01v8_hvt": ("pmoshvt", "p"),
@@ -11,6 +11,18 @@ DIFFUSIONS = {"p": ("pdiff", "pdc"), "n": ("ndiff", "ndc")}
 METALS = ["locali", "metal1", "metal2", "metal3", "metal4"]
 CUTS = {("locali", "metal1"): "mcon", ("metal1", "metal2"): "via1",
         ("metal2", "metal3"): "via2", ("metal3", "metal4"): "via3"}
+
+# Width and minimum-area rules of each metal, and the enclosure that it must give a cut above or below it. The
+# cut's own size is its rule; li may end at an mcon's edge (ct.4).
+METAL_RULES = {"locali": ("li.1", "li.6"), "metal1": ("met1.1", "met1.6"), "metal2": ("met2.1", "met2.6"),
+               "metal3": ("met3.1", "met3.6"), "metal4": ("met4.1", "met4.4a")}
+CUT_RULES = {"mcon": "mcon.1", "via1": "via.1a", "via2": "via2.1a", "via3": "via3.1"}
+ENCLOSURE_RULES = {
+    ("mcon", "metal1"): "met1.5",
+    ("via1", "metal1"): "via.5a", ("via1", "metal2"): "met2.5",
+    ("via2", "metal2"): "via2.4a", ("via2", "metal3"): "met3.4",
+    ("via3", "metal3"): "via3.5", ("via3", "metal4"): "met4.3",
+}
 
 
 def split_length(total_um, max_um=MAX_SEGMENT_UM):
@@ -35,6 +47,24 @@ def check_segments(segments):
 
 # CONTACTS AND VIAS
 
+def pad_side(metal):
+    """Side in nm of the smallest square of metal on the grid that meets its width and area rules and encloses
+    every cut above or below it."""
+    width_rule, area_rule = METAL_RULES[metal]
+    area = round(rule(area_rule) * 1e6)
+    side = math.isqrt(area)
+    if side * side < area:
+        side += 1
+    side = max(side, rule_nm(width_rule))
+    for (cut, cut_metal), enclosure_rule in ENCLOSURE_RULES.items():
+        if cut_metal == metal:
+            side = max(side, rule_nm(CUT_RULES[cut]) + 2 * rule_nm(enclosure_rule))
+    return -(-side // GRID_NM) * GRID_NM
+
+
+PADS = {metal: pad_side(metal) for metal in METALS}
+
+
 def via_stack(layout, cx, cy, lower, upper):
     """Pads and cuts from metal lower up to metal upper, centred on (cx, cy)."""
     first, last = METALS.index(lower), METALS.index(upper)
@@ -46,11 +76,9 @@ def via_stack(layout, cx, cy, lower, upper):
         "via2": rule_nm("via2.1a") + 2 * rule_nm("via2.4"),
         "via3": rule_nm("via3.1") + 2 * rule_nm("via3.4"),
     }
-    # Pads large enough for the minimum-area rules li.6, met1.6, met3.6 and met4.4a
-    pad_size = {"locali": 330, "metal1": 330, "metal2": 370, "metal3": 500, "metal4": 500}
     pads = {}
     for metal in METALS[first:last + 1]:
-        pads[metal] = layout.paint(metal, centred(cx, cy, pad_size[metal], pad_size[metal]))
+        pads[metal] = layout.paint(metal, centred(cx, cy, PADS[metal], PADS[metal]))
     for lower_metal, upper_metal in zip(METALS[first:last], METALS[first + 1:last + 1]):
         size = cut_size[CUTS[(lower_metal, upper_metal)]]
         layout.paint(CUTS[(lower_metal, upper_metal)], centred(cx, cy, size, size))
@@ -68,6 +96,33 @@ def wire(layout, layer, x1, y1, x2, y2, width):
 
 
 # LONG-L MOS
+# The devices are drawn with these margins over their rules. They stay as drawn because the extracted views and the
+# leakage study were made with them, and a change moves every device and its junctions.
+CONTACT_CLEARANCE = 80      # diffusion contact to gate and to the diffusion's end (licon.11, licon.5c)
+CONTACT_END = 100           # diffusion beyond each end of a column's contact (licon.5c)
+STRAP_GAP = 450             # diffusion edge to gate strap (licon.14, licon.9 with psdm.5a)
+STRAP_ENCLOSURE = 90        # poly beside the strap's contact (licon.8a)
+STRAP_END = 100             # poly beyond each end of the strap's contact (licon.8a)
+# Each drawn margin and the rules that it must meet
+MARGINS = {
+    "CONTACT_CLEARANCE": (CONTACT_CLEARANCE, ("licon.11", "licon.5c")),
+    "CONTACT_END": (CONTACT_END, ("licon.5c",)),
+    "contacted diffusion": (rule_nm("licon.1") + 2 * CONTACT_CLEARANCE, ("poly.7",)),
+    "STRAP_GAP": (STRAP_GAP, ("licon.14", "licon.9", "poly.4")),
+    "STRAP_ENCLOSURE": (STRAP_ENCLOSURE, ("licon.8a",)),
+    "STRAP_END": (STRAP_END, ("licon.8a",)),
+}
+
+
+def check_margins(margins=MARGINS):
+    for name, (value, rules) in margins.items():
+        for rule_name in rules:
+            if value < rule_nm(rule_name):
+                raise ValueError(f"{name} of {value} nm is below {rule_name} ({rule_nm(rule_name)} nm)")
+
+
+check_margins()
+
 
 @dataclass
 class Mos:
@@ -85,11 +140,11 @@ class Mos:
     y0: int = 0
     segments: list = field(init=False)
 
-    SD = 330        # contacted diffusion: licon.1 plus 80 nm either side (licon.11, licon.5a)
-    GAP = 300       # uncontacted diffusion between stacked gates (poly.2)
+    SD = rule_nm("licon.1") + 2 * CONTACT_CLEARANCE       # contacted diffusion
+    GAP = rule_nm("poly.2")                                 # uncontacted diffusion between stacked gates
     ENDCAP = rule_nm("poly.8")
-    BAR_GAP = 450   # diffusion edge to gate strap, clear of licon.9 and licon.14
-    BAR = 350       # gate strap height: licon.1 plus 90 nm either side (licon.8a)
+    BAR_GAP = STRAP_GAP
+    BAR = rule_nm("licon.1") + 2 * STRAP_ENCLOSURE        # gate strap height
 
     def __post_init__(self):
         if self.flavour not in FLAVOURS:
@@ -126,10 +181,13 @@ class Mos:
         self.bar = Rect(self.gates[0].x1, top + self.BAR_GAP, self.gates[-1].x2,
                         top + self.BAR_GAP + self.BAR)
         inset = (self.BAR - rule_nm("licon.1")) // 2
-        self.bar_contact = Rect(self.bar.x1 + 100, self.bar.y1 + inset, self.bar.x2 - 100,
+        self.bar_contact = Rect(self.bar.x1 + STRAP_END, self.bar.y1 + inset, self.bar.x2 - STRAP_END,
                                 self.bar.y2 - inset)
         self.gate_m1 = self.bar_contact.grow(rule_nm("met1.5"))
-        self.column_m1 = [Rect(c.cx - 145, c.y1 + 40, c.cx + 145, c.y2 - 40) for c in self.columns]
+        margin = (self.SD - rule_nm("licon.1")) // 2
+        self.column_contacts = [Rect(c.x1 + margin, c.y1 + CONTACT_END, c.x2 - margin, c.y2 - CONTACT_END)
+                                for c in self.columns]
+        self.column_m1 = [contact.grow(rule_nm("met1.5")) for contact in self.column_contacts]
 
     @property
     def extent(self):
@@ -149,10 +207,7 @@ class Mos:
         layout.paint("mcon", self.bar_contact)
         layout.paint("metal1", self.gate_m1)
 
-        half = rule_nm("licon.1") // 2
-        for column in self.columns:
-            contact = Rect(column.cx - half, column.y1 + 100, column.cx - half + rule_nm("licon.1"),
-                           column.y2 - 100)
+        for contact in self.column_contacts:
             layout.paint(contact_layer, contact)
             layout.paint("locali", contact.grow(0, rule_nm("li.5")))
             layout.paint("mcon", contact)

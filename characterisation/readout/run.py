@@ -13,13 +13,15 @@ sys.path.insert(0, str(ROOT))
 from assmeris import benches, corners, kit, study  # noqa: E402
 from assmeris.cells import memristor, readout  # noqa: E402
 from assmeris.measure import readout as measures  # noqa: E402
+from assmeris.layout.rules import GRID_NM, nm  # noqa: E402
 from assmeris.measure.waves import MeasureError, interpolate, read_wrdata, require_end  # noqa: E402
-from assmeris.netlist import EXTRACTION  # noqa: E402
+from assmeris.netlist import EXTRACTION, READOUT_EXTRACTION  # noqa: E402
 from assmeris.ngspice import simulate  # noqa: E402
 from assmeris.templates import render  # noqa: E402
 
 RUNS = study.RUNS / "readout"
 RESULTS = Path(__file__).resolve().parent / "results.md"
+RESULTS_EXTRACTED = Path(__file__).resolve().parent / "results-extracted.md"
 COMMAND = "python3 characterisation/readout/run.py"
 WORKERS = 3
 
@@ -57,6 +59,13 @@ BODY_SUBCKT = "sky130_fd_pr__res_xhigh_po"
 BODY_MODEL = re.compile(r"^\.model\s+resbody\s+r\s+tc1\s*=\s*\{([^{}]+)\}\s+tc2\s*=\s*(\S+)\s+tnom\s*=\s*(\S+)\s*$",
                         re.IGNORECASE)
 TEMPERATURE_CORNERS = ("ss_cold", "ff_hot")
+
+# EXTRACTED READ-OUT
+# The extraction renumbers the devices, so the figures read from device probes have no device to name there.
+PROBED = ("reference_ua", "tail_ua", "sink_ua", "tail_headroom_mv", "pair_headroom_mv")
+LENGTH = re.compile(r"(?<=\s)l\s*=\s*(\S+)", re.IGNORECASE)
+SAME_LENGTH = 1e-6              # relative
+
 
 def limits(names, path=corners.LIMITS):
     """The limit of each named row of the specification, as (kind, value)."""
@@ -204,22 +213,71 @@ def settle_figures(settings, folder):
     return figures
 
 
+# EXTRACTED READ-OUT
+
+def scaled_resistors(text, params, drawn=readout.PARAMS):
+    """The extracted netlist with the l of every Rf and Rz line changed from its drawn length to that of params.
+
+    The extraction renumbers the devices, so Rf and Rz are told apart by their drawn lengths alone.
+    """
+    if math.isclose(drawn.rf_l, drawn.rz_l, rel_tol=SAME_LENGTH):
+        raise ValueError(f"Rf and Rz are both drawn {drawn.rf_l:g} um long, so their lines cannot be told apart")
+    lengths = {"Rf": (drawn.rf_l, params.rf_l), "Rz": (drawn.rz_l, params.rz_l)}
+    counts = dict.fromkeys(lengths, 0)
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("*") or readout.RESISTOR.lower() not in line.lower().split():
+            lines.append(line)
+            continue
+        try:
+            (length,) = [float(value) for value in LENGTH.findall(line)]
+        except ValueError:
+            raise ValueError(f"line {number}: no single readable l in {line.strip()!r}") from None
+        names = [name for name, (old, _) in lengths.items() if math.isclose(length, old, rel_tol=SAME_LENGTH)]
+        if not names:
+            raise ValueError(f"line {number}: l = {length:g} is neither Rf's {drawn.rf_l:g} nor Rz's {drawn.rz_l:g}")
+        counts[names[0]] += 1
+        lines.append(LENGTH.sub(f"l={lengths[names[0]][1]:.9g}", line))
+    if counts != {"Rf": drawn.rf_segments, "Rz": 1}:
+        raise ValueError(f"{counts['Rf']} lines of Rf and {counts['Rz']} of Rz, not {drawn.rf_segments} and 1, "
+                         f"in a total of {drawn.rf_segments + 1}")
+    return "\n".join(lines) + "\n"
+
+
+def read_extracted(root=ROOT):
+    """Text of the extracted read-out, once make holds it up to date and its Rf and Rz lines are the drawn ones."""
+    text = study.extraction(root, READOUT_EXTRACTION)
+    try:
+        scaled_resistors(text, readout.PARAMS)
+    except ValueError as error:
+        sys.exit(f"{READOUT_EXTRACTION}: {error}")
+    return text
+
+
 # RUNS
 
-def preamble(corner, folder, params, cells=True):
-    return study.readout_preamble(folder, corner, readout.schematic(params), cells, root=ROOT)
+def preamble(corner, folder, params, extracted, cells=True):
+    """Deck lines that load the read-out: its schematic, or with extracted (the text of its extracted netlist) that
+    netlist with Rf and Rz drawn to the lengths of params."""
+    netlist = readout.schematic(params) if extracted is None else scaled_resistors(extracted, params)
+    return study.readout_preamble(folder, corner, netlist, cells, root=ROOT)
 
 
-def run_bench(folder, bench, corner, params):
-    deck, settings = benches.bench(bench, memristor.PARAMS, preamble=preamble(corner, folder, params))
+def runs(extracted):
+    return RUNS if extracted is None else RUNS / "extracted"
+
+
+def run_bench(folder, bench, corner, params, extracted):
+    deck, settings = benches.bench(bench, memristor.PARAMS, preamble=preamble(corner, folder, params, extracted))
     simulate(folder, deck, name=f"{bench}.sp")
     return settings
 
 
-def run_gain(folder, corner, params):
+def run_gain(folder, corner, params, extracted):
     points = sweep_points()
-    probes = bias_probes(params)
-    deck = render("characterisation/readout_gain.sp.j2", preamble=preamble(corner, folder, params, cells=False),
+    probes = bias_probes(params) if extracted is None else {}
+    deck = render("characterisation/readout_gain.sp.j2",
+                  preamble=preamble(corner, folder, params, extracted, cells=False),
                   gmin=benches.GMIN, vref=benches.VREF, load=benches.LOAD, inductance=benches.HOLD_INDUCTANCE,
                   ground=AC_GROUND, points=points, probes=list(probes.values()), per_decade=GAIN_PER_DECADE,
                   start=GAIN_START, stop=GAIN_STOP)
@@ -236,9 +294,9 @@ def settle_settings(params):
     return levels, cases
 
 
-def run_settle(folder, corner, params):
+def run_settle(folder, corner, params, extracted):
     levels, cases = settle_settings(memristor.PARAMS)
-    deck = render("characterisation/readout_settle.sp.j2", preamble=preamble(corner, folder, params),
+    deck = render("characterisation/readout_settle.sp.j2", preamble=preamble(corner, folder, params, extracted),
                   gmin=benches.GMIN, reltol=READ_RELTOL, vref=benches.VREF, read=memristor.PARAMS.read_voltage,
                   load=benches.LOAD, rows=benches.ROWS, inductance=benches.HOLD_INDUCTANCE, rise=READ_RISE,
                   edge=READ_EDGE, width=READ_WIDTH, levels=levels, cases=cases, search_low=benches.SEARCH_LOW,
@@ -292,6 +350,17 @@ def scaled_length(length, resistance, doubled, factor):
     return scaled
 
 
+def on_grid(length):
+    """A length in um on the manufacturing grid, which the read-out's schematic and layout take alone."""
+    return nm(length) / 1000
+
+
+def allowed_error(length, resistance, doubled, target):
+    """Largest share by which a resistor drawn to target may miss it: the affine fit's tolerance and half a grid
+    step of length."""
+    return LINEAR_TOLERANCE + (doubled - resistance) / length * GRID_NM / 2e3 / target
+
+
 def run_chain(folder, corner, count, length, tc1, tc2):
     """Resistance of count xhigh poly segments in series at the corner, and the body's tc1 and tc2 there."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -326,9 +395,9 @@ def temperature_params(folder, corner, params):
         resistance, tc1, tc2 = run_chain(folder / name, corner, count, length, tc1_text, tc2_text)
         doubled = run_chain(folder / f"{name}_doubled", corner, count, 2 * length, tc1_text, tc2_text)[0]
         factor = temperature_factor(corner["temp"], tc1, tc2, tnom)
-        scaled[field] = scaled_length(length, resistance, doubled, factor)
+        scaled[field] = on_grid(scaled_length(length, resistance, doubled, factor))
         drawn = run_chain(folder / f"{name}_scaled", corner, count, scaled[field], tc1_text, tc2_text)[0]
-        if abs(drawn / (factor * resistance) - 1) > LINEAR_TOLERANCE:
+        if abs(drawn / (factor * resistance) - 1) > allowed_error(length, resistance, doubled, factor * resistance):
             raise MeasureError(f"{name} drawn at {scaled[field]:.4g} um reads {drawn:.6g} Ohm, not {factor:.5g} "
                                f"times {resistance:.6g} Ohm")
         found.update({"tc1": tc1, "tc2": tc2, "factor": factor, f"{name}_ohm": resistance,
@@ -336,23 +405,23 @@ def temperature_params(folder, corner, params):
     return dataclasses.replace(params, **scaled), found
 
 
-def characterise_temperature(corner, params=readout.PARAMS):
-    folder = RUNS / "temperature" / corner["name"]
+def characterise_temperature(corner, extracted=None, params=readout.PARAMS):
+    folder = runs(extracted) / "temperature" / corner["name"]
     scaled, found = temperature_params(folder / "resistors", corner, params)
-    psrr = measures.psrr_figures(run_bench(folder / "psrr", "psrr", corner, scaled), folder / "psrr")
-    loop_settings = run_bench(folder / "loop", "loop", corner, scaled)
+    psrr = measures.psrr_figures(run_bench(folder / "psrr", "psrr", corner, scaled, extracted), folder / "psrr")
+    loop_settings = run_bench(folder / "loop", "loop", corner, scaled, extracted)
     loop, _ = measures.loop_figures(loop_settings, folder / "loop")
     return {"scaling": found, "psrr": psrr, "loop": loop, "loop_cases": loop_settings["cases"]}
 
 
-def characterise(corner, params=readout.PARAMS):
-    folder = RUNS / corner["name"]
-    psrr_settings = run_bench(folder / "psrr", "psrr", corner, params)
+def characterise(corner, extracted=None, params=readout.PARAMS):
+    folder = runs(extracted) / corner["name"]
+    psrr_settings = run_bench(folder / "psrr", "psrr", corner, params, extracted)
     psrr = measures.psrr_figures(psrr_settings, folder / "psrr")
-    loop_settings = run_bench(folder / "loop", "loop", corner, params)
+    loop_settings = run_bench(folder / "loop", "loop", corner, params, extracted)
     loop, _ = measures.loop_figures(loop_settings, folder / "loop")
-    points = run_gain(folder / "gain", corner, params)
-    settle = run_settle(folder / "settle", corner, params)
+    points = run_gain(folder / "gain", corner, params, extracted)
+    settle = run_settle(folder / "settle", corner, params, extracted)
     rf = run_rf(folder / "rf", corner, params)
     return {"psrr": psrr, "loop": loop, "loop_cases": loop_settings["cases"], "points": points, "settle": settle,
             "rf": rf}
@@ -360,8 +429,8 @@ def characterise(corner, params=readout.PARAMS):
 
 # RESULTS
 
-def figures(result, params=readout.PARAMS):
-    """The table's figures of one corner."""
+def figures(result, params=readout.PARAMS, probed=True):
+    """The table's figures of one corner; without probed, those of PROBED are left out."""
     points, psrr, loop = result["points"], result["psrr"], result["loop"]
     full_scale = len(benches.ROWS) * max(memristor.PARAMS.weight_levels_ns) * 1e-9 * memristor.PARAMS.read_voltage
     idle, loaded = points[0], at_current(points, full_scale)
@@ -380,15 +449,18 @@ def figures(result, params=readout.PARAMS):
         "col_offset_full_mv": psrr["col_offset_mv"],
         "supply_idle_ua": 1e6 * idle["supply"],
         "supply_full_ua": 1e6 * loaded["supply"],
-        "reference_ua": 1e6 * idle["reference"],
-        "tail_ua": 1e6 * idle["tail_unit"] * params.tail_units,
-        "sink_ua": 1e6 * idle["sink_unit"] * params.stage2_units,
-        "tail_headroom_mv": 1e3 * min(headroom(idle)[0], headroom(loaded)[0]),
-        "pair_headroom_mv": 1e3 * min(headroom(idle)[1], headroom(loaded)[1]),
         "transresistance_mohm": transresistance / 1e6,
         "rf_mohm": result["rf"] / 1e6,
         "transresistance_share_pct": 100 * (transresistance / result["rf"] - 1),
     }
+    if probed:
+        found.update({
+            "reference_ua": 1e6 * idle["reference"],
+            "tail_ua": 1e6 * idle["tail_unit"] * params.tail_units,
+            "sink_ua": 1e6 * idle["sink_unit"] * params.stage2_units,
+            "tail_headroom_mv": 1e3 * min(headroom(idle)[0], headroom(loaded)[0]),
+            "pair_headroom_mv": 1e3 * min(headroom(idle)[1], headroom(loaded)[1]),
+        })
     for case in result["loop_cases"]:
         found[f"{case['name']}_margin_deg"] = loop[f"{case['name']}_phase_margin_deg"]
         found[f"{case['name']}_crossover_mhz"] = loop[f"{case['name']}_crossover_hz"] / 1e6
@@ -444,10 +516,12 @@ def margins(found, names, limit_rows):
     return lines
 
 
-def report(found, limit_rows, generated):
+def report(found, limit_rows, generated, extracted=False):
     names = list(found)
+    netlist = f"extracted netlist ({READOUT_EXTRACTION}, with its wiring capacitance, " if extracted else "schematic ("
+    rows = [row for row in ROWS if not (extracted and row[0] in PROBED)]
     lines = [generated, "",
-             f"The read-out's schematic ({readout.RESISTOR} Rf of {readout.PARAMS.rf_segments} segments) at each "
+             f"The read-out's {netlist}{readout.RESISTOR} Rf of {readout.PARAMS.rf_segments} segments) at each "
              f"corner, {benches.LOAD * 1e12:g} pF on OUT. Full scale is three cells at "
              f"{max(memristor.PARAMS.weight_levels_ns):g} nS and a {memristor.PARAMS.read_voltage:g} V read. psrr, "
              "the phase margins, OUT at full scale, COL - VREF at full scale and R_T come from the project's psrr and "
@@ -455,10 +529,16 @@ def report(found, limit_rows, generated):
              "OUT at which the gain halves come from an open-loop AC run with an ideal current source on the column "
              f"from 0 to {SWEEP_STOP * 1e9:g} nA in {SWEEP_STEP * 1e9:g} nA steps, and the settling from a "
              f"transient in which every row steps to the read and back after {READ_WIDTH * 1e6:g} us. "
-             + study.run_note("readout"), "",
+             + study.run_note("readout/extracted" if extracted else "readout"), "",
              "| figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
-    for key, label, style in ROWS:
+    for key, label, style in rows:
         lines.append(f"| {label} | " + " | ".join(format(found[name][key], style) for name in names) + " |")
+    if extracted:
+        probe = bias_probes(readout.PARAMS)["reference"]
+        lines += ["", "These figures are not measured on the extracted netlist. They are read from probes of named "
+                  f"devices, such as `{probe}`, and the extraction renumbers the devices (X0, X1, ...), so no probe "
+                  "can name them. results.md gives them for the schematic.", ""]
+        lines += [f"- {label}" for key, label, _ in ROWS if key in PROBED]
     lines += ["", "## Margins", "",
               "| row | limit | " + " | ".join(names) + " | worst | left of the limit |",
               "|---|---|" + "---|" * len(names) + "---|---|"]
@@ -505,13 +585,16 @@ def temperature_figures(nominal, result):
     return simulated, scaled
 
 
-def temperature_report(found):
+def temperature_report(found, extracted=False):
     names = list(found)
     tc1, tc2, tnom = kit_body()
+    drawn = "both are drawn longer or shorter"
+    if extracted:
+        drawn = f"the l of each Rf and Rz line of the extracted netlist is rewritten so that {drawn}"
     lines = ["## Rf with its temperature coefficient", "",
              f"The kit's xhigh poly body has tc1 = {tc1} /K and tc2 = {tc2} /K2 about {tnom:g} C, which ngspice "
-             "drops, so the benches see Rf and Rz at their 25 C value at every corner. Here both are drawn longer "
-             "or shorter by the factor 1 + tc1 dT + tc2 dT2 at the corner's temperature and sheet resistance, "
+             f"drops, so the benches see Rf and Rz at their 25 C value at every corner. Here {drawn} "
+             "by the factor 1 + tc1 dT + tc2 dT2 at the corner's temperature and sheet resistance, "
              "with the length found from the chain's resistance at its drawn and twice its drawn length, and the "
              "psrr and loop benches run again.", "",
              "| figure | " + " | ".join(f"{name} at 25 C | {name} with the coefficient" for name in names) + " |",
@@ -526,23 +609,27 @@ def temperature_report(found):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.parse_args(argv)
+    parser.add_argument("--extracted", action="store_true",
+                        help=f"run on {READOUT_EXTRACTION} in place of the schematic, into {RESULTS_EXTRACTED.name}")
+    arguments = parser.parse_args(argv)
     study.extraction(ROOT)
+    extracted = read_extracted(ROOT) if arguments.extracted else None
     limit_rows = limits(["psrr", "stability"])
-    jobs = {("nominal", corner["name"]): (characterise, corner) for corner in corners.corners()}
-    jobs.update({("temperature", name): (characterise_temperature, study.corner(name))
+    jobs = {("nominal", corner["name"]): (characterise, corner, extracted) for corner in corners.corners()}
+    jobs.update({("temperature", name): (characterise_temperature, study.corner(name), extracted)
                  for name in TEMPERATURE_CORNERS})
     results = study.run_all(jobs, WORKERS)
     found = {}
     for (kind, name), result in results.items():
         if kind == "nominal":
-            found[name] = figures(result)
+            found[name] = figures(result, probed=not arguments.extracted)
             found[name]["phase_margin_deg"] = result["loop"]["phase_margin_deg"]
     temperature = {name: temperature_figures(found[name], results[("temperature", name)])
                    for name in TEMPERATURE_CORNERS}
-    text = report(found, limit_rows, study.generated(COMMAND))
-    text += "\n" + "\n".join(temperature_report(temperature)) + "\n"
-    study.write_results(RESULTS, text)
+    command = COMMAND + (" --extracted" if arguments.extracted else "")
+    text = report(found, limit_rows, study.generated(command), arguments.extracted)
+    text += "\n" + "\n".join(temperature_report(temperature, arguments.extracted)) + "\n"
+    study.write_results(RESULTS_EXTRACTED if arguments.extracted else RESULTS, text)
     return 0
 
 

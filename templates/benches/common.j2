@@ -97,3 +97,10 @@ destroy all
 {{ hold(rows, case.level) }}
 alter vprog dc = {{ "const.supply" if case.program else "0" }}
 {% endmacro %}
+
+{% macro operating_start(vref) %}
+* START OF THE OPERATING POINT
+* The solve starts from COL at VREF and OUT halfway to ground, because from ngspice's own start, with gmin at
+* 1e-18 S, it settled once on a state with COL 0.9 V above VDD and the supply sinking 2 mA.
+.nodeset v(col)={{ vref | number }} v(out)={{ (vref / 2) | number }}
+{% endmacro %}

@@ -8,6 +8,7 @@ vdd vdd 0 {vdd}
 vref vref 0 {{ vref | number }}
 vprog prog 0 0
 cload out 0 {{ load | number }}
+{{ common.operating_start(vref) }}
 vinj col fb dc 0 ac 1
 iinj 0 col dc 0 ac 0
 

@@ -7,6 +7,7 @@ vdd vdd 0 dc {vdd} ac 1
 vref vref 0 {{ vref | number }}
 vprog prog 0 0
 cload out 0 {{ load | number }}
+{{ common.operating_start(vref) }}
 
 {{ common.cells(rows, vref, read, inductance) }}
 {{ common.meter(vref, read) }}
