@@ -96,7 +96,7 @@ decay: build/extracted/memristor.spice $(SCHEMATICS)
 
 # READ-OUT
 # doc/readout.rst draws on these four and on loop-step.
-readout-study: readout readout-offset readout-noise readout-program
+readout-study: readout readout-extracted readout-offset readout-noise readout-program
 
 loop-step: build/extracted/memristor.spice
 	$(PYTHON) characterisation/loop_step/run.py

@@ -67,6 +67,7 @@ def schematic(params=PARAMS):
 WIRE = 400           # trunks, buses and straps
 MARGIN = 600         # device or trunk to ring, and between rows
 RING_SPACE = 400     # p-tap ring to n-well, and between p-tap rings
+WELL_MARGIN = 20     # n-well beyond diff/tap.10 around the n-tap ring, as the cell of the sizing study was drawn
 ISLAND_SPACE = 100   # capacitor units to the VC island, past capm.11
 LINK_OVERLAP = 500   # met4 link from the VC island into the top-plate strap
 SUPPLY_LABEL = 1000  # length of the VNW and VSS labels on their ring straps
@@ -97,7 +98,7 @@ def layout(params=PARAMS):
     # n-well with its tap ring on VNW
     nring = guard_ring(cell, Rect(plus_x - half - MARGIN, min(m2.extent.y1, m3.extent.y1) - MARGIN,
                                   vc_x + half + MARGIN, m1.extent.y2 + MARGIN), "n")
-    well = cell.paint("nwell", nring["outer"].grow(rule_nm("diff/tap.10") + 20))
+    well = cell.paint("nwell", nring["outer"].grow(rule_nm("diff/tap.10") + WELL_MARGIN))
 
     # M4 below the well, in a p-tap ring of its own
     ring_width = nring["outer"].x2 - nring["inner"].x2

@@ -168,7 +168,7 @@ ROW_SPACE = 1200        # between the extents of two rows, room for a tap rung a
 RING_SPACE = 400        # p-tap ring to n-well, and between rings
 STUB = 400              # met2 from a row to its trunk
 TRUNK = 500             # met3 trunk, wide enough for the via2 and via3 pads
-TRUNK_SPACE = 400
+TRUNK_SPACE = 400       # wider than met3.2, for less coupling between trunks that run the cell's height
 CAP_SPACE = 1000        # between the MiM units, wider than capm.2a so that one plate holds both
 # Channel order, inside first: OUT next to the rows, because the MiM plate reaches it on met3 past no other trunk,
 # and then nets that swing little between the virtual ground and the nodes that follow VDD, and between MIRROR and

@@ -100,7 +100,7 @@ def wire(layout, layer, x1, y1, x2, y2, width):
 # leakage study were made with them, and a change moves every device and its junctions.
 CONTACT_CLEARANCE = 80      # diffusion contact to gate and to the diffusion's end (licon.11, licon.5c)
 CONTACT_END = 100           # diffusion beyond each end of a column's contact (licon.5c)
-STRAP_GAP = 450             # diffusion edge to gate strap (licon.14, licon.9 with psdm.5a)
+STRAP_GAP = 450             # diffusion edge to gate strap (licon.14, licon.9, poly.4)
 STRAP_ENCLOSURE = 90        # poly beside the strap's contact (licon.8a)
 STRAP_END = 100             # poly beyond each end of the strap's contact (licon.8a)
 # Each drawn margin and the rules that it must meet
@@ -294,6 +294,11 @@ def _band(strip, band_width, outer, ring_width):
 
 # MIM CAPACITOR ARRAY
 
+# Top-plate contact of a unit, at most this square: Magic fills it with via3 cuts, and a larger one adds cuts but no
+# capacitance
+MIM_CONTACT = 2000
+
+
 def mim_array(layout, x0, y0, columns, rows, w, l):
     """cap_mim_m3_1 units of w by l um, with their top plates strapped on met4.
 
@@ -306,7 +311,7 @@ def mim_array(layout, x0, y0, columns, rows, w, l):
         raise ValueError(f"MiM unit {w} x {l} um is below capm.1")
     space = rule_nm("capm.2a")
     contact_margin = rule_nm("capm.4") - rule_nm("via3.4")
-    contact = min(2000, min(unit_w, unit_l) - 2 * contact_margin)
+    contact = min(MIM_CONTACT, min(unit_w, unit_l) - 2 * contact_margin)
     units = []
     for row in range(rows):
         for column in range(columns):

@@ -18,7 +18,7 @@ RULES = {
     "licon.5c": 0.06,
     "licon.7": 0.12,
     "licon.8a": 0.08,
-    "licon.9": 0.235,
+    "licon.9": 0.11,
     "licon.11": 0.055,
     "licon.14": 0.19,
 
