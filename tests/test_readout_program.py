@@ -288,6 +288,17 @@ def test_units_refuse_a_stacked_device():
         program.units(found, "MDRV")
 
 
+def test_switch_overlap_is_summed_over_every_finger_of_the_read_out():
+    found = program.transistors(program.readout.schematic())
+    sums, probes = program.operating_items(found)
+    overlaps = {item["name"]: item["devices"] for item in sums if item["parameter"] == "cgdo"}
+    fingers = program.readout.PARAMS.switch_fingers
+    assert fingers > 1
+    assert {name: len(devices) for name, devices in overlaps.items()} == {"switch_n_overlap": fingers,
+                                                                          "switch_p_overlap": fingers}
+    assert not [probe for probe in probes if probe["parameter"] == "cgdo"]
+
+
 # DECK
 
 def test_pulse_deck_presets_vc_and_pulses_the_rows():

@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -199,6 +198,8 @@ def test_refusal_comes_before_anything_is_drawn():
 # MAGIC
 
 def magic(folder, name, script):
+    if shutil.which("magic") is None:
+        pytest.fail("Magic is not on PATH, so the drawn resistor cannot be checked")
     path = folder / f"{name}.tcl"
     path.write_text(script)
     rc = kit.kit_path() / "libs.tech" / "magic" / "sky130A.magicrc"
@@ -207,8 +208,6 @@ def magic(folder, name, script):
     return result.stdout + result.stderr
 
 
-@pytest.mark.skipif(shutil.which("magic") is None or not os.environ.get("PDK_ROOT"),
-                    reason="Magic or the kit is not installed")
 def test_magic_finds_no_error_and_extracts_the_schematic_length(tmp_path):
     cell = Layout("rz")
     resistor, rects = poly_resistor(cell, 0, 0, [2.0, 0.51], name="RZ")

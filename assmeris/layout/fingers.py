@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .geometry import Rect, bbox
 from .primitives import CONTACT_END, DIFFUSIONS, FLAVOURS, PADS, Mos, via_stack
@@ -13,7 +13,7 @@ ENDCAP = Mos.ENDCAP
 LANE_PITCH = Mos.BAR + rule_nm("poly.2")
 STRIP = rule_nm("mcon.1") + 2 * rule_nm("met1.5")
 # Source and drain tracks are wider than the via pad, for their resistance along a long row, and two tracks keep
-# twice met2.2 apart, because the drains of a pair run side by side on them and their stubs to the channel
+# twice met2.2 apart, because the drains of a pair run side by side along them and along their stubs to the channel
 TRACK = 400
 TRACK_PITCH = TRACK + 2 * rule_nm("met2.2")
 # A gate pad is brought up to met2 by the cell that routes it
@@ -42,7 +42,6 @@ class FingerRow:
     dummies: tuple = ()
     x0: int = 0
     y0: int = 0
-    pins: dict = field(init=False)
 
     def __post_init__(self):
         if self.flavour not in FLAVOURS:
@@ -131,7 +130,6 @@ class FingerRow:
         pad_x = self.diffusion.x2 - (CONTACTED - STRIP) // 2 + rule_nm("met1.2") + GATE_PAD // 2 + rule_nm("met1.2")
         pad_x += -pad_x % GRID_NM
         self.gate_pads = {net: (pad_x, bar.cy - bar.cy % GRID_NM) for net, (_, bar, _) in self.bars.items()}
-        self.pins = {net: [track] for net, (_, track) in self.tracks.items()}
 
     @property
     def extent(self):

@@ -64,8 +64,8 @@ def transistors(schematic):
 
 
 def units(found, prefix):
-    """Paths of the devices named prefix, prefix0, prefix1, ...; each must be one segment, whose current and gm
-    are the device's."""
+    """Paths of the devices named prefix, prefix0, prefix1, ... and of their fingers; each must be one segment, so
+    that its current, gm, gds and overlap capacitance add up to the device's."""
     paths = []
     for name, path in found.items():
         match = re.fullmatch(rf"{prefix}\d*_(\d+)_(\d+)", name)
@@ -239,16 +239,21 @@ def level_current(params=memristor.PARAMS):
     return max(params.weight_levels_ns) * 1e-9 * params.read_voltage
 
 
-def limit(corner, schematic, folder):
-    found = transistors(schematic)
+def operating_items(found):
+    """What the operating point reads: sums over the units or fingers of a device, and probes of one instance."""
     sums = [{"name": name, "devices": units(found, prefix), "parameter": parameter}
             for name, prefix, parameter in (("driver_current", "MDRV", "id"), ("sink_current", "MSINK", "id"),
                                             ("driver_gm", "MDRV", "gm"), ("input_gm", "MINP", "gm"),
-                                            ("input_gds", "MINP", "gds"), ("load_gds", "MLM", "gds"))]
+                                            ("input_gds", "MINP", "gds"), ("load_gds", "MLM", "gds"),
+                                            ("switch_n_overlap", "MSWN", "cgdo"), ("switch_p_overlap", "MSWP", "cgdo"))]
     probes = [{"name": name, "device": single(found, prefix), "parameter": parameter}
               for name, prefix, parameter in (("reference_current", "MREF", "id"), ("switch_n_vth", "MSWN", "vth"),
-                                              ("switch_p_vth", "MSWP", "vth"), ("switch_n_overlap", "MSWN", "cgdo"),
-                                              ("switch_p_overlap", "MSWP", "cgdo"))]
+                                              ("switch_p_vth", "MSWP", "vth"))]
+    return sums, probes
+
+
+def limit(corner, schematic, folder):
+    sums, probes = operating_items(transistors(schematic))
     points = [{"current": current, "file": f"at_{index}.txt"} for index, current in enumerate(PULSE_CURRENTS)]
     searches = [{"name": "bound", "title": "largest current within the bound",
                  "test": f"abs(excursion) <= {BOUND:.9g}"},
@@ -417,8 +422,10 @@ def kick_hand(corner, operating, capacitance, params=readout.PARAMS):
     """COL's excursion after PROG opens by hand: the switch's charge on FB over the capacitance on COL."""
     charge = switch_charge(vdd=corner["vdd"], fb=benches.VREF, vth_n=abs(operating["switch_n_vth"]),
                            vth_p=abs(operating["switch_p_vth"]),
-                           cox_n=oxide_capacitance("nfet_01v8_lvt", params.switch_w, params.switch_l),
-                           cox_p=oxide_capacitance("pfet_01v8_lvt", params.switch_w, params.switch_l),
+                           cox_n=oxide_capacitance("nfet_01v8_lvt", params.switch_w / params.switch_fingers,
+                                                   params.switch_l),
+                           cox_p=oxide_capacitance("pfet_01v8_lvt", params.switch_w / params.switch_fingers,
+                                                   params.switch_l),
                            area=params.switch_w * params.switch_l * 1e-12,
                            overlap_n=operating["switch_n_overlap"], overlap_p=operating["switch_p_overlap"])
     return charge, charge / capacitance

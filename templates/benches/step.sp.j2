@@ -11,6 +11,7 @@ vdd vdd 0 {vdd}
 vref vref 0 pulse({{ pulse(vref, vref) }})
 vprog prog 0 0
 cload out 0 {{ load | number }}
+{{ common.operating_start(vref) }}
 vinj inj fb pulse({{ pulse(0, 0) }})
 vsense inj col 0
 iinj 0 inj pulse({{ pulse(0, 0) }})
