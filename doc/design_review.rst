@@ -45,7 +45,9 @@ The second table holds the five cases raised in a second review of the plan, whi
      - Taken in the read-out's schematic. Cf of about 0.1 pF in MiM lies across Rf. COL carries far less than the review's 2 to 3 pF, because each state capacitor is in series with the small capacitance of its VC (Memristive synapse on SKY130, Read-out amplifier). The row stability holds the phase margin at 60 degrees or more.
      - Run. The loop bench measures T by double injection between FB and COL with the cells at the lowest and at the highest level and in program mode. In ``signoff run signoff/synapse.toml`` on commit 961bb53 the least margin is the program mode at every corner, 73.4 degrees at tt, 76.8 at ss_cold and 65.0 at ff_hot, against at least 78.8 degrees in read mode.
 
-       Run. On loops of two known poles built from ideal elements (``tests/test_readout_benches.py``) the bench gives the hand margin within 1 degree, and the overshoot of a closed-loop step gives it back within 1 degree near 45 and near 60 degrees. On the read-out, ``make loop-step`` (``characterisation/loop_step/results.md``, commit 42d6486, with the sizes of the read-out study) steps the two injection sources in a transient, which gives the step of T / (1 + T), and finds its overshoot within 1.16 points of the one computed from the bench's T, in every case at every corner, while 15 degrees less phase in T moves the computed one by 6.6 to 38.4 points wherever the margin is below 75 degrees and some margin is left after the turn.
+       Run on the extracted read-out. In ``signoff run signoff/synapse.toml`` on commit 9c109e3 the least margin is the program mode at every corner, 79.9 degrees at tt, 79.8 at ss_cold and 73.4 at ff_hot, against at least 85.2 degrees in read mode.
+
+       Run. On loops of two known poles built from ideal elements (``tests/test_readout_benches.py``) the bench gives the hand margin within 1 degree, and the overshoot of a closed-loop step gives it back within 1 degree near 45 and near 60 degrees. On the read-out, ``make loop-step`` (``characterisation/loop_step/results.md``, commit c4fd539, with the sizes of the read-out study) steps the two injection sources in a transient, which gives the step of T / (1 + T), and finds its overshoot within 1.47 points of the one computed from the bench's T, in every case at every corner, while 15 degrees less phase in T moves the computed one by 6.6 to 39.2 points wherever the margin is below 75 degrees and some margin is left after the turn.
    * - R5
      - M2 and M3 are in series, so halving the width of M2 at the paper's sizes moves G by only about 2.7 %. That is inside the 5 % MAC row, and with the cell mismatch the fault would be caught only by chance.
      - medium
@@ -195,7 +197,7 @@ The second table holds the five cases raised in a second review of the plan, whi
      - A program pulse drives 0.3 uA to 1 uA into COL, several times the read-out's linear range, so COL rises and couples into VC through the state capacitor, and the amplitude that a level needs depends on the neighbours.
      - high
      - Taken in the read-out's schematic. PROG closes a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt, 10/0.5 um each, from OUT to FB, so the amplifier becomes a follower that holds COL at VREF. Its devices are lvt, because with the signal at 0.9 V and VDD at 1.6 V a gate of nfet_01v8 and pfet_01v8 is barely on at ss_cold.
-     - Run. The loop bench's program case, PROG at VDD with the cells at the highest level, has a margin of 84.8, 84.9 and 77.6 degrees at tt, ss_cold and ff_hot (``signoff run signoff/synapse.toml`` on commit 42d6486). ``make readout-program`` on the same commit holds COL within 5 mV of VREF up to 67.3 uA of pulse current at ss_cold, keeps 83.3 degrees there with an erased cell's 1.69 uA flowing, and gives COL's excursion around a pulse: up to 79.5 mV at ss_cold at the pulse's 1 ns edges, within 23 uV mid-pulse, and a kick of 10.6 mV when PROG opens that settles in 0.09 us (``doc/readout.rst``, Program mode).
+     - Run. The loop bench's program case, PROG at VDD with the cells at the highest level, has a margin of 84.8, 84.9 and 77.6 degrees at tt, ss_cold and ff_hot (``signoff run signoff/synapse.toml`` on commit 42d6486). ``make readout-program`` on the same commit holds COL within 5 mV of VREF up to 67.3 uA of pulse current at ss_cold, keeps 83.3 degrees there with an erased cell's 1.69 uA flowing, and gives COL's excursion around a pulse: up to 79.5 mV at ss_cold at the pulse's 1 ns edges, within 23 uV mid-pulse, and a kick of 10.6 mV when PROG opens that settles in 0.09 us (``doc/readout.rst``, Program mode). On the extracted read-out the program case keeps 79.9, 79.8 and 73.4 degrees (``signoff run signoff/synapse.toml`` on commit 9c109e3).
 
        COL's largest excursion during a pulse in the write procedure at ss_cold, crossbar pattern bench (step 7). Not built yet (listed).
    * - R18

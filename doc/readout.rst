@@ -3,7 +3,7 @@ Read-out amplifier
 
 The read-out is a transimpedance amplifier that holds the column at VREF and turns the column current into a voltage below VREF at OUT. A two-stage Miller amplifier with an ``nfet_01v8_lvt`` input pair, a ``pfet_01v8_lvt`` load mirror and a ``pfet_01v8_lvt`` common-source second stage drives OUT. Rf, a chain of ``sky130_fd_pr__res_xhigh_po`` segments, and Cf, a MiM capacitor, run from OUT to FB, which the crossbar joins to COL. The bias comes from a long ``nfet_01v8`` with its gate on VREF, mirrored through PMOS into NMOS units of 1/2 um that form the tail and the second stage's sink. In program mode PROG closes a transmission gate from OUT to FB, so the amplifier becomes a follower that holds COL at VREF and sinks the row pulse's current.
 
-These notes settle the sizes at tt, ss_cold and ff_hot before the layout freezes them. Every figure comes from the schematic of the read-out with three extracted memristor cells on its column and 1 pF on OUT, and names the runner that made it. The runners are listed under Runs at the end.
+These notes settle the sizes at tt, ss_cold and ff_hot, describe the layout that the sizes became, and set the figures of the extracted read-out beside those of its schematic. Every figure comes from the read-out with three extracted memristor cells on its column and 1 pF on OUT, from its schematic unless the text says the extracted netlist, and names the runner that made it. The runners are listed under Runs at the end.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -39,7 +39,7 @@ These notes settle the sizes at tt, ss_cold and ff_hot before the layout freezes
      - Value
      - Reason
    * - input pair
-     - ``nfet_01v8_lvt``, two fingers of 15/1 um a side
+     - ``nfet_01v8_lvt``, four fingers of 7.5/1 um a side
      - Weak inversion at 3.3 uA a side, so gm is set by the tail current. Its 30 um2 a side keeps its share of the offset at 1.0 mV.
    * - load mirror
      - ``pfet_01v8_lvt``, 1/1 um
@@ -60,13 +60,13 @@ These notes settle the sizes at tt, ss_cold and ff_hot before the layout freezes
      - 9 x 9 um MiM, about 0.17 pF
      - Keeps the read loop's crossover near 4.5 MHz with at least 84 degrees at every level.
    * - program switch
-     - ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` of 10/0.5 um, inverter of 0.42 and 0.84/0.5 um
+     - ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` of 10/0.5 um in two fingers, inverter of 0.42 and 0.84/0.5 um
      - Closes OUT to FB with PROG at VDD.
 
 Figures at each corner
 ----------------------
 
-From ``make readout`` (``characterisation/readout/results.md``) on commit 42d6486. DC gain and unity-gain frequency are those of the amplifier alone with Rf and Cf loading OUT into AC ground, from an open-loop AC run with an ideal current source on the column. psrr, the phase margins, OUT at full scale, COL - VREF at full scale and R_T come from the project's psrr and loop benches.
+From ``make readout`` (``characterisation/readout/results.md``) on commit 9c109e3. DC gain and unity-gain frequency are those of the amplifier alone with Rf and Cf loading OUT into AC ground, from an open-loop AC run with an ideal current source on the column. psrr, the phase margins, OUT at full scale, COL - VREF at full scale and R_T come from the project's psrr and loop benches.
 
 .. list-table:: Read-out at each corner
    :header-rows: 1
@@ -81,29 +81,29 @@ From ``make readout`` (``characterisation/readout/results.md``) on commit 42d648
      - 63.3 / 62.9
      - 62.9 / 62.0
    * - unity-gain frequency, no column current / at full scale (MHz)
-     - 29.8 / 28.3
-     - 36.6 / 32.9
-     - 24.9 / 24.3
+     - 29.6 / 28.2
+     - 36.3 / 32.7
+     - 24.9 / 24.2
    * - phase margin, read, cells at the lowest level (deg)
      - 92.0
      - 96.3
-     - 87.2
+     - 87.1
    * - phase margin, read, cells at the highest level (deg)
      - 95.7
      - 99.9
      - 91.3
    * - phase margin, program mode (deg)
-     - 84.8
-     - 84.9
-     - 77.6
+     - 84.6
+     - 84.6
+     - 77.5
    * - loop crossover, read / program mode (MHz)
-     - 4.88 / 24.7
-     - 4.54 / 22.9
+     - 4.89 / 24.7
+     - 4.54 / 22.7
      - 4.83 / 21.9
    * - PSRR at 10 kHz, three cells at 400 nS, every row at the read (dB)
-     - 55.11
-     - 51.12
-     - 55.85
+     - 55.06
+     - 51.09
+     - 55.84
    * - OUT at full scale, 120 nA (V)
      - 0.400
      - 0.324
@@ -121,8 +121,8 @@ From ``make readout`` (``characterisation/readout/results.md``) on commit 42d648
      - 4.56 / 4.53
      - 2.35 / 2.34
    * - COL - VREF, no column current / at full scale (mV)
-     - -0.120 / 0.173
-     - -0.260 / 0.118
+     - -0.120 / 0.169
+     - -0.261 / 0.117
      - 0.023 / 0.334
    * - supply current, no column current (uA)
      - 93.5
@@ -133,8 +133,8 @@ From ``make readout`` (``characterisation/readout/results.md``) on commit 42d648
      - 0.456 / 5.29 / 70.9
      - 0.603 / 7.65 / 99.4
    * - tail's and input pair's Vds - Vdsat, least (mV)
-     - 295 / 565
-     - 259 / 301
+     - 294 / 566
+     - 258 / 301
      - 332 / 785
    * - R_T at full scale (MOhm)
      - 4.173
@@ -156,12 +156,13 @@ OUT at full scale stays 165 mV or more above the OUT at which the gain halves at
 Margins
 -------
 
-From ``make readout`` on commit 42d6486, on the schematic. A third of the limit above it is 53.3 dB for psrr and 80 degrees for stability.
+From ``make readout`` and ``make readout-extracted`` on commit 9c109e3, on the schematic and on the extracted read-out, whose figures at 25 C are also those of ``signoff run signoff/synapse.toml`` on that commit. A third of the limit above it is 53.3 dB for psrr and 80 degrees for stability.
 
 .. list-table:: Read-out rows against their limits
    :header-rows: 1
 
    * - Row
+     - Netlist
      - Limit
      - tt
      - ss_cold
@@ -169,21 +170,39 @@ From ``make readout`` on commit 42d6486, on the schematic. A third of the limit 
      - ss_cold, ff_hot with Rf's coefficient
      - Worst against limit
    * - psrr (dB)
+     - schematic
      - at least 40
-     - 55.11
-     - 51.12
-     - 55.85
-     - 50.83, 56.67
+     - 55.06
+     - 51.09
+     - 55.84
+     - 50.79, 56.66
      - 27 % above
+   * - psrr (dB)
+     - extracted
+     - at least 40
+     - 56.71
+     - 54.56
+     - 55.73
+     - 55.43, 56.88
+     - 36 % above
    * - stability (deg)
+     - schematic
      - at least 60
-     - 84.8
-     - 84.9
-     - 77.6
-     - 76.4, 74.2
+     - 84.6
+     - 84.6
+     - 77.5
+     - 76.4, 74.1
      - 24 % above
+   * - stability (deg)
+     - extracted
+     - at least 60
+     - 79.9
+     - 79.8
+     - 73.4
+     - 73.0, 70.4
+     - 17 % above
 
-Both rows are met at every corner with Rf's coefficient, and both stay inside a third of their limit, psrr by 2.5 dB at ss_cold and stability by 5.8 degrees in program mode at ff_hot with the coefficient. Sizing records the three attempts and why the last third is out of reach at this supply current.
+Both rows are met at every corner with Rf's coefficient on the schematic and on the extracted read-out. On the extracted read-out psrr keeps more than a third of its limit at every corner, with and without the coefficient, and stability stays inside a third, by 9.6 degrees in program mode at ff_hot with the coefficient. Sizing records the three attempts on the schematic and why the last third is out of reach at this supply current, and Layout how the wiring was arranged to keep the loss after extraction small.
 
 Sizing
 ------
@@ -301,14 +320,14 @@ psrr is set by the loop gain at 10 kHz. A ripple on VDD reaches the amplifier's 
 
 **Attempt 3, a 1/1 load, the stage's current and Rz.** With the 1/1 load the margin with the coefficient rises with the stage's current, 71.6 degrees at 120 units, 74.2 at 150 and 75.3 at 168, and the Rz that gives the best margin moves down as the current rises. The Rz that is best at 25 C is not the best with the coefficient, and 0.1 um of Rz either way moves the margin with the coefficient by 1.1 and 2.7 degrees (73.1 degrees at 1.9 um and 71.5 at 2.1 um against 74.2). More tail current gives psrr, 53.06 dB with 14 units, and takes the margin back down to 73.2 degrees. The switch at 20/0.5 um raises psrr by 1.4 dB, most likely through its PMOS junctions to the well on VDD, which add a path from VDD to FB whose phase partly cancels the main one. We have not run that path down and do not rely on a parasitic that the layout will change, so the switch stays at 10/0.5 um.
 
-The design takes the 150-unit stage with Rz of 2.0 um: both rows keep 24 % or more above their limit with the coefficient, and the offset and the noise of the read do not grow with the 1/1 load (see Offset and Noise). Reaching a third of the limit on both rows together needs 2.5 dB more psrr, a third more gain-bandwidth, and 5.8 degrees more margin with the coefficient at the same time. Along attempt 3 the margin with the coefficient gains about 1 degree for 18 more sink units, and more gain-bandwidth takes margin back, so we estimate (by extrapolation, not by a run) a second stage of about twice the present 86 uA at tt. A compensation that changes with PROG, so that the follower runs at a lower gain-bandwidth than the read loop, would lift the program-mode margin without that current. That is a change of circuit and is left to a later revision. The cost of the present sizes is the supply current, 93.5 uA at tt against 28.4 uA before.
+The design takes the 150-unit stage with Rz of 2.0 um: both rows keep 24 % or more above their limit with the coefficient in the sizing runs, and the offset and the noise of the read do not grow with the 1/1 load (see Offset and Noise). Reaching a third of the limit on both rows together needs 2.5 dB more psrr, a third more gain-bandwidth, and 5.8 degrees more margin with the coefficient at the same time. Along attempt 3 the margin with the coefficient gains about 1 degree for 18 more sink units, and more gain-bandwidth takes margin back, so we estimate (by extrapolation, not by a run) a second stage of about twice the present 86 uA at tt. A compensation that changes with PROG, so that the follower runs at a lower gain-bandwidth than the read loop, would lift the program-mode margin without that current. That is a change of circuit and is left to a later revision. The cost of the present sizes is the supply current, 93.5 uA at tt against 28.4 uA before.
 
 Rf's temperature coefficient
 ----------------------------
 
 ngspice ignores the temperature coefficient of the kit's xhigh poly body. Its resistance is an expression of its own terminal voltages, and the model's tc1 and tc2 are dropped, so a 0.35/70 um segment reads 516.10 kOhm at -40 C, 27 C and 100 C alike (``tests/test_readout_schematic.py``). The model gives tc1 = -1.47e-3 - 5e-7 rs /K and tc2 = 2.7e-6 /K2 about 25 C, where rs is the corner's sheet-resistance parameter (2000 Ohm at nominal, 2300 at res high, 1700 at res low). The sheet-resistance term is as large as the constant one, so tc1 is -2.62e-3 /K at ss_cold and -2.32e-3 /K at ff_hot, and the factor on the body at the corner's temperature is 1.182 at ss_cold (-40 C) and 0.841 at ff_hot (100 C). The plan's +11 % and -10 % took the constant term alone.
 
-``make readout`` therefore draws Rf's segments and Rz longer or shorter by that factor and runs the psrr and loop benches again at ss_cold and ff_hot (commit 42d6486).
+``make readout`` therefore draws Rf's segments and Rz longer or shorter by that factor and runs the psrr and loop benches again at ss_cold and ff_hot (commit 9c109e3, on the schematic). ``make readout-extracted`` does the same on the extracted read-out by rewriting the length of each Rf and Rz line of its netlist (Extracted read-out).
 
 .. list-table:: Stand-in with the body's coefficient
    :header-rows: 1
@@ -325,19 +344,19 @@ ngspice ignores the temperature coefficient of the kit's xhigh poly body. Its re
      - 2.985
    * - Rz (kOhm)
      - 16.65
-     - 19.68
+     - 19.67
      - 12.30
-     - 10.35
+     - 10.36
    * - psrr (dB)
-     - 51.12
-     - 50.83
-     - 55.85
-     - 56.67
+     - 51.09
+     - 50.79
+     - 55.84
+     - 56.66
    * - phase margin, read at the lowest level / highest level / program mode (deg)
-     - 96.3 / 99.9 / 84.9
-     - 99.9 / 101.6 / 76.4
-     - 87.2 / 91.3 / 77.6
-     - 84.9 / 89.2 / 74.2
+     - 96.3 / 99.9 / 84.6
+     - 99.8 / 101.6 / 76.4
+     - 87.1 / 91.3 / 77.5
+     - 84.9 / 89.2 / 74.1
    * - OUT at full scale (V)
      - 0.324
      - 0.220
@@ -347,14 +366,14 @@ ngspice ignores the temperature coefficient of the kit's xhigh poly body. Its re
      - 4.800
      - 5.671
      - 3.546
-     - 2.983
+     - 2.982
 
-Both rows hold with the coefficient. signoff's own runs carry Rf and Rz at their 25 C value, so signoff/pending keeps the 'tool:' row with these figures until its simulation carries the coefficient. The body's head resistors (tc1 = -4.3e-4 /K) are left at their 25 C value, which moves Rf by less than 0.1 %.
+Both rows hold with the coefficient, on the schematic and on the extracted read-out (Extracted read-out). signoff's own runs carry Rf and Rz at their 25 C value, so signoff/pending keeps the 'tool:' row with the extracted figures until its simulation carries the coefficient. The body's head resistors (tc1 = -4.3e-4 /K) are left at their 25 C value, which moves Rf by less than 0.1 %.
 
 Offset
 ------
 
-From ``make readout-offset`` (``characterisation/readout_offset/results.md``) on commit 42d6486. The read-out alone at tt, COL joined to FB with no column current, gives the input offset as V(COL) - VREF for the nominal models and 40 mismatch samples. The kit draws local mismatch only as a threshold shift of every instance, with coefficients of 5.456 mV um for ``nfet_01v8_lvt``, 10.89 mV um for ``pfet_01v8_lvt`` and 3.356 mV um for ``nfet_01v8``.
+From ``make readout-offset`` (``characterisation/readout_offset/results.md``) on commit 9c109e3. The read-out alone at tt, COL joined to FB with no column current, gives the input offset as V(COL) - VREF for the nominal models and 40 mismatch samples. The kit draws local mismatch only as a threshold shift of every instance, with coefficients of 5.456 mV um for ``nfet_01v8_lvt``, 10.89 mV um for ``pfet_01v8_lvt`` and 3.356 mV um for ``nfet_01v8``.
 
 .. list-table:: Offset at tt
    :header-rows: 1
@@ -366,23 +385,23 @@ From ``make readout-offset`` (``characterisation/readout_offset/results.md``) on
      - -0.120
      -
    * - mean over 40 samples
-     - 0.264
+     - 0.479
      -
    * - sample standard deviation
-     - 2.810
-     - 3.569
-   * - largest magnitude (seed 25)
-     - 7.410
-     - 9.167
+     - 3.125
+     - 3.570
+   * - largest magnitude (seed 39)
+     - 8.184
+     - 10.820
 
-The load mirror gives 3.3 mV of the hand sigma, the pair 1.4 mV and the second stage, tail and sink under 0.06 mV. The hand value is 27 % above the samples, because it weighs the load by its gm at the nominal point, and the 1/1 load in strong inversion moves its own current with its threshold (the samples track the hand prediction with a slope of 0.80 and a correlation of 0.996).
+The load mirror gives 3.3 mV of the hand sigma, the pair 1.4 mV and the second stage, tail and sink under 0.06 mV. The hand value is 14 % above the samples, because it weighs the load by its gm at the nominal point, and the 1/1 load in strong inversion moves its own current with its threshold (the samples track the hand prediction with a slope of 0.78 and a correlation of 0.995). The pair's four fingers a side are drawn as separate instances, so the samples differ from those of the run on commit 42d6486 with two fingers a side (2.810 mV), with the same hand sigma.
 
-Beside two erased neighbours at ff_hot the offset is a large error in a one-point verify of the 20 nS level. One sigma moves the read by -315 % of the level's 2 nA at the row sources (hand -318 %, the offset times the three cells' zero-bias conductances of 1130, 1130 and 5.8 nS), and -356 % through OUT. The two-point read takes the offset out to 0.37 % of the level per sigma and 0.97 % for the largest sample, not exactly as the plan expected. Seen from COL the tested cell is 4.10 nS in the read phase and 6.80 nS in the phase with its row at VREF, so the offset's share through that cell differs between the phases (design review R11).
+Beside two erased neighbours at ff_hot the offset is a large error in a one-point verify of the 20 nS level. One sigma moves the read by -351 % of the level's 2 nA at the row sources (hand -354 %, the offset times the three cells' zero-bias conductances of 1130, 1130 and 5.8 nS), and -396 % through OUT. The two-point read takes the offset out to 0.41 % of the level per sigma and 1.07 % for the largest sample, not exactly as the plan expected. Seen from COL the tested cell is 4.13 nS in the read phase and 6.83 nS in the phase with its row at VREF, so the offset's share through that cell differs between the phases (design review R11).
 
 Noise
 -----
 
-From ``make readout-noise`` (``characterisation/readout_noise/results.md``) on commit 42d6486. The column is as in a verify of the 20 nS level, the tested row at the read and its two neighbours at VREF, erased or at 400 nS, with each VC held through 1e14 H, because the bench's 1e9 H resonates with the state capacitor near 3.4 Hz, inside the sweep. ngspice's noise analysis runs on OUT from 0.1 Hz to 1 GHz and the output density is taken to the column through R_T. ngspice gives the kit's xhigh poly body no noise, because it is a behavioural resistor, so the deck adds Rf's thermal noise back through a linear resistor of Rf's value, and Rz's is left out.
+From ``make readout-noise`` (``characterisation/readout_noise/results.md``) on commit 9c109e3. The column is as in a verify of the 20 nS level, the tested row at the read and its two neighbours at VREF, erased or at 400 nS, with each VC held through 1e14 H, because the bench's 1e9 H resonates with the state capacitor near 3.4 Hz, inside the sweep. ngspice's noise analysis runs on OUT from 0.1 Hz to 1 GHz and the output density is taken to the column through R_T. ngspice gives the kit's xhigh poly body no noise, because it is a behavioural resistor, so the deck adds Rf's thermal noise back through a linear resistor of Rf's value, and Rz's is left out.
 
 .. list-table:: Current-noise density at 31.6 kHz, neighbours erased (fA per root hertz)
    :header-rows: 1
@@ -419,9 +438,9 @@ The noise of a read is not Rf's, as the plan assumed, but that of the erased nei
 Program mode
 ------------
 
-From ``make readout-program`` (``characterisation/readout_program/results.md``) on commit 42d6486. With PROG at VDD and an ideal current into COL, the follower holds COL within 5 mV of VREF up to 67.3 uA at ss_cold (75.4 uA at tt, 60.3 uA at ff_hot). At ss_cold and tt the sink runs out at about its bias current, 150 units times the unit current (68.4 uA by hand at ss_cold against 69.2 uA), and at ff_hot the follower's error reaches 5 mV first. An erased cell with its row at VDD draws 1.69 uA at ss_cold and 3.42 uA at ff_hot, more than the 0.3 uA to 1 uA of design review R17, and still a few per cent of the range. At DC 1 uA moves COL by 42 uV at ss_cold, against 39 uV by hand from the drivers' gm and the first stage's gain.
+From ``make readout-program`` (``characterisation/readout_program/results.md``) on commit c4fd539. With PROG at VDD and an ideal current into COL, the follower holds COL within 5 mV of VREF up to 67.2 uA at ss_cold (75.4 uA at tt, 60.3 uA at ff_hot). At ss_cold and tt the sink runs out at about its bias current, 150 units times the unit current (68.4 uA by hand at ss_cold against 69.2 uA), and at ff_hot the follower's error reaches 5 mV first. An erased cell with its row at VDD draws 1.69 uA at ss_cold and 3.42 uA at ff_hot, more than the 0.3 uA to 1 uA of design review R17, and still a few per cent of the range. At DC 1 uA moves COL by 42 uV at ss_cold, against 39 uV by hand from the drivers' gm and the first stage's gain.
 
-The phase margin with PROG at VDD is 84.9 degrees at ss_cold, 84.8 at tt and 77.6 at ff_hot, and with the erased cell's current for a pulse at VDD flowing it is 83.3, 84.3 and 77.1 degrees.
+The phase margin with PROG at VDD is 84.6 degrees at ss_cold, 84.6 at tt and 77.5 at ff_hot, and with the erased cell's current for a pulse at VDD flowing it is 83.0, 84.1 and 76.9 degrees.
 
 .. list-table:: COL around a program pulse on an erased cell, pulse at VDD, 1 ns and 10 ns edges
    :header-rows: 1
@@ -431,21 +450,21 @@ The phase margin with PROG at VDD is 84.9 degrees at ss_cold, 84.8 at tt and 77.
      - ss_cold
      - ff_hot
    * - largest excursion of COL during the pulse, 1 ns / 10 ns edges (mV)
-     - 90.0 / 28.2
-     - 79.5 / 36.1
-     - 103.3 / 34.7
+     - 90.6 / 28.4
+     - 79.5 / 36.7
+     - 103.8 / 34.8
    * - COL's shift mid-pulse (uV)
-     - 40.3
-     - 22.7
-     - 71.4
+     - 40.0
+     - 21.9
+     - 71.2
    * - COL after PROG opens, 1 ns / 10 ns edges (mV)
-     - -17.1 / -9.3
-     - -10.6 / -5.4
-     - -22.9 / -12.2
+     - -17.0 / -9.3
+     - -10.5 / -5.3
+     - -22.7 / -12.2
    * - hand value of that kick from the switch's charge (mV)
-     - -5.5
-     - -3.5
-     - -6.0
+     - -4.73
+     - -2.87
+     - -5.15
    * - COL back within 0.5 mV (us)
      - 0.08
      - 0.09
@@ -455,7 +474,187 @@ The phase margin with PROG at VDD is 84.9 degrees at ss_cold, 84.8 at tt and 77.
      - 4.89
      - 2.78
 
-The row's edges reach COL through the cell before the follower can answer, so the excursion during a pulse is set by the edge and lasts a few tens of nanoseconds. Mid-pulse COL sits within 71 uV of its value before the pulse. When PROG opens, the switch's charge kicks COL down by 5 mV to 23 mV, and COL is back within 0.5 mV in under 0.1 us. OUT then needs up to 4.9 us at ss_cold, so the verify that follows each pulse must start that much later. The hand value of the kick misses by a factor of 1.5 to 2.0 with 10 ns edges and 3.0 to 3.8 with 1 ns edges. It splits the switch's channel and overlap charge over the capacitance on COL, but in the run COL has already fallen most of the way before the PMOS half opens, while the PMOS still joins FB to OUT, so the charge does not split as the hand model assumes. We list it as a figure that its hand value does not hold within a factor of 2.
+The row's edges reach COL through the cell before the follower can answer, so the excursion during a pulse is set by the edge and lasts a few tens of nanoseconds. Mid-pulse COL sits within 71 uV of its value before the pulse. When PROG opens, the switch's charge kicks COL down by 5 mV to 23 mV, and COL is back within 0.5 mV in under 0.1 us. OUT then needs up to 4.9 us at ss_cold, so the verify that follows each pulse must start that much later. The hand value of the kick misses by a factor of 1.9 to 2.4 with 10 ns edges and 3.5 to 4.4 with 1 ns edges. It splits the switch's channel and overlap charge over the capacitance on COL, but in the run COL has already fallen most of the way before the PMOS half opens, while the PMOS still joins FB to OUT, so the charge does not split as the hand model assumes. We list it as a figure that its hand value does not hold within a factor of 2.
+
+Layout
+------
+
+The layout is drawn from the same parameter set by ``assmeris/cells/readout.py`` with the project's layout primitives and written as Magic Tcl (``make views``). Rf lies at the bottom in a p-tap ring of its own, its eight segments side by side and turned along x, with both ends on the right. Above it the NMOS rows and Rz lie in one p-tap ring that encloses no n-well, and the PMOS rows in one n-well on VDD with a closed n-tap ring. Both rings have a tap rung between every two rows, so that no diffusion lies farther than LU.2 (15 um) from a tap. An outer p-tap ring on VSS encloses everything, and every ring is tied to it on met1.
+
+Every transistor is a finger row, fingers of one length on one diffusion with each contacted column shared by the fingers beside it. Gates are strapped in poly on lanes above or below the diffusion and brought out on li to a pad at the row's right end, and sources and drains run on met2 tracks, which met1 strips from the columns reach across the lanes. The schematic lists every finger, dummies included, under the names that the runners probe.
+
+.. list-table:: Rows, bottom to top
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Region
+     - Row
+     - Layout
+   * - p-tap ring
+     - Rf
+     - 8 segments of 0.35/70.8 um joined on li at alternate ends
+   * - NMOS ring
+     - second stage's sink
+     - 5 rows of 30 fingers of 1/2 um, OUT above and VSS below
+   * - NMOS ring
+     - bias and tail
+     - 13 fingers of 1/2 um, the diode on NBIAS at one end and the 12 tail fingers
+   * - NMOS ring
+     - reference
+     - the long-L ``nfet_01v8`` of two 12 um segments
+   * - NMOS ring
+     - program switch and inverter
+     - 2 fingers of 5/0.5 um, and 0.42/0.5 um
+   * - NMOS ring
+     - Rz
+     - one segment of 0.35/2.0 um, beside the pair and the load mirror
+   * - NMOS ring
+     - input pair
+     - common centroid, A B B A in units of two fingers of 7.5/1 um that share a drain, a dummy at each end
+   * - n-well
+     - load mirror
+     - dummy, MLD, MLM, dummy around one VDD column
+   * - n-well
+     - driver
+     - 25 fingers of 1/1 um
+   * - n-well
+     - bias mirror
+     - dummy, MPD, MPM, dummy around one VDD column
+   * - n-well
+     - program switch and inverter
+     - 2 fingers of 5/0.5 um, and 0.84/0.5 um
+
+In the input pair every outer column is a source (TAIL), so the dummies, whose drain and source are both on TAIL and whose gate is on VSS, load neither drain. COL is strapped on the source side of the pair, away from the drain tracks, and VREF on the drain side. The mirrors take one finger a side around a shared source with their dummies on the drains and gates on VDD.
+
+The rows are stacked with their right ends aligned, and each brings its tracks and gate pads out to the right on met2 to a channel of thirteen met3 trunks, one for each net, so no two nets cross on one layer. VSS and VDD tracks and the dummies' gates go to the right side of their own ring instead. Cc and Cf lie over the lower sink rows, which carry no metal above met2, on one met3 bottom plate that reaches the OUT trunk, the first in the channel, without crossing another trunk. Their top plates reach the ZERO and FB trunks on met4. The ports are labelled on the met3 trunks at the top edge, and VSS on the outer ring's top strap.
+
+.. list-table:: Layout figures, ``signoff run signoff/synapse.toml`` on commit 9c109e3
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - readout.area_um2
+     - 9976.8 um2, about 90.1 by 107.8 um
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS
+     - 225 devices and 7 ports match
+   * - wiring capacitance (readout.wiring_fF)
+     - 600.6 fF
+   * - guard check
+     - 214 transistors, 0 unringed
+
+The first arrangement had the rows left-aligned, Rz beside Rf, the pair in two fingers a side with its dummies on the drains, and the channel in another order. On a working copy before commit 9c109e3, ``signoff sim`` on its extracted netlist gave 42.96 dB at ss_cold and 62.1 degrees in program mode at ff_hot, 8.4 dB and 14.6 degrees below the schematic. With every wiring capacitor taken out of a copy of that netlist the psrr came back to 53.1 dB, and with only those on FB to 52.7 dB, and the margin came back most with those on MIRROR and STAGE1. The stubs from the short rows ran up to 65 um side by side to the channel, MIRROR beside STAGE1 and COL's gate pad beside MIRROR, and FB met PROGB and VDD. The arrangement above shortens every stub, keeps quiet nets between FB and COL and the nodes that follow VDD, and between MIRROR and STAGE1, and moves the pair's dummies off MIRROR. While they still sat on MIRROR, taking them out of a copy of the netlist gave back 4 degrees at ff_hot. What is left is a loss of 4.1 to 4.8 degrees in program mode (Extracted read-out). On a working copy one step before commit 9c109e3, taking every wiring capacitor out of the netlist gave back 2.6 degrees at ff_hot, and taking out every junction area 1.5 degrees.
+
+Extracted read-out
+------------------
+
+``make readout-extracted`` runs the study's decks on ``build/extracted/readout.spice``, the netlist that ``signoff extract`` writes from the layout, in place of the schematic (``characterisation/readout/results-extracted.md``, commit 9c109e3). The extraction renumbers the devices, so the currents and headrooms read from device probes are not measured on it.
+
+.. list-table:: Schematic and extracted read-out, ``make readout`` and ``make readout-extracted`` on commit 9c109e3
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - ss_cold schematic
+     - ss_cold extracted
+     - ff_hot schematic
+     - ff_hot extracted
+   * - DC gain, no column current / at full scale (dB)
+     - 64.6 / 64.0
+     - 64.6 / 64.0
+     - 63.3 / 62.9
+     - 63.3 / 62.9
+     - 62.9 / 62.0
+     - 62.9 / 62.0
+   * - unity-gain frequency, no column current / at full scale (MHz)
+     - 29.6 / 28.2
+     - 23.5 / 22.7
+     - 36.3 / 32.7
+     - 26.1 / 24.5
+     - 24.9 / 24.2
+     - 20.7 / 20.3
+   * - phase margin, read at the lowest / highest level (deg)
+     - 92.0 / 95.7
+     - 89.9 / 93.6
+     - 96.3 / 99.9
+     - 94.1 / 97.8
+     - 87.1 / 91.3
+     - 85.2 / 89.3
+   * - phase margin, program mode (deg)
+     - 84.6
+     - 79.9
+     - 84.6
+     - 79.8
+     - 77.5
+     - 73.4
+   * - loop crossover, read at the lowest level / program mode (MHz)
+     - 4.89 / 24.7
+     - 4.55 / 20.9
+     - 4.54 / 22.7
+     - 4.23 / 19.5
+     - 4.83 / 21.9
+     - 4.50 / 18.9
+   * - PSRR at 10 kHz (dB)
+     - 55.06
+     - 56.71
+     - 51.09
+     - 54.56
+     - 55.84
+     - 55.73
+   * - OUT at full scale / where the gain halves (V)
+     - 0.400 / 0.199
+     - 0.400 / 0.199
+     - 0.324 / 0.159
+     - 0.324 / 0.159
+     - 0.476 / 0.240
+     - 0.476 / 0.240
+   * - 0.5 % settling, cells at 400 nS, to the read / back (us)
+     - 3.77 / 3.63
+     - 4.27 / 4.12
+     - 5.02 / 4.77
+     - 5.57 / 5.31
+     - 2.75 / 2.67
+     - 3.17 / 3.09
+   * - 0.5 % settling, cells at 20 nS, to the read / back (us)
+     - 3.39 / 3.37
+     - 3.88 / 3.86
+     - 4.56 / 4.53
+     - 5.11 / 5.08
+     - 2.35 / 2.34
+     - 2.79 / 2.77
+   * - supply current, no column current / at full scale (uA)
+     - 93.54 / 89.19
+     - 93.54 / 89.19
+     - 77.07 / 72.01
+     - 77.07 / 72.01
+     - 108.29 / 104.62
+     - 108.29 / 104.62
+   * - R_T at full scale (MOhm)
+     - 4.173
+     - 4.173
+     - 4.800
+     - 4.800
+     - 3.546
+     - 3.546
+   * - phase margin in program mode with Rf's coefficient (deg)
+     -
+     -
+     - 76.4
+     - 73.0
+     - 74.1
+     - 70.4
+   * - PSRR with Rf's coefficient (dB)
+     -
+     -
+     - 50.79
+     - 55.43
+     - 56.66
+     - 56.88
+
+The extraction lowers the amplifier's unity-gain frequency by 17 % to 28 %, and the program-mode loop, whose crossover follows that gain-bandwidth, loses 4.1 to 4.8 degrees. A read settles about 0.5 us later. DC figures, swing, supply current and R_T do not move, because the extraction adds no wire resistance and the devices are the schematic's. PSRR rises at tt and ss_cold. We have not traced that rise to one capacitor. In the first arrangement the wiring capacitance cost 10 dB at ss_cold, so psrr after extraction depends on how the wiring is arranged, and a change of the layout can move it either way.
 
 Runs
 ----
@@ -468,6 +667,8 @@ Runs
      - What it runs
    * - ``make readout``
      - every figure at each corner, the margins, and the stand-in with Rf's coefficient
+   * - ``make readout-extracted``
+     - the same on the extracted read-out, except the figures read from device probes
    * - ``make readout-sizing``
      - the psrr and loop benches on the design before the study and the variants of each attempt
    * - ``make readout-offset``

@@ -9,7 +9,7 @@ Every layout is drawn by our own Python layout-primitive library (`assmeris/layo
 | cell | schematic | layout | DRC | LVS | guard rings | benches |
 |---|---|---|---|---|---|---|
 | memristor | yes | yes | clean | matches | 4 of 4 transistors ringed | idle, sine, lobe, retention |
-| readout | yes | no | | | | psrr, loop (on the schematic) |
+| readout | yes | yes | clean | matches | 214 of 214 transistors ringed | psrr, loop |
 | crossbar3x1 | no | no | | | | |
 
 The memristor is sized by the sizing study (`doc/sizing.rst`): M1 pfet_01v8_hvt 2/20 um, M2 and M3 pfet_01v8_lvt 0.84/8 um, M4 nfet_01v8 1/10 um, and a 2 x 2 array of 15.5 um MiM units (about 2 pF). Every open item is listed in `signoff/pending`.
@@ -37,7 +37,7 @@ The cell has four modes, set by DECAY and by the voltage on PLUS. MINUS is at VR
 
 The three PMOS share one n-well inside a closed n-tap ring on VNW. M4 lies outside the well inside a closed p-tap ring of its own, and the well and M4's ring are enclosed by the cell's outer p-tap ring. Both p-tap rings are on VSS and are joined on met1. M2 and M3 sit side by side under M1, and M4 below the well. The capacitor lies on met3 and capm over all of it, with its middle gap over M3's drain so that MINUS rises straight to the bottom plate. VC reaches the top plates through a met3 island beside the array, which is the only part of the cell outside the capacitor. Every device is a single gate segment at these sizes. A device longer than 20 um is drawn as a series stack of segments, because the kit's models bin L up to 20 um, and the schematic lists each segment.
 
-memristor.area_um2 is 1089.5 um2, from `signoff run signoff/synapse.toml` on the committed sources (the run of .ci/run recorded below), so the stretch area row (1155 um2) is met.
+memristor.area_um2 is 1089.2 um2, from `signoff run signoff/synapse.toml` on commit 9c109e3, so the stretch area row (1155 um2) is met. The via pads there are the smallest squares that meet each metal's width, area and enclosure rules, which took 0.3 um2 off the 1089.5 um2 of the pads drawn before.
 
 ## Memristor benches
 
@@ -75,19 +75,20 @@ Extraction cannot see a guard ring, so the rings are checked on the GDS itself b
 
 A ring counts when its merged tap has a hole and carries at least one contact (licon). A gap of one grid step opens a ring, and so do sides that touch only at a corner. M4 lies in its own p-tap ring and in the cell's outer one, and the outer ring encloses the well, so only M4's own ring counts for it. The check prints `unringed_devices` (the guard_ring row) and `transistors_CELL` for each cell, and a line for every unringed device. It prints no figure and exits with an error when a GDS, its top cell or a layer that it needs is missing or empty, when a gate lies under both implants or neither, when a schematic cannot be read, or when the count of gate segments differs from the count of transistor lines in the cell's schematic (through every subcircuit that it places) or from the transistors of the netlist that signoff extracted from the same GDS. `make guard` runs it on the built layouts.
 
-In `signoff run signoff/synapse.toml` on commit 9220d01 (the clean-clone run of .ci/run recorded below) the check finds the 4 transistors of the memristor, M1 to M4 with one gate segment each as counted by hand from the parameter set, and 0 unringed. Three planted faults in `tests/faults/` each delete the tap and contacts of one ring in the layout generator and leave its straps and labels. signoff's faults check catches each by the guard_ring row, with the counts by hand.
+signoff's guard bench runs it on both layouts at once. The bench's netlist is the memristor's, so the read-out's count of gate segments is held to its schematic alone and not also to its extraction. In `signoff run signoff/synapse.toml` on commit 9c109e3 the check finds the 4 transistors of the memristor, M1 to M4 with one gate segment each, and the 214 of the read-out, one for each finger and dummy and two for the reference's segments (150 sink, 13 bias and tail, 10 in the pair, 2, 2 and 1 in the reference, switch and inverter, and 4, 25, 4, 2 and 1 in the well), both as counted by hand from the parameter sets, and 0 unringed. Three planted faults in `tests/faults/` each delete the tap and contacts of one ring of the memristor's layout generator and leave its straps and labels, and a fourth draws the read-out's NMOS ring into a layout that is thrown away. signoff's faults check catches each by the guard_ring row, with the counts by hand.
 
 | fault | unringed devices |
 |---|---|
 | n-tap ring deleted | 3 (M1, M2, M3) |
 | M4's p-tap ring deleted | 1 (M4) |
 | outer p-tap ring deleted | 3 (M1, M2, M3) |
+| read-out's NMOS ring deleted | 178 (every NMOS of the read-out, whose only other ring encloses the n-well) |
 
 `tests/test_guard.py` draws its cases as small GDS files in each test's own temporary folder, because GDS is never committed, with their schematics in `tests/cases/guard/`. Among them are a PMOS in its ring, rings with a one-grid gap, a ring whose sides touch only at corners, a ring with no contact, a PMOS whose ring lies in another well, a well with no p-tap ring, an NMOS with and without its own ring inside an outer ring that encloses a well, two devices of which one is ringed in both orders of drawing and of place, a unit placed twice, and every refused input.
 
 ## Read-out amplifier
 
-The read-out is a transimpedance amplifier that holds the crossbar's column at VREF. A two-stage Miller amplifier has its inverting input on COL and its non-inverting input on VREF, and Rf with Cf across it runs from OUT to FB, which the crossbar joins to COL. The input pair is nfet_01v8_lvt, and the load mirror and the second stage are pfet_01v8_lvt. The bias comes from a long nfet_01v8 with its gate on VREF, mirrored by PMOS into an nfet_01v8 diode that sets the tail and the second stage's sink, so the block has no bias port and needs no start-up circuit. In program mode PROG closes a transmission gate from OUT to FB, and the amplifier becomes a follower that holds COL at VREF while a row pulse drives up to 1 uA into the column. The schematic comes from `assmeris/cells/readout.py` and `templates/readout.spice.j2`. Its layout is not drawn yet.
+The read-out is a transimpedance amplifier that holds the crossbar's column at VREF. A two-stage Miller amplifier has its inverting input on COL and its non-inverting input on VREF, and Rf with Cf across it runs from OUT to FB, which the crossbar joins to COL. The input pair is nfet_01v8_lvt, and the load mirror and the second stage are pfet_01v8_lvt. The bias comes from a long nfet_01v8 with its gate on VREF, mirrored by PMOS into an nfet_01v8 diode that sets the tail and the second stage's sink, so the block has no bias port and needs no start-up circuit. In program mode PROG closes a transmission gate from OUT to FB, and the amplifier becomes a follower that holds COL at VREF while a row pulse drives up to 1 uA into the column. The schematic comes from `assmeris/cells/readout.py` and `templates/readout.spice.j2`, and the layout from the same parameter set in the same module.
 
 | port | role |
 |---|---|
@@ -104,16 +105,18 @@ The read-out is a transimpedance amplifier that holds the crossbar's column at V
 | MREF | nfet_01v8 | 1/24, two segments | bias reference, gate on VREF |
 | MPD, MPM | pfet_01v8_lvt | 2/2 | diode and mirror of the reference |
 | MND, MTAIL, MSINK | nfet_01v8 | 1/2 each, 1, 12 and 150 units | diode, tail and second-stage sink |
-| MINN, MINP | nfet_01v8_lvt | 30/1, two fingers | input pair on COL and on VREF |
+| MINN, MINP | nfet_01v8_lvt | 30/1, four fingers of 7.5/1 | input pair on COL and on VREF |
+| MIND | nfet_01v8_lvt | 7.5/1, two | the pair's dummies, drain and source on TAIL, gate on VSS |
 | MLD, MLM | pfet_01v8_lvt | 1/1 | load mirror |
+| MLDD, MPBD | pfet_01v8_lvt | 1/1 and 2/2, two each | the mirrors' dummies, drain and source on the drain beside them, gate on VDD |
 | MDRV | pfet_01v8_lvt | 1/1 each, 25 units | second stage |
 | CC, RZ | cap_mim_m3_1, res_xhigh_po_0p35 | 17 x 17 (about 0.59 pF); 0.35/2.0 (about 14.5 kOhm) | Miller capacitor and its zero resistor |
 | RF | res_xhigh_po_0p35 | 0.35/70.8 each, 8 in series (about 4.17 MOhm) | feedback resistor |
 | CF | cap_mim_m3_1 | 9 x 9 (about 0.17 pF) | feedback capacitor |
-| MSWN, MSWP | nfet_01v8_lvt, pfet_01v8_lvt | 10/0.5 | program switch from OUT to FB |
+| MSWN, MSWP | nfet_01v8_lvt, pfet_01v8_lvt | 10/0.5, two fingers of 5/0.5 | program switch from OUT to FB |
 | MINVN, MINVP | nfet_01v8, pfet_01v8 | 0.42/0.5, 0.84/0.5 | inverter for the switch's PMOS gate |
 
-The sizes are those of the read-out study (`doc/readout.rst`), which characterises the read-out at every corner, with Rf's temperature coefficient, over 40 mismatch samples and in program mode, and records the sizing attempts. The study raised the tail from 8 to 12 units and the second stage from 40 to 150 sink units on a 1/1 um load, for psrr and for the program-mode margin with the coefficient, at a supply current of 93.5 uA at tt. The switch is lvt, because with the signal at 0.9 V and VDD at 1.6 V a gate of nfet_01v8 and pfet_01v8 is barely on at ss_cold. The inverter and the switch are 0.5 um long, because the layout primitive's gate strap needs a gate of at least 0.37 um.
+The sizes are those of the read-out study (`doc/readout.rst`), which characterises the read-out at every corner, with Rf's temperature coefficient, over 40 mismatch samples and in program mode, and records the sizing attempts. The study raised the tail from 8 to 12 units and the second stage from 40 to 150 sink units on a 1/1 um load, for psrr and for the program-mode margin with the coefficient, at a supply current of 93.5 uA at tt. The switch is lvt, because with the signal at 0.9 V and VDD at 1.6 V a gate of nfet_01v8 and pfet_01v8 is barely on at ss_cold. The inverter and the switch are 0.5 um long, because the finger row's gate strap needs a gate of at least 0.33 um (licon.1 and licon.8a).
 
 The weight levels are conductance targets at the 0.1 V read, 400, 150, 55 and 20 nS, fields of the memristor's operating point beside the stand-in levels of the memristor benches. Until the crossbar's weight table exists, the read-out's benches find the VC of a level themselves. A fourth cell, alone with its rows on ideal sources, has its VC forced by a source, and the control script bisects that VC until the cell carries the level's conductance times 0.1 V. The three cells on the column are then held at that VC through 1e9 H inductors, a short at DC and about 6e13 Ohm at 10 kHz.
 
@@ -124,25 +127,38 @@ The weight levels are conductance targets at the 0.1 V read, 400, 150, 55 and 20
 
 Both are Jinja2 templates in `templates/benches/`, and `assmeris/measure/readout.py` reads what they write. The loop gain is Middlebrook's double injection, T = (Tv Ti - 1) / (Tv + Ti + 2). A case fails with no figure when its loop gain is below one at 1 Hz, is not negative feedback there, or crosses unity other than once. Either bench fails with no figure when the meter's search ends more than 0.1 % off the level, or when a held VC or the column current is more than 1 % off its level.
 
-The figures of `signoff run signoff/synapse.toml` on commit 42d6486, on the read-out's schematic with three extracted cells:
+### Read-out layout
+
+The layout (`doc/readout.rst`, Layout) stacks its rows in three regions: Rf at the bottom in a p-tap ring of its own, the NMOS rows and Rz in one p-tap ring that encloses no n-well, and the PMOS rows in one n-well on VDD with a closed n-tap ring, all inside an outer p-tap ring on VSS. Every transistor is a finger row of `assmeris/layout/fingers.py`: fingers on one diffusion with shared contacted columns, gates strapped in poly on lanes beside the diffusion, sources and drains on met2 tracks. The input pair is a common-centroid matched pair, A B B A in units of two fingers that share a drain, so every outer column is TAIL and the dummy at each end loads no drain. Rf and Rz are xhigh poly resistors of `assmeris/layout/resistor.py`, straight segments joined on li, drawn 0.16 um shorter than the schematic's l, because Magic extracts l from one contact slot to the other. The rows are right-aligned and each brings its nets out on met2 to a channel of one met3 trunk per net beside them. Cc and Cf lie over the second stage's sink rows on one met3 plate. The ports are labelled on the met3 trunks at the top edge of the cell, and VSS on the outer ring's top strap.
+
+The figures of `signoff run signoff/synapse.toml` on commit 9c109e3, on the extracted read-out with three extracted cells:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| psrr at 10 kHz (dB, at least 40) | 55.11 | 51.12 | 55.85 |
-| phase margin, read at 20 nS (degrees, crossover) | 92.0, 4.88 MHz | 96.3, 4.54 MHz | 87.2, 4.83 MHz |
-| phase margin, read at 400 nS | 95.7, 4.49 MHz | 99.9, 4.17 MHz | 91.3, 4.42 MHz |
-| phase margin, program mode (at least 60) | 84.8, 24.7 MHz | 84.9, 22.9 MHz | 77.6, 21.9 MHz |
+| psrr at 10 kHz (dB, at least 40) | 56.71 | 54.56 | 55.73 |
+| phase margin, read at 20 nS (degrees, crossover) | 89.9, 4.55 MHz | 94.1, 4.23 MHz | 85.2, 4.50 MHz |
+| phase margin, read at 400 nS | 93.6, 4.21 MHz | 97.8, 3.92 MHz | 89.3, 4.15 MHz |
+| phase margin, program mode (at least 60) | 79.9, 20.9 MHz | 79.8, 19.5 MHz | 73.4, 18.9 MHz |
 | V(OUT) at full scale (V) | 0.400 | 0.324 | 0.476 |
 | COL - VREF at full scale (mV) | 0.17 | 0.12 | 0.33 |
 | column current at full scale (nA, 120 by the levels) | 119.9 | 119.9 | 119.7 |
 | VC of 400 nS (V) | 0.183 | 0.045 | 0.328 |
 | VC of 20 nS (V) | 0.422 | 0.232 | 0.622 |
 
-Both rows are met on the schematic at every corner (the items psrr/schematic and stability/schematic). A planted fault in `tests/faults/cf_deleted.patch` leaves Cf out of the schematic, and signoff's faults check catches it by stability/schematic with -2.69 to -1.60 degrees of margin (the clean-clone run of `.ci/run` on commit 42d6486). The program case of the loop bench holds the rows at the read voltage, so it does not show the loop while a pulse drives current through the switch into OUT. `make readout-program` runs that loop with up to an erased cell's current for a pulse at VDD, and the crossbar's write runs will cover it in the procedure (step 7). The rows themselves stay on `signoff/pending` until the layout is drawn. ngspice drops the temperature coefficient of the xhigh poly body, so Rf and Rz are at their 25 C value at ss_cold and ff_hot in these runs, and `signoff/pending` keeps a 'tool:' row for it with the figures of the stand-in run of the read-out study.
+| layout figure | value |
+|---|---|
+| readout.area_um2 | 9976.8 um2 |
+| DRC (kit's KLayout deck and Magic's full rules) | no violation |
+| LVS | 225 devices and 7 ports match |
+| readout.wiring_fF | 600.6 fF |
+
+Both rows are met on the extracted read-out at every corner and have left `signoff/pending`. On the schematic of the same commit the program-mode margin is 4.1 to 4.8 degrees higher and psrr 1.7 dB to 3.5 dB lower at tt and ss_cold (`make readout` and `make readout-extracted`, `doc/readout.rst`, Extracted read-out). Two planted faults guard the read-out. `tests/faults/cf_deleted.patch` leaves Cf out of the schematic and the layout, and signoff's faults check catches it by the stability row with 16.5 to 18.5 degrees. `tests/faults/readout_nmos_ring_deleted.patch` deletes the NMOS region's p-tap ring, and the guard_ring row catches it with 178 unringed devices, every NMOS of the read-out as counted by hand from the rows (150 + 13 + 10 + 2 + 2 + 1). Both from the run of commit 9c109e3. The program case of the loop bench holds the rows at the read voltage, so it does not show the loop while a pulse drives current through the switch into OUT. `make readout-program` runs that loop with up to an erased cell's current for a pulse at VDD, and the crossbar's write runs will cover it in the procedure (step 7). ngspice drops the temperature coefficient of the xhigh poly body, so Rf and Rz are at their 25 C value at ss_cold and ff_hot in these runs, and `signoff/pending` keeps a 'tool:' row for it with the figures of the stand-in run on the extracted read-out (70.4 degrees at worst).
+
+The benches' operating point starts from COL at VREF and OUT at VREF / 2 (`.nodeset`). From ngspice's own start, with gmin at 1e-18 S, the psrr bench on the schematic at tt settled once on a state with COL at 2.70 V above a 1.8 V supply, which no circuit of these sources can reach.
 
 `tests/test_readout_benches.py` runs both benches on known circuits from `tests/cases/readout/`: a linear stand-in cell, G = 1 uS exp(-VC / 0.1 V), and stand-in read-outs built from ideal elements. A loop of two known poles gives the hand margin within 1 degree, and one just below 60 degrees prints 59.5. A loop with no unity crossing and one with a notch that crosses three times fail. A capacitive share of VDD on the reference input gives the hand PSRR within 0.1 dB, and a case at 39.9 dB prints under 40. With the hold inductors replaced by 1 TOhm the bench fails with no figure. `tests/test_readout_measure.py` holds the measurement on written files: each 1 % bound just inside and just past, the least margin in either order of the cases, and garbled and missing files.
 
-The phase margin is checked once against a second simulation by `make loop-step` (`characterisation/loop_step`). A transient steps the voltage source and then the current source at the loop's break, and the two responses give the step of T / (1 + T) in the time domain, which is set beside the same step computed from the loop bench's T. In its run on commit 42d6486, with the sizes of the read-out study, the two overshoots agree within 1.16 points in every case at every corner for the design and two variants of lower margin, while taking 15 degrees of phase from T moves the computed overshoot by 6.6 to 38.4 points wherever the margin is below 75 degrees and some margin is left after the turn. On the two-pole loops of the tests the overshoot gives the margin back within 1 degree near 45 and near 60 degrees.
+The phase margin is checked once against a second simulation by `make loop-step` (`characterisation/loop_step`). A transient steps the voltage source and then the current source at the loop's break, and the two responses give the step of T / (1 + T) in the time domain, which is set beside the same step computed from the loop bench's T. In its run on commit c4fd539, with the sizes of the read-out study, the two overshoots agree within 1.47 points in every case at every corner for the design and two variants of lower margin, while taking 15 degrees of phase from T moves the computed overshoot by 6.6 to 39.2 points wherever the margin is below 75 degrees and some margin is left after the turn. On the two-pole loops of the tests the overshoot gives the margin back within 1 degree near 45 and near 60 degrees.
 
 ## Sizing study
 
@@ -174,7 +190,8 @@ Every runner renders its decks from Jinja2 templates under `templates/characteri
 | `make review-cases` | reruns the short review-case simulations of `characterisation/review_cases` |
 | `make gmin-check` | extracts the memristor and reruns the gmin check of `characterisation/gmin` |
 | `make loop-step` | compares the read-out's loop gain with a closed-loop step (`characterisation/loop_step`) |
-| `make readout-study` | the read-out study of `doc/readout.rst`: `make readout`, `readout-offset`, `readout-noise` and `readout-program`; `make readout-sizing` repeats its sizing attempts |
+| `make readout-study` | the read-out study of `doc/readout.rst`: `make readout`, `readout-extracted`, `readout-offset`, `readout-noise` and `readout-program`; `make readout-sizing` repeats its sizing attempts |
+| `make readout-extracted` | the figures of `make readout` on the extracted read-out |
 | `bash .ci/run` | what CI runs: installs, builds, tests, signs off and prints `signoff/pending` |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with Magic, Netgen, ngspice, KLayout, a Python with the klayout module in `$PYTHON_EXE` (`.ci/run` takes `/opt/eda/bin/python3` when it is unset) and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/synapse.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.

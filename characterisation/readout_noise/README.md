@@ -33,23 +33,23 @@ Densities are compared at 31.6 kHz, above the amplifier's 1/f corner and below t
 
 ## Results
 
-From `python3 characterisation/readout_noise/run.py` (what `make readout-noise` runs) on commit 42d6486. The tables are in `results.md`.
+From `python3 characterisation/readout_noise/run.py` (what `make readout-noise` runs) on commit 9c109e3. The tables are in `results.md`.
 
 Two-point sigma of the 20 nS level, in per cent of its 2 nA:
 
 | corner | neighbours | at 40 us (%) | shortest window for 0.5 % (us) | density at 31.6 kHz (fA/rtHz) | Rf's share (fA/rtHz) |
 |---|---|---|---|---|---|
 | tt | erased | 1.408 | none up to 1 ms | 169.6 | 61.3 |
-| ss_cold | erased | 0.806 | 131.7 | 97.7 | 49.6 |
+| ss_cold | erased | 0.806 | 131.8 | 97.7 | 49.6 |
 | ff_hot | erased | 1.911 | none up to 1 ms | 230.7 | 75.6 |
 | tt | highest level | 0.827 | 124.9 | 102.5 | 61.5 |
 | ss_cold | highest level | 0.650 | 72.9 | 79.8 | 49.6 |
 | ff_hot | highest level | 1.016 | 200.3 | 126.6 | 76.0 |
 
 - The plan's 40 us does not hold at any corner. Rf carries only 11 % to 26 % of the noise power with erased neighbours and 36 % to 39 % with neighbours at the highest level.
-- The neighbours dominate. At zero bias an erased cell conducts 331.5 nS to 1123.5 nS, and its thermal noise current exceeds Rf's. The same conductance multiplies the amplifier's input noise, 32.38 to 35.53 nV per root hertz at 31.6 kHz, by a noise gain of 1 + Rf (G_read + 2 G_neighbour), 4.3 to 9.0 with erased neighbours.
+- The neighbours dominate. At zero bias an erased cell conducts 331.5 nS to 1123.5 nS, and its thermal noise current exceeds Rf's. The same conductance multiplies the amplifier's input noise, 32.40 to 35.52 nV per root hertz at 31.6 kHz, by a noise gain of 1 + Rf (G_read + 2 G_neighbour), 4.3 to 9.0 with erased neighbours.
 - The amplifier's 1/f noise on that conductance does not fall with the window, so with erased neighbours the least two-point sigma in the scan is 11.16 pA at tt and 15.28 pA at ff_hot, both at 1 ms.
-- The hand Rf density is 0.7 % to 2.0 % above the simulated share at every corner. The hand total is 7 % to 13 % above the simulated density. If the hand shares of the amplifier and of the read cell's shot noise are right, the simulated neighbours give 0.63 to 0.83 of 4 k T G. The hand two-point sigma is 7 % to 31 % above the simulated one, most at 5 us, and the hand sigma of a phase is within -5 % to +21 % of it.
+- The hand Rf density is 0.7 % to 2.0 % above the simulated share at every corner. The hand total is 7 % to 13 % above the simulated density. If the hand shares of the amplifier and of the read cell's shot noise are right, the simulated neighbours give 0.64 to 0.83 of 4 k T G. The hand two-point sigma is 7 % to 31 % above the simulated one, most at 5 us, and the hand sigma of a phase is within -5 % to +21 % of it.
 - A phase's sigma is set in part by the sweep's lower end. Its lowest decade carries 1.8 % to 22.3 % of the variance, most at long windows, so it is not a figure of one read.
 
 ## Limits and what was not run

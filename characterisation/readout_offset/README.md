@@ -27,7 +27,7 @@ The kit draws local mismatch only in delvto. In `models_fet.spice` each transist
 | pfet_01v8_lvt | 10.89 | added to delvto |
 | nfet_01v8 | 3.356 | inside swx_vth, which delvto multiplies by its geometry factor (1.27 for a 1/2 um unit) |
 
-The mobility and oxide draws (`mulu0`, `deltox`) of these subcircuits are commented out, so the threshold is the only local variation. The runner reads the coefficients from the kit and evaluates each subcircuit's delvto expression with the draw at one and at zero for every instance's W and L, and it fails when a model draws mismatch in any other parameter. Every finger and every repeated unit is an instance of its own, so a group of instances in parallel has a sigma of sqrt(sum (gm_k sigma_k)^2) / sum gm_k, which is A / sqrt(W L) of the whole group for equal units. The pair's two fingers of 15/1 um therefore give 0.996 mV per side, and each 1/1 um load device 10.89 mV.
+The mobility and oxide draws (`mulu0`, `deltox`) of these subcircuits are commented out, so the threshold is the only local variation. The runner reads the coefficients from the kit and evaluates each subcircuit's delvto expression with the draw at one and at zero for every instance's W and L, and it fails when a model draws mismatch in any other parameter. Every finger and every repeated unit is an instance of its own, so a group of instances in parallel has a sigma of sqrt(sum (gm_k sigma_k)^2) / sum gm_k, which is A / sqrt(W L) of the whole group for equal units. The pair's four fingers of 7.5/1 um therefore give 0.996 mV per side, and each 1/1 um load device 10.89 mV.
 
 With each delta_X the rise of a group's threshold magnitude, the offset is
 
@@ -49,24 +49,24 @@ The hand value of the one-point error is -Vos (2 g_erased + g_level) from the ro
 
 ## Results
 
-From `python3 characterisation/readout_offset/run.py` (what `make readout-offset` runs) on commit 42d6486. The full tables are in `results.md`.
+From `python3 characterisation/readout_offset/run.py` (what `make readout-offset` runs) on commit 9c109e3. The full tables are in `results.md`.
 
 | figure | simulated | hand |
 |---|---|---|
 | nominal offset at tt (mV) | -0.120 | |
-| mean over 40 samples (mV) | 0.264 | |
-| sample standard deviation (mV) | 2.810 | 3.569 from the kit's coefficients |
-| largest magnitude, seed 25 (mV) | 7.410 | 9.167 from its drawn delvto |
-| one-point error at plus one sigma, row sources (%) | -315.11 | -318.24 |
-| one-point error at plus one sigma, from OUT (%) | -355.90 | -358.00 |
-| one-point error for the largest sample, from OUT (%) | -945.31 | -944.20 |
-| two-point error at plus / minus one sigma, from OUT (%) | +0.367 / -0.366 | 0 |
-| two-point error for the largest sample, from OUT (%) | +0.969 | 0 |
+| mean over 40 samples (mV) | 0.479 | |
+| sample standard deviation (mV) | 3.125 | 3.570 from the kit's coefficients |
+| largest magnitude, seed 39 (mV) | 8.184 | 10.820 from its drawn delvto |
+| one-point error at plus one sigma, row sources (%) | -350.72 | -354.01 |
+| one-point error at plus one sigma, from OUT (%) | -396.10 | -398.24 |
+| one-point error for the largest sample, from OUT (%) | -1045.20 | -1042.74 |
+| two-point error at plus / minus one sigma, from OUT (%) | +0.408 / -0.407 | 0 |
+| two-point error for the largest sample, from OUT (%) | +1.069 | 0 |
 
-- The offset sigma is 2.81 mV, below the plan's 3 mV. The load mirror dominates, with 2.227 mV from MLD and 2.406 mV from MLM (84 % of the hand variance). Its lvt PMOS has twice the NMOS coefficient on a thirtieth of the pair's area, so each load device has a threshold sigma of 10.89 mV. With its gm at 0.22 of the pair's, it still gives more than twice the pair's share. The input pair gives 0.996 mV per side, and the second stage, the tail and MND together 0.057 mV.
-- Sample by sample, the simulated offset follows the one predicted from the drawn delvto with a correlation of 0.99569, so the formula's signs and relative weights hold, but the slope is only 0.797 and the two lie 0.754 mV rms apart. The kit's sigma of 3.569 mV is 27 % above the simulated 2.810 mV. The predicted offsets have a sigma of 3.509 mV, close to the kit's, so the slope below one accounts for most of the 27 %. The conductance study found that a delvto step moves a device's current by less than the same step of its gate, which is the likely cause here as well, but it was not checked on the read-out's devices. The mean lies 0.38 mV from the nominal offset, below one standard error of the mean (0.44 mV).
-- One sigma of offset moves the one-point verify read by -6.3 nA at the row sources on a 2 nA level, in line with the plan's figure of about 8 nA for 3 mV against 1.3 uS neighbours, with 2.81 mV and 1.13 uS at zero bias here. The hand value holds within 2 % at the row sources and within 1.4 % from OUT. R_T lies only 0.4 % below the feedback resistance that OUT moves with, because the offset-free phase 1 carries the read-out's own offset of 0.028 mV at ff_hot on 1.9418 nA of column current.
-- The two-point read leaves 0.367 % of the level at one sigma and 0.969 % for the largest of 40 samples, odd in the offset. Seen from COL, the tested cell's conductance is 4.102 nS with the read across it and 6.803 nS at zero bias, where the weak-inversion picture has them equal, and their difference times the offset is the residual. A cell is verified and later read through the same offset, so we expect the residual to move the written cell's true conductance rather than its MAC read, which was not simulated.
+- The offset sigma is 3.125 mV, 4 % above the plan's 3 mV. The load mirror dominates, with 2.227 mV from MLD and 2.407 mV from MLM (84 % of the hand variance). Its lvt PMOS has twice the NMOS coefficient on a thirtieth of the pair's area, so each load device has a threshold sigma of 10.89 mV. With its gm at 0.22 of the pair's, it still gives more than twice the pair's share. The input pair gives 0.996 mV per side, and the second stage, the tail and MND together 0.057 mV.
+- Sample by sample, the simulated offset follows the one predicted from the drawn delvto with a correlation of 0.99465, so the formula's signs and relative weights hold, but the slope is only 0.782 and the two lie 0.925 mV rms apart. The kit's sigma of 3.570 mV is 14 % above the simulated 3.125 mV. The predicted offsets have a sigma of 3.975 mV, 11 % above the kit's, which is about one standard error of a sigma from 40 draws. The slope below one brings them down to the simulated sigma (0.782 x 3.975 mV = 3.11 mV), so it accounts for all of the 14 %. The conductance study found that a delvto step moves a device's current by less than the same step of its gate, which is the likely cause here as well, but it was not checked on the read-out's devices. The mean lies 0.60 mV from the nominal offset, 1.2 standard errors of the mean (3.125 mV / sqrt(40) = 0.49 mV).
+- One sigma of offset moves the one-point verify read by -7.0 nA at the row sources on a 2 nA level, in line with the plan's figure of about 8 nA for 3 mV against 1.3 uS neighbours, with 3.125 mV and 1.13 uS at zero bias here. The hand value holds within 2 % at the row sources and within 1.4 % from OUT. R_T lies only 0.4 % below the feedback resistance that OUT moves with, because the offset-free phase 1 carries the read-out's own offset of 0.028 mV at ff_hot on 1.9418 nA of column current.
+- The two-point read leaves 0.408 % of the level at one sigma and 1.069 % for the largest of 40 samples, odd in the offset. Seen from COL, the tested cell's conductance is 4.125 nS with the read across it and 6.828 nS at zero bias, where the weak-inversion picture has them equal, and their difference times the offset is the residual. A cell is verified and later read through the same offset, so we expect the residual to move the written cell's true conductance rather than its MAC read, which was not simulated.
 - The row sources carry 0.1350 nA more than the column in the offset-free phase 1, M1's current into the held VC of the two erased cells. A bench that takes the column current from its row sources with erased cells held at VC = 0 V counts it, about 7 % of the 20 nS level's current at ff_hot.
 
 ## Limits

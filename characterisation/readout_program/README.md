@@ -36,16 +36,16 @@ Q is the charge left on FB when PROG falls, half of each device's channel charge
 
 Q = 1/2 W L (Cox_p (V_FB - |V_th,p|) - Cox_n (VDD - V_FB - V_th,n)) + C_ov,p (VDD - V_FB + |V_th,p|) - C_ov,n (V_FB + V_th,n)
 
-with each overdrive floored at zero and each swing limited to VDD. W and L are switch_w and switch_l. Cox = epsrox eps0 / toxe of the kit's model bin for that size, read from `models_fet.spice` of the kit (nlowvt_model for nfet_01v8_lvt, toxe = 4.148 nm, and plowvt_model for pfet_01v8_lvt, toxe = 4.23 nm). C_ov is the instance overlap capacitance `cgdo` that ngspice reports, W times the bin's cgdo (2.39e-10 F/m for the nfet and 2e-11 F/m for the pfet, so the nfet's is about 12 times the pfet's). V_th of each device comes from the operating point in program mode, with V_FB = VREF. C is the capacitance on COL at 100 MHz with the switch open and every row at VREF, from the `cells` deck's AC run, which holds each VC at its level through a large inductor.
+with each overdrive floored at zero and each swing limited to VDD. W and L are switch_w and switch_l. Cox = epsrox eps0 / toxe of the kit's model bin for one finger (switch_w / switch_fingers by switch_l), read from `models_fet.spice` of the kit (nlowvt_model for nfet_01v8_lvt, toxe = 4.148 nm, and plowvt_model for pfet_01v8_lvt, toxe = 4.23 nm). C_ov is the overlap capacitance `cgdo` that ngspice reports, summed over the fingers, W times the bin's cgdo (2.39e-10 F/m for the nfet and 2e-11 F/m for the pfet, so the nfet's is about 12 times the pfet's). V_th of each device comes from the operating point in program mode, with V_FB = VREF. C is the capacitance on COL at 100 MHz with the switch open and every row at VREF, from the `cells` deck's AC run, which holds each VC at its level through a large inductor.
 
 ## Results
 
-From `python3 characterisation/readout_program/run.py` (what `make readout-program` runs) on commit 42d6486, with the sizes of the read-out study. The tables are in `results.md`.
+From `python3 characterisation/readout_program/run.py` (what `make readout-program` runs) on commit c4fd539, with the sizes of the read-out study. The tables are in `results.md`.
 
-The follower takes far more current than a pulse needs. COL stays within 5 mV of VREF up to 67.3 uA at ss_cold, 75.4 uA at tt and 60.3 uA at ff_hot, and the sink runs out at 69.2, 84.8 and 98.5 uA against the hand values of 68.4, 80.5 and 90.5 uA. The simulated sink is 1 % to 9 % above the hand value, because the sink units sit at about 0.9 V of drain voltage while MND is diode connected. At ff_hot the 5 mV bound is reached well before the sink runs out, so there the follower's error and not the sink sets the limit. An erased cell draws 1.69, 2.67 and 3.42 uA for a pulse of VDD and 0.18 to 0.31 uA at 1.1 V, so the bound leaves a factor of 17 or more. Note that the pulse at VDD draws more than the 1 uA top of the range in design review R17. COL's DC shift at 0.3 uA and 1 uA lies 3 % to 8 % above the hand value I / (gm_drv A1).
+The follower takes far more current than a pulse needs. COL stays within 5 mV of VREF up to 67.2 uA at ss_cold, 75.4 uA at tt and 60.3 uA at ff_hot, and the sink runs out at 69.2, 84.8 and 98.5 uA against the hand values of 68.4, 80.5 and 90.5 uA. The simulated sink is 1 % to 9 % above the hand value, because the sink units sit at about 0.9 V of drain voltage while MND is diode connected. At ff_hot the 5 mV bound is reached well before the sink runs out, so there the follower's error and not the sink sets the limit. An erased cell draws 1.69, 2.67 and 3.42 uA for a pulse of VDD and 0.18 to 0.31 uA at 1.1 V, so the bound leaves a factor of 17 or more. Note that the pulse at VDD draws more than the 1 uA top of the range in design review R17. COL's DC shift at 0.3 uA and 1 uA lies 3 % to 8 % above the hand value I / (gm_drv A1).
 
-The program-mode margin without pulse current is 84.9, 84.8 and 77.6 degrees, and it falls by at most 1.6 degrees up to the erased cell's current (83.3 degrees at 1.69 uA at ss_cold). At tt and ff_hot the hand value lies within 0.3 degrees of every simulated margin. At ss_cold it predicts a fall of 0.1 degrees against the simulated 1.6 degrees. There the nfet half of the switch is off (0.70 V of gate drive against a threshold of 0.729 V), so the pfet alone carries the pulse current, and the two-pole picture does not include the switch.
+The program-mode margin without pulse current is 84.6, 84.6 and 77.5 degrees, and it falls by at most 1.6 degrees up to the erased cell's current (83.0 degrees at 1.69 uA at ss_cold). At tt and ff_hot the hand value lies within 0.3 degrees of every simulated margin. At ss_cold it predicts a fall of 0.1 degrees against the simulated 1.6 degrees. There the nfet half of the switch is off (0.70 V of gate drive against a threshold of 0.731 V), so the pfet alone carries the pulse current, and the two-pole picture does not include the switch.
 
-During the pulse COL's excursion comes from the row's edges. It reaches +79 to +103 mV with 1 ns edges and +28 to +36 mV with 10 ns edges at a pulse of VDD, and -2.6 to +10.7 mV at 1.1 V, while halfway through the pulse COL has moved by only 7 to 71 uV. For comparison, the clamped read-out of design review R17 let COL rise by 0.3 V to 0.4 V for the whole pulse. At 1.1 V the cell's current hardly changes during the pulse and the mid-pulse shift meets the DC hand value within 3 %. At VDD the current falls as VC rises, and the shift is 36 % to 56 % of the DC hand value, which does not cover a changing current.
+During the pulse COL's excursion comes from the row's edges. It reaches +79.5 to +103.8 mV with 1 ns edges and +28.4 to +36.7 mV with 10 ns edges at a pulse of VDD, and -2.6 to +10.8 mV at 1.1 V, while halfway through the pulse COL has moved by only 7 to 71 uV. For comparison, the clamped read-out of design review R17 let COL rise by 0.3 V to 0.4 V for the whole pulse. At 1.1 V the cell's current hardly changes during the pulse and the mid-pulse shift meets the DC hand value within 3 %. At VDD the current falls as VC rises, and the shift is 35 % to 56 % of the DC hand value, which does not cover a changing current.
 
-When PROG opens, COL falls by 10.5 to 22.9 mV with 1 ns edges and 5.4 to 12.2 mV with 10 ns edges, and is back within 0.5 mV in at most 0.09 us. OUT moves by 7 to 33 mV as the loop takes the charge off COL through Cf, and it settles within 0.5 % of that excursion in 1.3 to 4.95 us, longest at ss_cold. The hand value (-3.5 to -6.0 mV) has the right sign, which the nfet's overlap capacitance sets, because the two channel charges alone leave +0.2 to +1.8 fC on FB. In size it falls short by 1.5 to 2.0 times with 10 ns edges and 3.0 to 3.8 times with 1 ns edges, so it misses the factor-of-2 check. A scratch rerun of the tt deck with 1 ns edges and PROGB recorded shows why. COL had already fallen to -16.4 mV and OUT to -10.5 mV when PROG was down to 0.88 V, before PROGB had begun to rise. The charge therefore arrives while the pfet still joins FB to OUT and before the loop can answer, and the split that the hand value assumes does not hold.
+When PROG opens, COL falls by 10.4 to 22.7 mV with 1 ns edges and 5.3 to 12.2 mV with 10 ns edges, and is back within 0.5 mV in at most 0.09 us. OUT moves by 7 to 31 mV as the loop takes the charge off COL through Cf, and it settles within 0.5 % of that excursion in 2.4 to 4.95 us, longest at ss_cold. The hand value (-2.87 to -5.15 mV) has the right sign, which the nfet's overlap capacitance sets, because the two channel charges alone leave +0.7 to +2.1 fC on FB. In size it falls short by 1.9 to 2.4 times with 10 ns edges and 3.5 to 4.4 times with 1 ns edges, so it misses the factor-of-2 check. A scratch rerun of the tt deck on commit 42d6486, with 1 ns edges and PROGB recorded, shows why. COL had already fallen to -16.4 mV and OUT to -10.5 mV when PROG was down to 0.88 V, before PROGB had begun to rise. The charge therefore arrives while the pfet still joins FB to OUT and before the loop can answer, and the split that the hand value assumes does not hold.
