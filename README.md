@@ -154,7 +154,7 @@ The figures of `signoff run signoff/synapse.toml` on commit 9c109e3, on the extr
 
 Both rows are met on the extracted read-out at every corner and have left `signoff/pending`. On the schematic of the same commit the program-mode margin is 4.1 to 4.8 degrees higher and psrr 1.7 dB to 3.5 dB lower at tt and ss_cold (`make readout` and `make readout-extracted`, `doc/readout.rst`, Extracted read-out). Two planted faults guard the read-out. `tests/faults/cf_deleted.patch` leaves Cf out of the schematic and the layout, and signoff's faults check catches it by the stability row with 16.5 to 18.5 degrees. `tests/faults/readout_nmos_ring_deleted.patch` deletes the NMOS region's p-tap ring, and the guard_ring row catches it with 178 unringed devices, every NMOS of the read-out as counted by hand from the rows (150 + 13 + 10 + 2 + 2 + 1). Both from the run of commit 9c109e3. The program case of the loop bench holds the rows at the read voltage, so it does not show the loop while a pulse drives current through the switch into OUT. `make readout-program` runs that loop with up to an erased cell's current for a pulse at VDD, and the crossbar's write runs will cover it in the procedure (step 7). ngspice drops the temperature coefficient of the xhigh poly body, so Rf and Rz are at their 25 C value at ss_cold and ff_hot in these runs, and `signoff/pending` keeps a 'tool:' row for it with the figures of the stand-in run on the extracted read-out (70.4 degrees at worst).
 
-The benches' operating point starts from COL at VREF and OUT at VREF / 2 (`.nodeset`). From ngspice's own start, with gmin at 1e-18 S, the psrr bench on the schematic at tt settled once on a state with COL at 2.70 V above a 1.8 V supply, which no circuit of these sources can reach.
+The benches' operating point starts from COL at VREF and OUT at VREF / 2 (`.nodeset`). From ngspice's own start, with gmin at 1e-18 S, the psrr bench of `make readout` on the schematic at tt settled on a state with COL at 2.70 V, above the 1.8 V supply, which these sources cannot reach (two runs on a working copy before commit 9c109e3, where the pair had just been split into four fingers a side).
 
 `tests/test_readout_benches.py` runs both benches on known circuits from `tests/cases/readout/`: a linear stand-in cell, G = 1 uS exp(-VC / 0.1 V), and stand-in read-outs built from ideal elements. A loop of two known poles gives the hand margin within 1 degree, and one just below 60 degrees prints 59.5. A loop with no unity crossing and one with a notch that crosses three times fail. A capacitive share of VDD on the reference input gives the hand PSRR within 0.1 dB, and a case at 39.9 dB prints under 40. With the hold inductors replaced by 1 TOhm the bench fails with no figure. `tests/test_readout_measure.py` holds the measurement on written files: each 1 % bound just inside and just past, the least margin in either order of the cases, and garbled and missing files.
 
@@ -210,4 +210,4 @@ A test case that fails stays in the suite, marked as a strict expected failure, 
 
 ## CI
 
-The last whole run of `.ci/run` on a clean clone of commit 688081e with an empty HOME took 136 s on 8 cores (build, 858 tests and the 3 listed misses, and signoff with the memristor benches, the read-out's psrr and loop benches on its schematic, the guard bench and the six planted faults) and ended with SIGNOFF OPEN, exit status 0. A run of commit 9220d01 held to 2 cores with `taskset` took 63 s. The runners of `make sizing` are not part of CI. With `make -j3 sizing` they took 4 min 23 s on 8 cores on commit 56deecf. The runners of `make readout-study` and `make readout-sizing` are outside CI as well. On commit 42d6486, run side by side on 8 cores, the program-mode runner took about 9 minutes and each of the others less.
+The last whole run of `.ci/run` on a clean clone of commit b374319 with an empty HOME took 163 s on 8 cores (build, 998 tests and the 3 listed misses, and signoff with DRC, LVS and extraction of the memristor and the read-out, the memristor benches, the psrr and loop benches on the extracted read-out, the guard bench on both layouts and the seven planted faults) and ended with SIGNOFF OPEN, exit status 0. A run of the same commit on a clean clone held to 2 cores with `taskset` took 244 s and ended the same way. The runners of `make sizing` are not part of CI. With `make -j3 sizing` they took 4 min 23 s on 8 cores on commit 56deecf. The runners of `make readout-study`, `make readout-sizing` and `make loop-step` are outside CI as well. On 8 cores `make readout` took 2 min 47 s and `make readout-extracted` 3 min 3 s side by side on commit 9c109e3, `make readout-offset` and `make readout-noise` under a minute each on that commit, and `make readout-program` 9 min and `make loop-step` 7 min on commit c4fd539.
