@@ -63,7 +63,7 @@ def test_gate_pad_lies_right_of_the_last_strip_by_met1_2():
 
 def test_lanes_and_tracks_keep_their_spacing():
     row = matched_pair("MIN", "nfet_01v8_lvt", 7.5, 1.0, 4, ("MIRROR", "COL"), ("STAGE1", "VREF"), "TAIL", "VSS")
-    bottom = sorted((bar for side, bar, _ in row.bars.values() if side == "bottom"), key=lambda bar: -bar.y1)
+    bottom = sorted((bar for side, bar in row.bars.values() if side == "bottom"), key=lambda bar: -bar.y1)
     assert bottom[0].y1 - bottom[1].y1 == LANE_PITCH
     assert bottom[0].y1 - bottom[1].y2 >= rule_nm("poly.2")
     top = sorted((track for side, track in row.tracks.values() if side == "top"), key=lambda track: track.y1)

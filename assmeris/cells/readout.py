@@ -1,11 +1,11 @@
 from dataclasses import dataclass, replace
 
 from ..layout.fingers import FingerRow, finger_mos, matched_pair, transmission_gate
-from ..layout.geometry import Rect, bbox, turned
+from ..layout.geometry import Rect, bbox, snap, turned
 from ..layout.magic import Layout
 from ..layout.primitives import Mos, guard_ring, mim_array, via_stack, wire
 from ..layout.resistor import Resistor
-from ..layout.rules import GRID_NM, rule_nm
+from ..layout.rules import rule_nm
 from ..templates import render
 
 PORTS = ["COL", "FB", "OUT", "VREF", "PROG", "VDD", "VSS"]
@@ -68,9 +68,10 @@ SINK_ROW_FINGERS = 30
 
 @dataclass
 class Row:
-    device: object          # FingerRow, or Mos for the long reference
+    device: object          # FingerRow, Resistor, or Mos for the long reference
     names: list
     body: str
+    nets: dict = None       # drain, gate and source of a Mos
 
 
 def _unit_names(prefix, start, count):
@@ -109,7 +110,8 @@ def rows(params=PARAMS):
     bias = FingerRow("MBIAS", "nfet_01v8", p.sink_w, p.sink_l, ["NBIAS"] * (1 + p.tail_units), columns,
                      ["TAIL", "NBIAS"], ["VSS"], ["NBIAS"], [])
     n_rows.append(Row(bias, _unit_names("MND", 0, 1) + _unit_names("MTAIL", 0, p.tail_units), "VSS"))
-    n_rows.append(Row(Mos("MREF", "nfet_01v8", p.bias_w, p.bias_l), None, "VSS"))
+    n_rows.append(Row(Mos("MREF", "nfet_01v8", p.bias_w, p.bias_l), None, "VSS",
+                      {"drain": "PBIAS", "gate": "VREF", "source": "VSS"}))
 
     switch = transmission_gate("MSW", "MINV", p.switch_w / p.switch_fingers, p.switch_l, p.switch_fingers,
                                p.inverter_n_w, p.inverter_p_w, p.inverter_l, "OUT", "FB", "PROG", "PROGB")
@@ -145,7 +147,7 @@ def schematic(params=PARAMS):
     transistors = []
     for row in n_rows + p_rows:
         if isinstance(row.device, Mos):
-            transistors += row.device.devices(drain="PBIAS", gate="VREF", source="VSS", body=row.body)
+            transistors += row.device.devices(body=row.body, **row.nets)
         elif isinstance(row.device, FingerRow):
             transistors += row.device.devices(row.body, row.names)
     parts = resistors(p)
@@ -177,10 +179,6 @@ TRUNKS = ["OUT", "FB", "COL", "VREF", "TAIL", "MIRROR", "NBIAS", "STAGE1", "ZERO
 PORT_TRUNKS = ["COL", "FB", "OUT", "VREF", "PROG", "VDD"]
 
 
-def _snap(value):
-    return value - value % GRID_NM
-
-
 def _extent(device):
     """What a row keeps clear: a resistor keeps poly.9 from every diffusion and poly."""
     return device.ring_inner if isinstance(device, Resistor) else device.extent
@@ -194,14 +192,14 @@ def _stack(items, right, y0):
     for row in items:
         extent = _extent(row.device)
         device = replace(row.device, x0=right - extent.x2 + row.device.x0, y0=cursor - extent.y1 + row.device.y0)
-        placed.append(Row(device, row.names, row.body))
+        placed.append(replace(row, device=device))
         cursor = _extent(device).y2 + ROW_SPACE
     return placed
 
 
 def _rungs(placed):
     """Tap rungs halfway between rows, so that no diffusion lies farther than LU.2 from a tap."""
-    return [_snap((_extent(below.device).y2 + _extent(above.device).y1) // 2) for below, above in zip(placed, placed[1:])]
+    return [snap((_extent(below.device).y2 + _extent(above.device).y1) // 2) for below, above in zip(placed, placed[1:])]
 
 
 def layout(params=PARAMS):
@@ -223,7 +221,7 @@ def layout(params=PARAMS):
     resistor_ring = guard_ring(cell, turned(rf_rects["ring_inner"], rf_dx, rf_dy).grow(MARGIN), "p")
     for net, end in (("OUT", rf_rects["a"]), ("FB", rf_rects["b"])):
         end = turned(end, rf_dx, rf_dy)
-        x, y = _snap(end.cx), _snap(end.cy)
+        x, y = snap(end.cx), snap(end.cy)
         via_stack(cell, x, y, "metal1", "metal2")
         links[net].append((x, y))
 
@@ -248,33 +246,35 @@ def layout(params=PARAMS):
     # VDD ones of the PMOS rows to the n-tap ring.
     for placed, ring, rail in ((n_placed, n_ring, "VSS"), (p_placed, well_ring, "VDD")):
         strap = ring["straps"][3]
-        strap_x = _snap(strap.cx)
+        strap_x = snap(strap.cx)
         for row in placed:
             device = row.device
             drawn = device.draw(cell)
             if isinstance(device, Resistor):
                 ends = drawn
                 for net, end in (("STAGE1", ends["a"]), ("ZERO", ends["b"])):
-                    x, y = _snap(end.cx), _snap(end.cy)
+                    x, y = snap(end.cx), snap(end.cy)
                     via_stack(cell, x, y, "metal1", "metal2")
                     links[net].append((x, y))
                 continue
             if isinstance(device, Mos):
-                gate_x, gate_y = _snap(device.gate_m1.x2 - half), _snap(device.gate_m1.cy)
+                gate_x, gate_y = snap(device.gate_m1.x2 - half), snap(device.gate_m1.cy)
                 via_stack(cell, gate_x, gate_y, "metal1", "metal2")
-                links["VREF"].append((gate_x, gate_y))
-                drain, middle = device.column_m1[-1], _snap(device.diffusion.cy)
-                via_stack(cell, _snap(drain.cx), middle, "metal1", "metal2")
-                links["PBIAS"].append((_snap(drain.cx), middle))
+                links[row.nets["gate"]].append((gate_x, gate_y))
+                drain, middle = device.column_m1[-1], snap(device.diffusion.cy)
+                via_stack(cell, snap(drain.cx), middle, "metal1", "metal2")
+                links[row.nets["drain"]].append((snap(drain.cx), middle))
+                if row.nets["source"] != rail:
+                    raise ValueError(f"{device.name}: its source {row.nets['source']} must be the ring's {rail}")
                 source = device.column_m1[0]
-                wire(cell, "metal1", _snap(ring["straps"][2].cx), middle, _snap(source.cx), middle, STUB)
+                wire(cell, "metal1", snap(ring["straps"][2].cx), middle, snap(source.cx), middle, STUB)
                 continue
             for net, (_, track) in device.tracks.items():
                 if net == rail:
                     cell.paint("metal2", Rect(track.x2 - half, track.y1, strap_x, track.y2))
-                    via_stack(cell, strap_x, _snap(track.cy), "metal1", "metal2")
+                    via_stack(cell, strap_x, snap(track.cy), "metal1", "metal2")
                 else:
-                    links[net].append((track.x2 - half, _snap(track.cy)))
+                    links[net].append((track.x2 - half, snap(track.cy)))
             for net, (x, y) in device.gate_pads.items():
                 if net == rail:
                     wire(cell, "metal1", x, y, strap_x, y, STUB)
@@ -300,24 +300,24 @@ def layout(params=PARAMS):
             cell.paint("metal2", Rect(x - half, y - half, trunk_x[net], y + half))
             via_stack(cell, trunk_x[net], y, "metal2", "metal3")
     for strap, net in ((cc["strap"], "ZERO"), (cf["strap"], "FB")):
-        y = _snap(strap.cy)
+        y = snap(strap.cy)
         cell.paint("metal4", Rect(strap.x2 - TRUNK, y - half, trunk_x[net], y + half))
         via_stack(cell, trunk_x[net], y, "metal3", "metal4")
         links[net].append((trunk_x[net], y))
-    y = _snap(plate.cy)
+    y = snap(plate.cy)
     cell.paint("metal3", Rect(plate.x2 - TRUNK, y - TRUNK // 2, trunk_x["OUT"], y + TRUNK // 2))
     links["OUT"].append((trunk_x["OUT"], y))
     # VDD from its trunk to the n-tap ring, and the p-tap rings to the outer one on the left
     vdd_y = well_ring["straps"][3].y2 - STUB
-    vdd_x = _snap(well_ring["straps"][3].cx)
+    vdd_x = snap(well_ring["straps"][3].cx)
     via_stack(cell, vdd_x, vdd_y, "metal1", "metal2")
     cell.paint("metal2", Rect(vdd_x, vdd_y - half, trunk_x["VDD"], vdd_y + half))
     via_stack(cell, trunk_x["VDD"], vdd_y, "metal2", "metal3")
     links["VDD"].append((trunk_x["VDD"], vdd_y))
     for ring in (resistor_ring, n_ring):
         left = ring["straps"][2]
-        y = _snap(left.cy)
-        wire(cell, "metal1", _snap(outer["straps"][2].cx), y, _snap(left.cx), y, STUB)
+        y = snap(left.cy)
+        wire(cell, "metal1", snap(outer["straps"][2].cx), y, snap(left.cx), y, STUB)
 
     trunks = {}
     for net, points in links.items():
@@ -329,7 +329,7 @@ def layout(params=PARAMS):
     for net in PORTS:
         if net == "VSS":
             strap = outer["straps"][1]
-            x = _snap(strap.cx)
+            x = snap(strap.cx)
             cell.label(net, "metal1", Rect(x - TRUNK, strap.y1, x + TRUNK, strap.y2))
             continue
         trunk = trunks[net]

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .geometry import Rect, bbox
+from .geometry import Rect, bbox, snap
 from .primitives import CONTACT_END, DIFFUSIONS, FLAVOURS, PADS, Mos, via_stack
 from .rules import GRID_NM, MAX_SEGMENT_UM, nm, rule_nm
 
@@ -103,39 +103,35 @@ class FingerRow:
                         if inner.x1 - rule_nm("poly.2") < gate.x2 and gate.x1 < inner.x2 + rule_nm("poly.2"):
                             raise ValueError(f"{self.name}: gate {index} on {net} would cross an inner "
                                              f"strap on the {side}")
-                x1, x2 = self.gate_rects[fingers[0]].x1, self.gate_rects[fingers[-1]].x2
-                offset = BAR_GAP + depth * LANE_PITCH
-                if side == "top":
-                    bar = Rect(x1, self.diffusion.y2 + offset, x2, self.diffusion.y2 + offset + BAR)
-                else:
-                    bar = Rect(x1, self.diffusion.y1 - offset - BAR, x2, self.diffusion.y1 - offset)
-                self.bars[net] = (side, bar, fingers)
+                bar = self._band(side, BAR_GAP + depth * LANE_PITCH, BAR, self.gate_rects[fingers[0]].x1,
+                                 self.gate_rects[fingers[-1]].x2)
+                self.bars[net] = (side, bar)
                 spans.append(bar)
 
         # Tracks beyond the straps
         self.tracks = {}
-        x1, x2 = self.diffusion.x1, self.diffusion.x2
         for side, nets, lanes in (("top", self.top, self.lanes_top), ("bottom", self.bottom, self.lanes_bottom)):
             clear = BAR_GAP + len(lanes) * LANE_PITCH if lanes else ENDCAP + rule_nm("met1.2")
             for depth, net in enumerate(nets):
                 offset = clear + rule_nm("met1.2") + depth * TRACK_PITCH
-                if side == "top":
-                    self.tracks[net] = (side, Rect(x1, self.diffusion.y2 + offset, x2,
-                                                   self.diffusion.y2 + offset + TRACK))
-                else:
-                    self.tracks[net] = (side, Rect(x1, self.diffusion.y1 - offset - TRACK, x2,
-                                                   self.diffusion.y1 - offset))
+                self.tracks[net] = (side, self._band(side, offset, TRACK, self.diffusion.x1, self.diffusion.x2))
 
         # Gate pads right of the row, clear of the last column's strip
         pad_x = self.diffusion.x2 - (CONTACTED - STRIP) // 2 + rule_nm("met1.2") + GATE_PAD // 2 + rule_nm("met1.2")
         pad_x += -pad_x % GRID_NM
-        self.gate_pads = {net: (pad_x, bar.cy - bar.cy % GRID_NM) for net, (_, bar, _) in self.bars.items()}
+        self.gate_pads = {net: (pad_x, snap(bar.cy)) for net, (_, bar) in self.bars.items()}
+
+    def _band(self, side, offset, height, x1, x2):
+        """A band of height from x1 to x2, offset beyond the diffusion's top or bottom edge."""
+        if side == "top":
+            return Rect(x1, self.diffusion.y2 + offset, x2, self.diffusion.y2 + offset + height)
+        return Rect(x1, self.diffusion.y1 - offset - height, x2, self.diffusion.y1 - offset)
 
     @property
     def extent(self):
         pads = [Rect(x - GATE_PAD // 2 - GRID_NM, y - GATE_PAD // 2 - GRID_NM, x + GATE_PAD // 2 + GRID_NM,
                      y + GATE_PAD // 2 + GRID_NM) for x, y in self.gate_pads.values()]
-        return bbox([self.diffusion.grow(0, ENDCAP)] + [bar for _, bar, _ in self.bars.values()]
+        return bbox([self.diffusion.grow(0, ENDCAP)] + [bar for _, bar in self.bars.values()]
                     + [track for _, track in self.tracks.values()] + pads)
 
     def draw(self, layout):
@@ -145,7 +141,7 @@ class FingerRow:
 
         # GATES AND THEIR STRAPS
         for index, gate in enumerate(self.gate_rects):
-            side, bar, _ = self.bars[self.gates[index]]
+            side, bar = self.bars[self.gates[index]]
             if side == "top":
                 layout.paint("poly", Rect(gate.x1, gate.y1 - ENDCAP, gate.x2, gate.y1))
                 layout.paint("poly", Rect(gate.x1, gate.y2, gate.x2, bar.y2))
@@ -155,7 +151,7 @@ class FingerRow:
             layout.paint(gate_layer, gate)
         inset_y = (BAR - rule_nm("licon.1")) // 2
         inset_x = rule_nm("licon.8a")
-        for net, (side, bar, _) in self.bars.items():
+        for net, (_, bar) in self.bars.items():
             layout.paint("poly", bar)
             contact = Rect(bar.x1 + inset_x, bar.y1 + inset_y, bar.x2 - inset_x, bar.y2 - inset_y)
             layout.paint("pc", contact)
@@ -248,9 +244,8 @@ def matched_pair(name, flavour, w, l, fingers, first, second, source, dummy_gate
 
     lanes_top = [gate_b] if gate_b != gate_a else []
     lanes_bottom = [gate_a, dummy_gate]
-    tracks = [source] + [net for net in dict.fromkeys([drain_a, drain_b])]
-    return FingerRow(name, flavour, w, l, gate_nets, columns, tracks[1:], tracks[:1], lanes_top, lanes_bottom,
-                     dummies=dummies, x0=x0, y0=y0)
+    return FingerRow(name, flavour, w, l, gate_nets, columns, list(dict.fromkeys([drain_a, drain_b])), [source],
+                     lanes_top, lanes_bottom, dummies=dummies, x0=x0, y0=y0)
 
 
 def transmission_gate(switch, inverter, w, l, fingers, inverter_n_w, inverter_p_w, inverter_l, a, b, control,

@@ -55,11 +55,14 @@ def bbox(rects):
                 max(r.x2 for r in rects), max(r.y2 for r in rects))
 
 
+def snap(value):
+    """value in nm rounded down to the grid."""
+    return value - value % GRID_NM
+
+
 def centred(cx, cy, width, height):
-    x1 = cx - width // 2
-    y1 = cy - height // 2
-    x1 -= x1 % GRID_NM
-    y1 -= y1 % GRID_NM
+    x1 = snap(cx - width // 2)
+    y1 = snap(cy - height // 2)
     return Rect(x1, y1, x1 + width, y1 + height)
 
 

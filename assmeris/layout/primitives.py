@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from .geometry import Rect, bbox, centred
+from .geometry import Rect, bbox, centred, snap
 from .rules import GRID_NM, MAX_SEGMENT_UM, nm, rule, rule_nm
 
 # Gate layer and diffusion polarity of each device flavour
@@ -260,8 +260,7 @@ def guard_ring(layout, inner, kind, rungs=(), strap=True):
     ]
     rung_contacts = []
     for yc in rungs:
-        y1 = yc - width // 2
-        y1 -= y1 % GRID_NM
+        y1 = snap(yc - width // 2)
         rung = Rect(inner.x1, y1, inner.x2, y1 + width)
         if not inner.contains(rung):
             raise ValueError(f"rung at y = {yc} nm lies outside the ring")

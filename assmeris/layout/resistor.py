@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, field
 from numbers import Real
 
-from .geometry import Rect, bbox
+from .geometry import Rect, bbox, snap
 from .rules import GRID_NM, nm, rule_nm
 
 # Kit widths of sky130_fd_pr__res_xhigh_po, named after the DRM's precision resistor widths
@@ -106,10 +106,8 @@ class Resistor:
         size = rule_nm("mcon.1")
         count = (pad.height - 2 * rule_nm("met1.5") + rule_nm("mcon.2")) // self.MCON_PITCH
         used = count * self.MCON_PITCH - rule_nm("mcon.2")
-        y = pad.y1 + (pad.height - used) // 2
-        y -= y % GRID_NM
-        x = pad.cx - size // 2
-        x -= x % GRID_NM
+        y = snap(pad.y1 + (pad.height - used) // 2)
+        x = snap(pad.cx - size // 2)
         return [Rect(x, y + index * self.MCON_PITCH, x + size, y + index * self.MCON_PITCH + size)
                 for index in range(count)]
 
