@@ -118,7 +118,7 @@ The read-out is a transimpedance amplifier that holds the crossbar's column at V
 
 The sizes are those of the read-out study (`doc/readout.rst`), which characterises the read-out at every corner, with Rf's temperature coefficient, over 40 mismatch samples and in program mode, and records the sizing attempts. The study raised the tail from 8 to 12 units and the second stage from 40 to 150 sink units on a 1/1 um load, for psrr and for the program-mode margin with the coefficient, at a supply current of 93.5 uA at tt. The switch is lvt, because with the signal at 0.9 V and VDD at 1.6 V a gate of nfet_01v8 and pfet_01v8 is barely on at ss_cold. The inverter and the switch are 0.5 um long, because the finger row's gate strap needs a gate of at least 0.33 um (licon.1 and licon.8a).
 
-The weight levels are conductance targets at the 0.1 V read, 400, 150, 55 and 20 nS, fields of the memristor's operating point beside the stand-in levels of the memristor benches. The levels can be written at tt, ss_cold and ff_hot, where the VC of the 400 nS level lies above VSS (the table of the extracted read-out below). At ss, -40 C with VDD and VNW at 1.95 V, a crossing that no bench runs, the erased cell stays below 400 nS, so the 400 nS level cannot be written there (a probe of the extracted cell with VC forced to VSS, outside the project's runners). G of a written level changes strongly with temperature and with VNW, because G follows the thresholds of M2 and M3 while VC is held, so levels are written and verified at the temperature and VNW at which they are read, and written again when either moves. Until the crossbar's weight table exists, the read-out's benches find the VC of a level themselves. A fourth cell, alone with its rows on ideal sources, has its VC forced by a source, and the control script bisects that VC until the cell carries the level's conductance times 0.1 V. The three cells on the column are then held at that VC through 1e9 H inductors, a short at DC and about 6e13 Ohm at 10 kHz.
+The weight levels are conductance targets at the 0.1 V read, 400, 150, 55 and 20 nS, fields of the memristor's operating point beside the stand-in levels of the memristor benches. At tt, ss_cold and ff_hot the erased cell lies above 400 nS, so the highest level is within its range: the psrr bench's meter puts the VC of 400 nS at 0.183, 0.045 and 0.328 V, above VSS (`signoff run signoff/synapse.toml` on commit 963b516, as in the table of the extracted read-out below). The write procedure itself is not built yet (step 7). At ss, -40 C with VDD and VNW at 1.95 V, a crossing that no bench runs, a probe of the extracted cell with VC forced to VSS, which is not among the project's runners and was not rerun, read the erased cell below 400 nS, so the 400 nS level cannot be written there. G of a written level follows the thresholds of M2 and M3 while VC is held, and the same probe found it changing strongly with temperature and with VNW, so levels are written and verified at the temperature and VNW at which they are read, and written again when either moves. Until the crossbar's weight table exists, the read-out's benches find the VC of a level themselves. A fourth cell, alone with its rows on ideal sources, has its VC forced by a source, and the control script bisects that VC until the cell carries the level's conductance times 0.1 V. The three cells on the column are then held at that VC through 1e9 H inductors, a short at DC and about 6e13 Ohm at 10 kHz.
 
 | bench | circuit | stimulus | figures |
 |---|---|---|---|
